@@ -1,0 +1,35 @@
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := vco presc div8 pfd cp lbuf lpf
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists rtl test loop loop-halfstep clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top-level .subckt line, so it is restored here
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist/$* $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist/$* $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    build/netlist/$*/$*.spice > $@
+	@rm -rf build/netlist/$*
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test:
+	python3 -m pytest -q tests
+
+# one corner of the whole-loop bench, as signoff runs it
+loop: all
+	signoff sim signoff/aucuba.toml loop --corner tt
+
+# the same at half the maximum step, to show the numerical error
+loop-halfstep: all
+	LOOP_MAX_STEP=2e-12 signoff sim signoff/aucuba.toml loop --corner tt
+
+clean:
+	rm -rf build
+
+-include rtl/rtl.mk

@@ -1,0 +1,63 @@
+held control voltage over 500 us with the loop open
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include benches/fixtures.spice
+.include build/netlist/vco.spice
+.include build/netlist/cp.spice
+.include build/netlist/lbuf.spice
+.include build/netlist/lpf.spice
+
+.param tstep=52.2n
+.param tpreset=1.5u
+.param tcp_en=1.6u
+.param topen=2u
+.param thold=500u
+.param tend={topen + tstep + thold}
+
+xsupply vdd 0 supply
+xbias ibias vdd ibias_source
+xantenna la_p la_n 0 antenna_dc
+
+* preset, a short lock phase with the pump idle, then the open order
+vpreset preset_in 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+100p} 0)
+vcp_en cp_en_in 0 pwl(0 0 {tcp_en} 0 {tcp_en+100p} {vdd} {topen} {vdd} {topen+100p} 0)
+vloop_en loop_en_in 0 pwl(0 {vdd} {topen+tstep} {vdd} {topen+tstep+100p} 0)
+vlbuf_en lbuf_en_in 0 pwl(0 0 {topen+2*tstep} 0 {topen+2*tstep+100p} {vdd})
+vlow low_in 0 dc 0
+vhigh high_in 0 dc {vdd}
+
+* band 1000 and FSK at its bit-0 level
+xbuf_preset preset preset_in vdd 0 sg13g2_buf_2
+xbuf_cp_en cp_en cp_en_in vdd 0 sg13g2_buf_2
+xbuf_loop_en loop_en loop_en_in vdd 0 sg13g2_buf_2
+xbuf_lbuf_en lbuf_en lbuf_en_in vdd 0 sg13g2_buf_2
+xbuf_vco_en vco_en high_in vdd 0 sg13g2_buf_2
+xbuf_b0 b0 low_in vdd 0 sg13g2_buf_2
+xbuf_b1 b1 low_in vdd 0 sg13g2_buf_2
+xbuf_b2 b2 low_in vdd 0 sg13g2_buf_2
+xbuf_b3 b3 high_in vdd 0 sg13g2_buf_2
+xbuf_fsk fsk low_in vdd 0 sg13g2_buf_2
+xbuf_up up low_in vdd 0 sg13g2_buf_2
+xbuf_upb upb high_in vdd 0 sg13g2_buf_2
+xbuf_dn dn low_in vdd 0 sg13g2_buf_2
+xbuf_dnb dnb high_in vdd 0 sg13g2_buf_2
+
+xvco la_p la_n vctrl b0 b1 b2 b3 fsk vco_en vdd 0 vco
+xcp up upb dn dnb cp_en loop_en preset ibias nbias cp vctrl vdd 0 cp
+xlbuf vctrl cp cp lbuf_en nbias vdd 0 lbuf
+xlpf vctrl 0 lpf
+
+.options method=gear reltol=1e-4
+.save v(vctrl)
+.tran 1n {tend} 0 200n
+.meas tran vmid find v(vctrl) at={tpreset-50n}
+.meas tran vlocked find v(vctrl) at={topen+tstep}
+.meas tran vhigh max v(vctrl) from={topen+tstep} to={tend}
+.meas tran vlow min v(vctrl) from={topen+tstep} to={tend}
+.meas tran vend find v(vctrl) at={tend}
+.meas tran droop_mv param='1e3*max(vhigh - vlocked, vlocked - vlow)'
+.meas tran end_mv param='1e3*(vend - vlocked)'
+.end

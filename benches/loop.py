@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""Whole-loop bench of aucuba-loop, run by signoff as the command of bench "loop".
+
+The VCO and prescaler run at VMID on each of the 16 bands, the band nearest
+2450 MHz is taken (standing in for the model's search, which is not built
+yet), and then the transistor loop with aucuba_cal co-simulated in Icarus
+settles, locks for 1 us, opens and transmits 1000 cycles at bit 0 and 1000
+at bit 1.
+
+LOOP_MAX_STEP (s) overrides the maximum time step, for the half-step run.
+"""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+from freq import RecordError, measure, read_record, rising_crossings  # noqa: E402
+from phase import lock_figures, phase_errors  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+RUN = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+PDK = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+
+F_REF = 76.5625e6
+T_REF = 1 / F_REF
+F_TARGET = 32 * F_REF
+VMID = 0.8
+KVCO_OFFSET = 0.06
+
+MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "4e-12"))
+BAND_STEP = 8e-12
+BAND_RECORD = 520e-9
+BAND_START = 40e-9
+
+# aucuba_cal_loop.vvp runs SETTLE for 23 REF cycles and LOCK for 77
+T_RESET = 20e-9
+REF_DELAY = 2e-9
+SETTLE_CYCLES = 23
+LOCK_CYCLES = 77
+OPEN_CYCLES = 16
+WINDOW = 450e-9
+GUARD = 30e-9
+
+CPU_SECONDS = 0.0
+
+
+def fail(message):
+    print(f"loop: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+        for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+            handle.write(f"osdi {PDK}/libs.tech/ngspice/osdi/{name}.osdi\n")
+
+
+def ngspice(folder, deck_name, text):
+    global CPU_SECONDS
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    with open(os.path.join(folder, deck_name), "w") as handle:
+        handle.write(text)
+    before = os.times()
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
+    after = os.times()
+    CPU_SECONDS += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, deck_name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        fail(f"ngspice exited {result.returncode} in {folder}/{deck_name}")
+    for line in log.splitlines():
+        if line.lower().startswith("error") or "Timestep too small" in line or "aborted" in line:
+            fail(f"ngspice: {line.strip()} ({folder}/{deck_name})")
+    return log
+
+
+def includes():
+    return (f".include {HEADER}\n"
+            f".include {NETLIST}\n"
+            f".include {PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
+            f".include {ROOT}/benches/fixtures.spice\n")
+
+
+# band runs
+
+def band_deck(band, vctrl):
+    bits = " ".join("vdd" if band >> i & 1 else "0" for i in range(4))
+    return (f"vco and prescaler at band {band}, VCTRL {vctrl} V\n"
+            + includes()
+            + "xsupply vdd 0 supply\n"
+            "xantenna la_p la_n 0 loop_antenna\n"
+            f"vctrl vctrl 0 dc {vctrl}\n"
+            f"xvco la_p la_n vctrl {bits} 0 vdd vdd 0 vco\n"
+            "xpresc la_p la_n vdd presc_out vdd 0 presc\n"
+            "xload presc_load presc_out vdd 0 sg13g2_buf_2\n"
+            ".ic v(la_p)=0.9 v(la_n)=0.3\n"
+            f".tran {BAND_STEP} {BAND_START + BAND_RECORD} 0 {BAND_STEP}\n"
+            ".save v(la_p) v(la_n)\n"
+            ".control\nrun\n"
+            f"wrdata tank.txt v(la_p)-v(la_n)\n"
+            "quit\n.endc\n.end\n")
+
+
+def vco_frequency(band, vctrl, label):
+    folder = os.path.join(RUN, label)
+    ngspice(folder, "vco.sp", band_deck(band, vctrl))
+    # a free-running tank: the whole trapezoidal slowing is added back
+    return measure(os.path.join(folder, "tank.txt"), start=BAND_START, correct=True)["freq_hz"]
+
+
+# loop run
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def loop_deck(band, t_txd_low, t_txd_high, t_stop):
+    edge = 100e-12
+    txd = pwl([(0, VDD), (t_txd_low, VDD), (t_txd_low + edge, 0), (t_txd_high, 0), (t_txd_high + edge, VDD)])
+    rst = pwl([(0, 0), (T_RESET, 0), (T_RESET + edge, VDD)])
+    band_bits = "".join(f"vband{i} band{i} 0 dc {VDD if band >> i & 1 else 0}\n" for i in range(4))
+    controls = ["vco_en", "b0", "b1", "b2", "b3", "fsk", "preset", "cp_en", "loop_en", "lbuf_en", "div_en",
+                "div_run", "tx_ready", "cal_fail", "band0", "band1", "band2", "band3"]
+    analog_controls = controls[:12]
+    return ("aucuba-loop whole loop at one corner\n"
+            + includes()
+            + f".include {ROOT}/cells/aucuba_analog.spice\n"
+            "xsupply vdd 0 supply\n"
+            "xantenna la_p la_n 0 loop_antenna\n"
+            "xbias ibias_src vdd ibias_source\n"
+            "vibias ibias_src ibias dc 0\n"
+            f"xref ref 0 ref_clock delay={REF_DELAY}\n"
+            "xana la_p la_n ibias ref " + " ".join(f"{c}_pin" for c in analog_controls) + " div presc vdd 0 aucuba_analog\n"
+            + "\n* logic and its bridges\n"
+            f"vrst rst_n 0 {rst}\n"
+            f"vtxd txd 0 {txd}\n"
+            "vovr band_ovr_en 0 dc {vdd}\n"
+            + band_bits
+            + "aadc [ref presc div rst_n band_ovr_en band3 band2 band1 band0 txd] "
+              "[d_ref d_presc d_div d_rst_n d_ovr_en d_ovr3 d_ovr2 d_ovr1 d_ovr0 d_txd] adc\n"
+            ".model adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)\n"
+            "acal [d_ref d_presc d_div d_rst_n d_ovr_en d_ovr3 d_ovr2 d_ovr1 d_ovr0 d_txd] ["
+            + " ".join(f"d_{c}" for c in controls) + "] cal\n"
+            f".model cal d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/aucuba_cal_loop.vvp\"]\n"
+            "adac [" + " ".join(f"d_{c}" for c in controls) + "] [" + " ".join(controls) + "] dac\n"
+            ".model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)\n"
+            + "".join(f"rsrc_{c} {c} {c}_pin 1k\n" for c in analog_controls)
+            + f".ic v(xana.vctrl)={VMID} v(la_p)=0.9 v(la_n)=0.3\n"
+            f".tran {MAX_STEP} {t_stop} 0 {MAX_STEP}\n"
+            ".save v(la_p) v(la_n) v(xana.ref_buf) v(xana.div_out) v(xana.vctrl) v(xana.cp_en_buf) v(tx_ready) "
+            "v(xana.loop_en_buf) v(fsk) v(cal_fail) i(v.xsupply.vsup) i(vibias)\n"
+            ".control\nrun\n"
+            "wrdata tank.txt v(la_p)-v(la_n)\n"
+            "wrdata ref.txt v(xana.ref_buf)\n"
+            "wrdata div.txt v(xana.div_out)\n"
+            "wrdata vctrl.txt v(xana.vctrl)\n"
+            "wrdata cp_en.txt v(xana.cp_en_buf)\n"
+            "wrdata loop_en.txt v(xana.loop_en_buf)\n"
+            "wrdata tx_ready.txt v(tx_ready)\n"
+            "wrdata fsk.txt v(fsk)\n"
+            "wrdata cal_fail.txt v(cal_fail)\n"
+            "wrdata supply.txt -i(v.xsupply.vsup)\n"
+            "wrdata ibias.txt i(vibias)\n"
+            "quit\n.endc\n.end\n")
+
+
+def crossing(path, level, rising=True, after=0.0):
+    times, values = read_record(path)
+    for i in range(1, len(times)):
+        if times[i] <= after:
+            continue
+        a, b = values[i - 1], values[i]
+        if (rising and a < level <= b) or (not rising and a >= level > b):
+            return times[i - 1] + (level - a) / (b - a) * (times[i] - times[i - 1])
+    fail(f"no {'rising' if rising else 'falling'} crossing of {level} V in {os.path.basename(path)} after {after:.3e} s")
+
+
+def average(path, start, stop):
+    times, values = read_record(path, start, stop)
+    area = sum(0.5 * (values[i] + values[i - 1]) * (times[i] - times[i - 1]) for i in range(1, len(times)))
+    return area / (times[-1] - times[0])
+
+
+def value_at(path, when):
+    times, values = read_record(path)
+    for i in range(1, len(times)):
+        if times[i] >= when:
+            share = (when - times[i - 1]) / (times[i] - times[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    fail(f"{os.path.basename(path)} ends before {when:.3e} s")
+
+
+def main():
+    for tool in ("ngspice",):
+        if subprocess.run(["which", tool], capture_output=True).returncode != 0:
+            fail(f"{tool} is not installed")
+    vvp = os.path.join(ROOT, "build/rtl/aucuba_cal_loop.vvp")
+    if not os.path.exists(vvp):
+        fail(f"{vvp} is missing: run make rtl")
+
+    try:
+        bands = [vco_frequency(band, VMID, f"band{band:02d}") for band in range(16)]
+    except RecordError as error:
+        fail(str(error))
+    for band, freq_hz in enumerate(bands):
+        print(f"band{band:02d}_mhz = {freq_hz / 1e6:.3f}")
+    band = min(range(16), key=lambda b: abs(bands[b] - F_TARGET))
+    print(f"band = {band}")
+
+    try:
+        low = vco_frequency(band, VMID - KVCO_OFFSET, "kvco_low")
+        high = vco_frequency(band, VMID + KVCO_OFFSET, "kvco_high")
+    except RecordError as error:
+        fail(str(error))
+    print(f"kvco_mhz_v = {(high - low) / (2 * KVCO_OFFSET) / 1e6:.2f}")
+
+    # timing of the run, from the logic's fixed cycle counts with margin
+    first_edge = REF_DELAY + T_REF * (int((T_RESET - REF_DELAY) / T_REF) + 1)
+    t_open = first_edge + T_REF * (SETTLE_CYCLES + LOCK_CYCLES + 4)
+    t_ready_late = t_open + T_REF * (OPEN_CYCLES + 8)
+    t_txd_low = t_open
+    t_txd_high = t_ready_late + GUARD + WINDOW
+    t_stop = t_txd_high + GUARD + WINDOW
+
+    folder = os.path.join(RUN, "loop")
+    ngspice(folder, "loop.sp", loop_deck(band, t_txd_low, t_txd_high, t_stop))
+
+    def record(name):
+        return os.path.join(folder, name)
+
+    level = VDD / 2
+    t_idle = T_RESET - 2e-9
+    try:
+        idle_ua = average(record("supply.txt"), 5e-9, t_idle) * 1e6
+        t_close = crossing(record("cp_en.txt"), level, rising=True)
+        t_cp_off = crossing(record("cp_en.txt"), level, rising=False, after=t_close)
+        t_ready = crossing(record("tx_ready.txt"), level, rising=True)
+        if t_ready + GUARD > t_txd_high - WINDOW:
+            fail(f"TX_READY rose at {t_ready * 1e9:.1f} ns, too late for the bit-0 window")
+
+        ref = rising_crossings(*read_record(record("ref.txt")), level)
+        div = rising_crossings(*read_record(record("div.txt")), level)
+        phase_err, lock_time = lock_figures(phase_errors(ref, div, T_REF), t_close, t_cp_off)
+
+        locked = measure(record("tank.txt"), t_cp_off - WINDOW - 5e-9, t_cp_off - 5e-9, correct=True)
+        bit0 = measure(record("tank.txt"), t_txd_high - WINDOW - 5e-9, t_txd_high - 5e-9, correct=True)
+        bit1 = measure(record("tank.txt"), t_txd_high + GUARD, t_stop, correct=True)
+
+        vctrl_lock = average(record("vctrl.txt"), t_cp_off - 10 * T_REF, t_cp_off)
+        vctrl_open = value_at(record("vctrl.txt"), t_stop)
+        itx_ma = (average(record("supply.txt"), t_txd_high - WINDOW, t_txd_high)
+                  + average(record("ibias.txt"), t_txd_high - WINDOW, t_txd_high)) * 1e3
+        fsk_bit0 = average(record("fsk.txt"), t_txd_high - WINDOW, t_txd_high)
+        fsk_settle = read_record(record("fsk.txt"), t_close, t_ready - 1e-9)[1]
+    except RecordError as error:
+        fail(str(error))
+
+    # The loop locks the simulated tank, step error included, at 2450 MHz, so only the
+    # difference between the open and the locked records' corrections is added.
+    step_shift = bit0["trap_correction_hz"] - locked["trap_correction_hz"]
+    carrier_offset = bit0["raw_freq_hz"] + step_shift - F_TARGET
+    fsk = bit1["freq_hz"] - bit0["freq_hz"]
+
+    print(f"idle_ua = {idle_ua:.3f}")
+    print(f"t_close_us = {t_close * 1e6:.4f}")
+    print(f"t_ready_us = {t_ready * 1e6:.4f}")
+    print(f"phase_err_ps = {phase_err * 1e12:.2f}")
+    if lock_time is None:
+        print("loop: no 10 successive reference cycles under 50 ps before the loop opened", file=sys.stderr)
+    else:
+        print(f"t_lock_us = {lock_time * 1e6:.4f}")
+    print(f"vctrl_v = {vctrl_lock:.5f}")
+    print(f"vctrl_drift_mv = {(vctrl_open - vctrl_lock) * 1e3:.3f}")
+    print(f"locked_offset_khz = {(locked['raw_freq_hz'] - F_TARGET) / 1e3:.2f}")
+    print(f"step_shift_khz = {step_shift / 1e3:.2f}")
+    print(f"carrier_offset_khz = {carrier_offset / 1e3:.2f}")
+    print(f"carrier_err_khz = {abs(carrier_offset) / 1e3:.2f}")
+    print(f"fsk_khz = {fsk / 1e3:.2f}")
+    print(f"fsk_held = {int(all(abs(v - fsk_bit0) < 0.1 * VDD for v in fsk_settle))}")
+    print(f"itx_ma = {itx_ma:.4f}")
+    print(f"max_step_ps = {MAX_STEP * 1e12:.2f}")
+    print(f"cpu_min = {CPU_SECONDS / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+* aucuba-loop analog level: the leaf cells joined, each digital control through a kit buffer
+
+.subckt aucuba_analog LA_P LA_N IBIAS REF VCO_EN B0 B1 B2 B3 FSK PRESET CP_EN LOOP_EN LBUF_EN DIV_EN DIV_RUN
++ DIV PRESC VDD VSS
+
+* control buffers
+xbuf_ref ref_buf REF VDD VSS sg13g2_buf_2
+xbuf_vco_en vco_en_buf VCO_EN VDD VSS sg13g2_buf_2
+xbuf_b0 b0_buf B0 VDD VSS sg13g2_buf_2
+xbuf_b1 b1_buf B1 VDD VSS sg13g2_buf_2
+xbuf_b2 b2_buf B2 VDD VSS sg13g2_buf_2
+xbuf_b3 b3_buf B3 VDD VSS sg13g2_buf_2
+xbuf_fsk fsk_buf FSK VDD VSS sg13g2_buf_2
+xbuf_preset preset_buf PRESET VDD VSS sg13g2_buf_2
+xbuf_cp_en cp_en_buf CP_EN VDD VSS sg13g2_buf_2
+xbuf_loop_en loop_en_buf LOOP_EN VDD VSS sg13g2_buf_2
+xbuf_lbuf_en lbuf_en_buf LBUF_EN VDD VSS sg13g2_buf_2
+xbuf_div_en div_en_buf DIV_EN VDD VSS sg13g2_buf_2
+xbuf_div_run div_run_buf DIV_RUN VDD VSS sg13g2_buf_2
+
+* oscillator and divider chain
+xvco LA_P LA_N vctrl b0_buf b1_buf b2_buf b3_buf fsk_buf vco_en_buf VDD VSS vco
+xpresc LA_P LA_N div_en_buf presc_out VDD VSS presc
+xdiv8 presc_out div_run_buf div_out VDD VSS div8
+xbuf_presc PRESC presc_out VDD VSS sg13g2_buf_2
+xbuf_div DIV div_out VDD VSS sg13g2_buf_2
+
+* KVCO is negative, so the PFD output that REF leading raises drives the pump's sink
+xpfd ref_buf div_out cp_en_buf up upb dn dnb VDD VSS pfd
+xcp dn dnb up upb cp_en_buf loop_en_buf preset_buf IBIAS nbias cp vctrl VDD VSS cp
+
+* hold path
+xlbuf vctrl cp cp lbuf_en_buf nbias VDD VSS lbuf
+xlpf vctrl VSS lpf
+
+.ends

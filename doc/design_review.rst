@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan of aucuba-loop was reviewed before design work by reviewers who had no
+part in it. They worked concrete cases through the plan by hand and with short
+behavioural calculations, without circuit simulation. A second reading of the
+plan and the specification added three cases (R1 to R3). Each case that held is
+kept here with its fix and the test or run that covers it. "Later" names the
+part of the project that will carry the test once it is built; such parts are on
+the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Search windows of 32, 64 and 128 REF cycles counting DIV make one count
+       worth up to 2.4 band steps, so a trial band 30 to 50 MHz high can clear
+       B3 and leave the loop 50 to 76 MHz to pull, beyond the pump's reach.
+     - high
+     - Count VCO/4 periods over 64, 64, 64 and 128 REF cycles for B3 to B0,
+       then 256 cycles on each of the two bracketing bands, keeping the nearer.
+     - Later: logic bench cases with the target on every band boundary and
+       model_vctrl at every corner. The band search is not built yet.
+   * - 2
+     - VMID taken as 2/3 VDD moves with the supply, so the lock lands at 0.65
+       to 0.69 V at slow and 0.91 to 0.94 V at fast.
+     - high
+     - VMID = 10 x IBIAS into 4 kohm rppd in cp, with IBIAS of the
+       bandgap-over-rppd kind, so VMID is 0.8 V at every corner. Band step at
+       most 27 MHz.
+     - cp (PRESET path); the loop bench prints vctrl_v at each corner. Later:
+       model_vctrl and model_agree, and the crossings at 1.14 V and 1.26 V.
+   * - 3
+     - Gating the prescaler after the loop opens changes its input capacitance
+       by 0.8 to 3 fF, which a 3 to 5 fF tap passes on as 0.1 to 0.9 MHz of
+       carrier.
+     - high
+     - A tap of about 2 fF into an input stage ten times larger, so the tank
+       sees the change reduced by the square of the ratio.
+     - main_tt and main (carrier after opening); the presc deck prints the
+       tank-side capacitance with EN high and low (presc_dcin_af).
+   * - 4
+     - The pfet varactor gives a negative KVCO, so the conventional PFD-to-pump
+       wiring runs VCTRL to a rail. The FSK varactor's sign is likewise
+       unknown until measured.
+     - high
+     - KVCO is measured with its sign (kvco_mhz_v in the loop bench). The PFD
+       output raised by REF leading drives the pump's sink in aucuba_analog.
+       FSK is held at its bit-0 level while locking and the logic maps
+       TXD = 1 to the measured higher tone.
+     - lock_phase and lock_time at every corner; fsk_step, printed signed
+       (bit 1 minus bit 0).
+   * - 5
+     - At 0.9 V and 1.14 V the up path has 0.24 V for source, switch and loop
+       switch. A small loop switch drops 0.12 to 0.19 V at ss and 0 C, and a
+       thin-oxide dummy or the off switch's overlaps tunnel onto VCTRL.
+     - high
+     - Headroom split 0.12, 0.06 and 0.06 V, a transmission-gate loop switch of
+       at most 150 ohm whose N and P charges cancel at 0.8 V, no on thin-oxide
+       device on VCTRL, and the off switch's tunnelling in the hold budget.
+     - pump_mismatch through the switch at 0.7, 0.8 and 0.9 V at every corner
+       (1.14 V at slow); hold and hold_mismatch at fast.
+   * - 6
+     - With the PFD and divider free-running through the search the loop
+       closes at a random phase, and 4 of 18 starting phases take 1.07 to
+       1.29 us to lock.
+     - medium
+     - div8 held in reset until LOCK and released on a REF edge.
+     - lock_time and lock_phase at every corner, from the transistor loop.
+   * - 7
+     - Trapezoidal integration slows the tank by (wh)^2/12, 774 kHz at 4 ps,
+       and a small change of step between windows moves the simulated carrier
+       by the whole numerical share of the main row. The loop bench also
+       threatens its CPU budget.
+     - medium
+     - tools/freq.py corrects a record by its own steps on request and prints
+       the correction. The loop bench runs at a 4 ps maximum step and applies
+       only the difference of the corrections (see R1), and one run at half
+       the step shows the numerical error. Each long bench's CPU time is
+       recorded.
+     - tests/test_freq.py (ideal LC tank in ngspice at 2 ps and 4 ps); the
+       half-step run and the CPU minutes in the README.
+   * - 8
+     - With no enable, the VCO runs at about 2.2 mA in IDLE with VCTRL
+       floating, outside the band.
+     - medium
+     - VCO_EN from aucuba_cal, low in IDLE, through a low-resistance switch.
+     - vco_startup, measured from VCO_EN; the loop bench prints the IDLE
+       supply current (idle_ua).
+   * - R1
+     - Correcting the open record by its own steps adds a false slowing back
+       after the loop has already pulled the simulated tank to 2450 MHz, so a
+       perfect circuit would read about +193 kHz at 2 ps.
+     - high
+     - carrier_err_khz adds only the difference between the corrections of
+       the open record and of a locked record taken just before OPEN. Free
+       running VCO runs keep the full correction.
+     - benches/loop.py (step_shift_khz is printed); main_tt and main.
+   * - R2
+     - CP_EN switching just after a REF edge cuts a PFD pulse, leaving about
+       10 fC on the filter, and at LOCK the PFD can see DIV first.
+     - high
+     - CP_EN and DIV_RUN change on the falling edge of REF in aucuba_cal, and
+       div8 is released so that its first edge follows the next REF edge.
+     - tests/test_cal_cosim.py (edges of CP_EN and DIV_RUN); the loop bench
+       runs the same logic through d_cosim.
+   * - R3
+     - No cell held FSK at its bit-0 level while the loop locked, so a TXD
+       idling high would lock the bit-1 capacitance and put both tones 600 kHz
+       low.
+     - high
+     - aucuba_cal takes TXD and drives FSK, held at the bit-0 level until
+       TX_READY.
+     - tests/test_cal_cosim.py holds TXD high through calibration; the loop
+       bench holds TXD high through SETTLE and LOCK and prints fsk_held.

@@ -1,0 +1,127 @@
+import math
+import random
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+import freq
+from conftest import ROOT
+
+F0 = 2.45e9
+TOOL = [sys.executable, f"{ROOT}/tools/freq.py"]
+
+
+def write_record(path, times, values):
+    with open(path, "w") as handle:
+        for t, v in zip(times, values):
+            handle.write(f" {t:.15e}  {v:.12e} \n")
+    return str(path)
+
+
+def sine(cycles, frequency=F0, seed=1, phase=0.3):
+    rng = random.Random(seed)
+    span = cycles / frequency
+    times, t = [], 0.0
+    while t <= span:
+        times.append(t)
+        t += rng.uniform(1e-12, 5e-12)
+    values = [0.6 + 0.4 * math.sin(2 * math.pi * frequency * t + phase) for t in times]
+    return times, values
+
+
+def run_tool(*args):
+    return subprocess.run(TOOL + [str(a) for a in args], capture_output=True, text=True)
+
+
+def test_sine_with_uneven_steps(tmp_path):
+    path = write_record(tmp_path / "sine.txt", *sine(1200.3))
+    result = run_tool(path)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert abs(float(lines["freq_hz"]) / F0 - 1) < 1e-6
+    assert int(lines["cycles"]) >= 1000
+
+
+def test_square_wave(tmp_path):
+    period, edge = 1 / 153.125e6, 50e-12
+    times, values = [], []
+    for k in range(1050):
+        start = k * period
+        for offset, value in ((0, 0.0), (edge, 1.2), (period / 2, 1.2), (period / 2 + edge, 0.0)):
+            times.append(start + offset)
+            values.append(value)
+    result = freq.measure(write_record(tmp_path / "square.txt", times, values))
+    assert abs(result["freq_hz"] * period - 1) < 1e-9
+
+
+def test_factor_of_two_and_swapped_edge():
+    times, values = sine(1100, phase=-math.pi / 2)
+    crossings = freq.rising_crossings(times, values, 0.6)
+    # -cos(wt) rises through its mean at a quarter period and falls at three quarters
+    assert abs(crossings[0] * F0 - 0.25) < 1e-4
+    assert abs((crossings[1] - crossings[0]) * F0 - 1) < 1e-4
+    measured, _, _, _ = freq.frequency(times, values)
+    assert abs(measured / F0 - 1) < 1e-6
+
+
+def test_999_cycles_fail(tmp_path):
+    path = write_record(tmp_path / "short.txt", *sine(999.5))
+    result = run_tool(path)
+    assert result.returncode != 0
+    assert "1000" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", "0 0.1\n1e-12 zz\n", "0 0.1 0.2\n", "0 nan\n1e-12 0.1\n"])
+def test_bad_records_fail(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    result = run_tool(path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_tool(tmp_path / "absent.txt")
+    assert result.returncode != 0
+
+
+def test_truncated_record_fails(tmp_path):
+    times, values = sine(1200)
+    path = tmp_path / "cut.txt"
+    write_record(path, times, values)
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2] + " 1.0e-9")
+    assert run_tool(path).returncode != 0
+
+
+def test_trap_correction_of_uniform_steps():
+    step = 4e-12
+    times = [k * step for k in range(1000)]
+    slowing = freq.trap_correction(times, F0, times[0], times[-1])
+    assert abs(slowing / ((2 * math.pi * F0 * step) ** 2 / 12) - 1) < 1e-9
+
+
+@pytest.mark.parametrize("step", ["2p", "4p"])
+def test_ideal_lc_tank_in_ngspice(tmp_path, step):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    inductance, capacitance = 6e-9, 0.70363e-12
+    exact = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    deck = tmp_path / "tank.sp"
+    deck.write_text(
+        "ideal lc tank\n"
+        f"l1 a 0 {inductance}\n"
+        f"c1 a 0 {capacitance}\n"
+        ".ic v(a)=1\n"
+        f".tran {step} 450n 0 {step} uic\n"
+        ".control\nrun\nwrdata tank.txt v(a)\nquit\n.endc\n.end\n"
+    )
+    subprocess.run(["ngspice", "-b", "tank.sp"], cwd=tmp_path, capture_output=True, check=True)
+    raw = freq.measure(str(tmp_path / "tank.txt"))
+    corrected = freq.measure(str(tmp_path / "tank.txt"), correct=True)
+    # the raw record is slow by (w h)^2/12, 193 kHz at 2 ps and 774 kHz at 4 ps
+    assert exact - raw["freq_hz"] > 150e3
+    assert abs(corrected["freq_hz"] - exact) < 2e3

@@ -15,7 +15,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
-from freq import RecordError, measure, read_record, rising_crossings  # noqa: E402
+from freq import RecordError, carrier_offset, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
 from phase import lock_figures, phase_errors  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -32,17 +32,18 @@ VMID = 0.8
 KVCO_OFFSET = 0.06
 
 MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "4e-12"))
-BAND_STEP = 8e-12
-BAND_RECORD = 520e-9
-BAND_START = 40e-9
+BAND_STEP = 10e-12
+BAND_RECORD = 470e-9
+BAND_START = 30e-9
 
-# aucuba_cal_loop.vvp runs SETTLE for 23 REF cycles and LOCK for 77
+# aucuba_cal_loop.vvp: RST_N synchroniser, SETTLE, LOCK and the four OPEN steps, in REF cycles
 T_RESET = 20e-9
 REF_DELAY = 2e-9
-SETTLE_CYCLES = 23
+SYNC_CYCLES = 3
+SETTLE_CYCLES = 24
 LOCK_CYCLES = 77
 OPEN_CYCLES = 16
-WINDOW = 450e-9
+WINDOW = 420e-9
 GUARD = 30e-9
 
 CPU_SECONDS = 0.0
@@ -125,10 +126,12 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
     edge = 100e-12
     txd = pwl([(0, VDD), (t_txd_low, VDD), (t_txd_low + edge, 0), (t_txd_high, 0), (t_txd_high + edge, VDD)])
     rst = pwl([(0, 0), (T_RESET, 0), (T_RESET + edge, VDD)])
-    band_bits = "".join(f"vband{i} band{i} 0 dc {VDD if band >> i & 1 else 0}\n" for i in range(4))
-    controls = ["vco_en", "b0", "b1", "b2", "b3", "fsk", "preset", "cp_en", "loop_en", "lbuf_en", "div_en",
-                "div_run", "tx_ready", "cal_fail", "band0", "band1", "band2", "band3"]
-    analog_controls = controls[:12]
+    band_bits = "".join(f"vovr{i} ovr{i} 0 dc {VDD if band >> i & 1 else 0}\n" for i in range(4))
+    # vector order of aucuba_cal_cosim, most significant bit first
+    outputs = ["vco_en", "b3", "b2", "b1", "b0", "preset", "cp_en", "loop_en", "lbuf_en", "div_en", "div_run",
+               "fsk", "tx_ready", "cal_fail", "band3", "band2", "band1", "band0"]
+    analog_controls = ["vco_en", "b0", "b1", "b2", "b3", "fsk", "preset", "cp_en", "loop_en", "lbuf_en", "div_en",
+                       "div_run"]
     return ("aucuba-loop whole loop at one corner\n"
             + includes()
             + f".include {ROOT}/cells/aucuba_analog.spice\n"
@@ -143,13 +146,13 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             f"vtxd txd 0 {txd}\n"
             "vovr band_ovr_en 0 dc {vdd}\n"
             + band_bits
-            + "aadc [ref presc div rst_n band_ovr_en band3 band2 band1 band0 txd] "
+            + "aadc [ref presc div rst_n band_ovr_en ovr3 ovr2 ovr1 ovr0 txd] "
               "[d_ref d_presc d_div d_rst_n d_ovr_en d_ovr3 d_ovr2 d_ovr1 d_ovr0 d_txd] adc\n"
-            ".model adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)\n"
+            ".model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)\n"
             "acal [d_ref d_presc d_div d_rst_n d_ovr_en d_ovr3 d_ovr2 d_ovr1 d_ovr0 d_txd] ["
-            + " ".join(f"d_{c}" for c in controls) + "] cal\n"
-            f".model cal d_cosim simulation=\"ivlng\" sim_args=[\"{ROOT}/build/rtl/aucuba_cal_loop.vvp\"]\n"
-            "adac [" + " ".join(f"d_{c}" for c in controls) + "] [" + " ".join(controls) + "] dac\n"
+            + " ".join(f"d_{c}" for c in outputs) + "] cal\n"
+            f".model cal d_cosim simulation=\"ivlng\" delay=10p sim_args=[\"{ROOT}/build/rtl/aucuba_cal_loop.vvp\"]\n"
+            "adac [" + " ".join(f"d_{c}" for c in outputs) + "] [" + " ".join(outputs) + "] dac\n"
             ".model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)\n"
             + "".join(f"rsrc_{c} {c} {c}_pin 1k\n" for c in analog_controls)
             + f".ic v(xana.vctrl)={VMID} v(la_p)=0.9 v(la_n)=0.3\n"
@@ -171,30 +174,15 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             "quit\n.endc\n.end\n")
 
 
-def crossing(path, level, rising=True, after=0.0):
-    times, values = read_record(path)
-    for i in range(1, len(times)):
-        if times[i] <= after:
-            continue
-        a, b = values[i - 1], values[i]
-        if (rising and a < level <= b) or (not rising and a >= level > b):
-            return times[i - 1] + (level - a) / (b - a) * (times[i] - times[i - 1])
-    fail(f"no {'rising' if rising else 'falling'} crossing of {level} V in {os.path.basename(path)} after {after:.3e} s")
+def crossing(path, level, rising=True, after=None):
+    when = first_crossing(*read_record(path), level, rising, after)
+    if when is None:
+        fail(f"no {'rising' if rising else 'falling'} crossing of {level} V in {os.path.basename(path)}")
+    return when
 
 
 def average(path, start, stop):
-    times, values = read_record(path, start, stop)
-    area = sum(0.5 * (values[i] + values[i - 1]) * (times[i] - times[i - 1]) for i in range(1, len(times)))
-    return area / (times[-1] - times[0])
-
-
-def value_at(path, when):
-    times, values = read_record(path)
-    for i in range(1, len(times)):
-        if times[i] >= when:
-            share = (when - times[i - 1]) / (times[i] - times[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    fail(f"{os.path.basename(path)} ends before {when:.3e} s")
+    return mean_level(*read_record(path, start, stop))
 
 
 def main():
@@ -221,12 +209,11 @@ def main():
         fail(str(error))
     print(f"kvco_mhz_v = {(high - low) / (2 * KVCO_OFFSET) / 1e6:.2f}")
 
-    # timing of the run, from the logic's fixed cycle counts with margin
-    first_edge = REF_DELAY + T_REF * (int((T_RESET - REF_DELAY) / T_REF) + 1)
-    t_open = first_edge + T_REF * (SETTLE_CYCLES + LOCK_CYCLES + 4)
-    t_ready_late = t_open + T_REF * (OPEN_CYCLES + 8)
+    # timing of the run, from the logic's fixed cycle counts
+    t_open = T_RESET + T_REF * (SYNC_CYCLES + SETTLE_CYCLES + LOCK_CYCLES)
+    t_ready_expected = t_open + T_REF * (OPEN_CYCLES + 1)
     t_txd_low = t_open
-    t_txd_high = t_ready_late + GUARD + WINDOW
+    t_txd_high = t_ready_expected + GUARD + WINDOW + 5e-9
     t_stop = t_txd_high + GUARD + WINDOW
 
     folder = os.path.join(RUN, "loop")
@@ -242,8 +229,8 @@ def main():
         t_close = crossing(record("cp_en.txt"), level, rising=True)
         t_cp_off = crossing(record("cp_en.txt"), level, rising=False, after=t_close)
         t_ready = crossing(record("tx_ready.txt"), level, rising=True)
-        if t_ready + GUARD > t_txd_high - WINDOW:
-            fail(f"TX_READY rose at {t_ready * 1e9:.1f} ns, too late for the bit-0 window")
+        if t_ready > t_ready_expected:
+            fail(f"TX_READY rose at {t_ready * 1e9:.1f} ns, after the bit-0 window's start")
 
         ref = rising_crossings(*read_record(record("ref.txt")), level)
         div = rising_crossings(*read_record(record("div.txt")), level)
@@ -254,7 +241,7 @@ def main():
         bit1 = measure(record("tank.txt"), t_txd_high + GUARD, t_stop, correct=True)
 
         vctrl_lock = average(record("vctrl.txt"), t_cp_off - 10 * T_REF, t_cp_off)
-        vctrl_open = value_at(record("vctrl.txt"), t_stop)
+        vctrl_open = average(record("vctrl.txt"), t_stop - 10 * T_REF, t_stop)
         itx_ma = (average(record("supply.txt"), t_txd_high - WINDOW, t_txd_high)
                   + average(record("ibias.txt"), t_txd_high - WINDOW, t_txd_high)) * 1e3
         fsk_bit0 = average(record("fsk.txt"), t_txd_high - WINDOW, t_txd_high)
@@ -262,10 +249,8 @@ def main():
     except RecordError as error:
         fail(str(error))
 
-    # The loop locks the simulated tank, step error included, at 2450 MHz, so only the
-    # difference between the open and the locked records' corrections is added.
     step_shift = bit0["trap_correction_hz"] - locked["trap_correction_hz"]
-    carrier_offset = bit0["raw_freq_hz"] + step_shift - F_TARGET
+    offset = carrier_offset(locked, bit0, F_TARGET)
     fsk = bit1["freq_hz"] - bit0["freq_hz"]
 
     print(f"idle_ua = {idle_ua:.3f}")
@@ -280,8 +265,8 @@ def main():
     print(f"vctrl_drift_mv = {(vctrl_open - vctrl_lock) * 1e3:.3f}")
     print(f"locked_offset_khz = {(locked['raw_freq_hz'] - F_TARGET) / 1e3:.2f}")
     print(f"step_shift_khz = {step_shift / 1e3:.2f}")
-    print(f"carrier_offset_khz = {carrier_offset / 1e3:.2f}")
-    print(f"carrier_err_khz = {abs(carrier_offset) / 1e3:.2f}")
+    print(f"carrier_offset_khz = {offset / 1e3:.2f}")
+    print(f"carrier_err_khz = {abs(offset) / 1e3:.2f}")
     print(f"fsk_khz = {fsk / 1e3:.2f}")
     print(f"fsk_held = {int(all(abs(v - fsk_bit0) < 0.1 * VDD for v in fsk_settle))}")
     print(f"itx_ma = {itx_ma:.4f}")

@@ -18,151 +18,181 @@ C {iopin.sym} -400 400 0 0 {name=p11 lab=VCTRL}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=VDD}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2.8u w=17u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=bgate}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=bgate}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {ibias diode, long for matching and lbuf tail} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {up mirror input, 40 uA} 240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M3 l=1u w=412u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=upsrc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M24 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=bgate}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {lifts IBIAS by one vgs to bias m25} 240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {10.3x mpb: 400 uA at vdsat under 0.12 V, 3 % up for the vds difference} 540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M4 l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=upsrc}
+T {up mirror input, 37 uA, 2u long for output resistance} 540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M3 l=2u w=1024u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=upsrc}
+C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {up switch, under 60 mV at 400 uA} 840 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=dnsw}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {down switch} 1140 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M6 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=dnsw}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=CP_EN}
-C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=dnsrc}
+T {10.24x m2, centres the mismatch over 0.7 to 0.9 V and keeps 0.17 V at ss} 840 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1220 -30 0 0 {name=l19 sig_type=std_logic lab=upsrc}
+C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {up switch, 22 mV at ss and 0.9 V} 1140 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=dnsw}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {pump enable, down side} 1440 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M7 l=2.8u w=340u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l25 sig_type=std_logic lab=dnsrc}
-C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 20 330 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {down switch} 1440 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M6 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l25 sig_type=std_logic lab=dnsw}
+C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=CP_EN}
+C {lab_pin.sym} 20 330 0 0 {name=l27 sig_type=std_logic lab=dnsrc}
 C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {20x m1, area for 3 sigma under 3 %} -60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M8 l=2.8u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=leg}
-C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=IBIAS}
+T {pump enable, down side} -60 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M7 l=2.8u w=313u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=dnsrc}
+C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=bgate}
 C {lab_pin.sym} 320 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {2x m1, same area rule as m7} 240 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=CP_EN}
-C {lab_pin.sym} 620 330 0 0 {name=l35 sig_type=std_logic lab=leg}
+T {18.4x m1: 20x less the 8 % its higher vds adds} 240 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M8 l=2.8u w=31.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=leg}
+C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=bgate}
+C {lab_pin.sym} 620 330 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {pump enable, up side} 540 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 330 0 0 {name=l37 sig_type=std_logic lab=pgate}
+T {1.84x m1, same ratio as m7} 540 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 270 0 0 {name=l37 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 880 300 0 0 {name=l38 sig_type=std_logic lab=CP_EN}
-C {lab_pin.sym} 920 270 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 300 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {holds the up mirror off} 840 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M11 l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l41 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1180 300 0 0 {name=l42 sig_type=std_logic lab=LOOP_EN}
-C {lab_pin.sym} 1220 330 0 0 {name=l43 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 1220 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {half of m12: channel and overlap charge cancel at 0.8 V} 1140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M12 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 330 0 0 {name=l45 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1480 300 0 0 {name=l46 sig_type=std_logic lab=LOOP_ENB}
-C {lab_pin.sym} 1520 270 0 0 {name=l47 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 920 330 0 0 {name=l39 sig_type=std_logic lab=leg}
+C {lab_pin.sym} 920 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {pump enable, up side} 840 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 330 0 0 {name=l41 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1180 300 0 0 {name=l42 sig_type=std_logic lab=CP_EN}
+C {lab_pin.sym} 1220 270 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 300 0 0 {name=l44 sig_type=std_logic lab=VDD}
+T {holds the up mirror off} 1140 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 330 0 0 {name=l45 sig_type=std_logic lab=upsrc}
+C {lab_pin.sym} 1480 300 0 0 {name=l46 sig_type=std_logic lab=CP_EN}
+C {lab_pin.sym} 1520 270 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 300 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {loop switch p, 150 ohm at ss 0 C} 1440 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M13 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=LOOP_ENB}
-C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=LOOP_EN}
-C {lab_pin.sym} 20 570 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {edge matched to the LOOP_EN buffer} -60 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l53 sig_type=std_logic lab=LOOP_ENB}
-C {lab_pin.sym} 280 600 0 0 {name=l54 sig_type=std_logic lab=LOOP_EN}
-C {lab_pin.sym} 320 630 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M15 l=2.8u w=17u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l57 sig_type=std_logic lab=vleg}
-C {lab_pin.sym} 580 600 0 0 {name=l58 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 620 630 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 600 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {1x m1 for vmid} 540 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M16 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l61 sig_type=std_logic lab=vgate}
-C {lab_pin.sym} 880 600 0 0 {name=l62 sig_type=std_logic lab=PRESET}
-C {lab_pin.sym} 920 630 0 0 {name=l63 sig_type=std_logic lab=vleg}
+T {clamps upsrc while the m3 gate rises, else m3 overlap lifts it 80 mV over VDD and m4 leaks into CP} 1440 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M11 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=CP}
+C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 20 630 0 0 {name=l51 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {as wide as m12: its overlap charge cancels the p channel charge at 0.8 V} -60 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M12 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 630 0 0 {name=l53 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 280 600 0 0 {name=l54 sig_type=std_logic lab=pgate_sw}
+C {lab_pin.sym} 320 570 0 0 {name=l55 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 320 600 0 0 {name=l56 sig_type=std_logic lab=VDD}
+T {loop switch p, 150 ohm at ss 0 C} 240 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M13 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 0 {name=l57 sig_type=std_logic lab=LOOP_ENB}
+C {lab_pin.sym} 580 600 0 0 {name=l58 sig_type=std_logic lab=LOOP_EN}
+C {lab_pin.sym} 620 570 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 600 0 0 {name=l60 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 0 {name=l61 sig_type=std_logic lab=LOOP_ENB}
+C {lab_pin.sym} 880 600 0 0 {name=l62 sig_type=std_logic lab=LOOP_EN}
+C {lab_pin.sym} 920 630 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 600 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M17 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 0 {name=l65 sig_type=std_logic lab=vgate}
-C {lab_pin.sym} 1180 600 0 0 {name=l66 sig_type=std_logic lab=vgate}
-C {lab_pin.sym} 1220 570 0 0 {name=l67 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 600 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M18 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 0 {name=l69 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1480 600 0 0 {name=l70 sig_type=std_logic lab=vgate}
-C {lab_pin.sym} 1520 570 0 0 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 600 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {10 x ibias into rv} 1440 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l73 sig_type=std_logic lab=vgate}
-C {lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=PRESET}
-C {lab_pin.sym} 20 870 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 900 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {holds the vmid source off} -60 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M20 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 870 0 0 {name=l77 sig_type=std_logic lab=vbot}
-C {lab_pin.sym} 280 900 0 0 {name=l78 sig_type=std_logic lab=PRESET}
-C {lab_pin.sym} 320 930 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 900 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {a few ohm, counted in rv} 240 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=M21 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 930 0 0 {name=l81 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 580 900 0 0 {name=l82 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 620 870 0 0 {name=l83 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 620 900 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {half of m4, takes back its gate charge} 540 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M22 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 870 0 0 {name=l85 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 880 900 0 0 {name=l86 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 920 930 0 0 {name=l87 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 920 900 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {half of m5} 840 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=R1 w=1u l=16.12u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
-C {lab_pin.sym} 1200 870 0 0 {name=l89 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 1200 930 0 0 {name=l90 sig_type=std_logic lab=vbot}
-T {4 kohm with m20, same kind as the ibias reference} 1140 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 900 0 0 {name=R2 w=0.5u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
-C {lab_pin.sym} 1500 870 0 0 {name=l91 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1500 930 0 0 {name=l92 sig_type=std_logic lab=NBIAS}
-T {keeps pump gate kicks off the lbuf tail} 1440 960 0 0 0.2 0.2 {}
-C {capa.sym} 0 1200 0 0 {name=Cwire_CP m=1 value=20f}
-C {lab_pin.sym} 0 1170 0 0 {name=l93 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 0 1230 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {wire load estimate} -60 1260 0 0 0.2 0.2 {}
-C {capa.sym} 300 1200 0 0 {name=Cwire_VCTRL m=1 value=10f}
-C {lab_pin.sym} 300 1170 0 0 {name=l95 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 300 1230 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {wire load estimate} 240 1260 0 0 0.2 0.2 {}
-C {capa.sym} 600 1200 0 0 {name=Cwire_LOOP_ENB m=1 value=5f}
-C {lab_pin.sym} 600 1170 0 0 {name=l97 sig_type=std_logic lab=LOOP_ENB}
-C {lab_pin.sym} 600 1230 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {wire load estimate} 540 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R3 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {lab_pin.sym} 1200 570 0 0 {name=l65 sig_type=std_logic lab=LOOP_EN}
+C {lab_pin.sym} 1200 630 0 0 {name=l66 sig_type=std_logic lab=ngate}
+T {10 kohm, about 0.3 ns edge on the n gate} 1140 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=R4 w=0.5u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {lab_pin.sym} 1500 570 0 0 {name=l67 sig_type=std_logic lab=LOOP_ENB}
+C {lab_pin.sym} 1500 630 0 0 {name=l68 sig_type=std_logic lab=pgate_sw}
+T {12 kohm, p edge matched to the n edge so their charges cancel in time} 1440 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M15 l=2.8u w=17u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l69 sig_type=std_logic lab=vleg}
+C {lab_pin.sym} -20 900 0 0 {name=l70 sig_type=std_logic lab=bgate}
+C {lab_pin.sym} 20 930 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 900 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {1x m1 for vmid} -60 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=M25 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 870 0 0 {name=l73 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 280 900 0 0 {name=l74 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 320 930 0 0 {name=l75 sig_type=std_logic lab=vleg}
+C {lab_pin.sym} 320 900 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {copy of m24, holds m15 drain at the m1 vgs} 240 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M16 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l77 sig_type=std_logic lab=vgate}
+C {lab_pin.sym} 580 900 0 0 {name=l78 sig_type=std_logic lab=PRESET}
+C {lab_pin.sym} 620 930 0 0 {name=l79 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 620 900 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=M17 l=4u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 930 0 0 {name=l81 sig_type=std_logic lab=vgate}
+C {lab_pin.sym} 880 900 0 0 {name=l82 sig_type=std_logic lab=vgate}
+C {lab_pin.sym} 920 870 0 0 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 900 0 0 {name=l84 sig_type=std_logic lab=VDD}
+T {4u fingers as m18, 4u long for its vds change} 840 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M18 l=4u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 0 {name=l85 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 1180 900 0 0 {name=l86 sig_type=std_logic lab=vgate}
+C {lab_pin.sym} 1220 870 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 900 0 0 {name=l88 sig_type=std_logic lab=VDD}
+T {10 x ibias into rv, 4u fingers as m17} 1140 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=M19 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 0 {name=l89 sig_type=std_logic lab=vgate}
+C {lab_pin.sym} 1480 900 0 0 {name=l90 sig_type=std_logic lab=PRESET}
+C {lab_pin.sym} 1520 870 0 0 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 900 0 0 {name=l92 sig_type=std_logic lab=VDD}
+T {stops m18 within a few ns of PRESET falling} 1440 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M20 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l93 sig_type=std_logic lab=vbot}
+C {lab_pin.sym} -20 1200 0 0 {name=l94 sig_type=std_logic lab=preset_slow}
+C {lab_pin.sym} 20 1230 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1200 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {a few ohm, counted in rv} -60 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R6 w=0.5u l=140u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {lab_pin.sym} 300 1170 0 0 {name=l97 sig_type=std_logic lab=PRESET}
+C {lab_pin.sym} 300 1230 0 0 {name=l98 sig_type=std_logic lab=preset_slow}
+T {72 kohm, lets r1 go as m18 stops: earlier leaves m18 current on VCTRL, later drains it through r1} 240 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M21 l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1230 0 0 {name=l99 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 580 1200 0 0 {name=l100 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 620 1170 0 0 {name=l101 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 620 1200 0 0 {name=l102 sig_type=std_logic lab=VDD}
+T {half of m4, takes back its gate charge} 540 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=M22 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 0 {name=l103 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 880 1200 0 0 {name=l104 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 920 1230 0 0 {name=l105 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 920 1200 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {half of m5} 840 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R1 w=1u l=15.35u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {lab_pin.sym} 1200 1170 0 0 {name=l107 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 1200 1230 0 0 {name=l108 sig_type=std_logic lab=vbot}
+T {4 kohm with m20, same kind as the ibias reference} 1140 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1200 0 0 {name=R2 w=0.5u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {lab_pin.sym} 1500 1170 0 0 {name=l109 sig_type=std_logic lab=bgate}
+C {lab_pin.sym} 1500 1230 0 0 {name=l110 sig_type=std_logic lab=NBIAS}
+T {keeps pump gate kicks off the lbuf tail} 1440 1260 0 0 0.2 0.2 {}
+C {capa.sym} 0 1500 0 0 {name=Cwire_CP m=1 value=20f}
+C {lab_pin.sym} 0 1470 0 0 {name=l111 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 0 1530 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {wire load estimate} -60 1560 0 0 0.2 0.2 {}
+C {capa.sym} 300 1500 0 0 {name=Cwire_VCTRL m=1 value=10f}
+C {lab_pin.sym} 300 1470 0 0 {name=l113 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 300 1530 0 0 {name=l114 sig_type=std_logic lab=VSS}
+T {wire load estimate} 240 1560 0 0 0.2 0.2 {}
+C {capa.sym} 600 1500 0 0 {name=Cwire_LOOP_ENB m=1 value=5f}
+C {lab_pin.sym} 600 1470 0 0 {name=l115 sig_type=std_logic lab=LOOP_ENB}
+C {lab_pin.sym} 600 1530 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {wire load estimate} 540 1560 0 0 0.2 0.2 {}

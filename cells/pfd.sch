@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=up_n1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {stack with the clock pmos, so a stays low after reset} -60 50 0 0 0.2 0.2 {}
+T {series with the clock pmos, so a stays low after reset} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mup_pre2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=up_a}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=REF}
@@ -29,6 +29,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=up_a}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {1u clear and 2u hold end the reset fast} 540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mup_hold l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=up_a}
@@ -65,13 +66,13 @@ C {lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} 920 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {pump switch gates, a few fF} 840 250 0 0 0.2 0.2 {}
+T {2x, drives the pump switch gates (a few fF)} 840 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mup_tgn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l41 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {pass gate as long as the outb inverter, so out and outb switch together} 1140 250 0 0 0.2 0.2 {}
+T {weak pass gate, delay matched to the outb inverter} 1140 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=Mup_tgp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=VSS}
@@ -142,7 +143,7 @@ C {lab_pin.sym} 20 830 0 0 {name=l97 sig_type=std_logic lab=rst_m}
 C {lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 20 770 0 0 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 800 0 0 {name=l100 sig_type=std_logic lab=VDD}
-T {long series pmos set the reset pulse width (l = 0.13u)} -60 850 0 0 0.2 0.2 {}
+T {oai from the b nodes, about 200 ps reset pulse at tt} -60 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=Mrst_dnb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 830 0 0 {name=l101 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 280 800 0 0 {name=l102 sig_type=std_logic lab=dn_b}

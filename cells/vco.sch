@@ -15,24 +15,24 @@ C {ipin.sym} -300 280 0 0 {name=p8 lab=FSK}
 C {ipin.sym} -300 320 0 0 {name=p9 lab=VCO_EN}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=LA_P}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=LA_N}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {pmos twice the nmos width, so the tank sits near vdd/2} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP2 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MP2 l=0.13u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 30 0 0 {name=l5 sig_type=std_logic lab=LA_N}
 C {lab_pin.sym} 240 0 0 1 {name=l6 sig_type=std_logic lab=LA_P}
 C {lab_pin.sym} 280 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN1 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=LA_P}
 C {lab_pin.sym} 500 0 0 1 {name=l10 sig_type=std_logic lab=LA_N}
 C {lab_pin.sym} 540 30 0 0 {name=l11 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {sized for 1.7 mA and 1 V differential swing} 480 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {30 um, so that band 15 still starts at ss, 1.14 V, 0 C; about 2 mA at tt} 480 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=LA_N}
 C {lab_pin.sym} 760 0 0 1 {name=l14 sig_type=std_logic lab=LA_P}
 C {lab_pin.sym} 800 30 0 0 {name=l15 sig_type=std_logic lab=TAIL}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1060 750 0 0 {name=l81 sig_type=std_logic lab=BP3}
 C {lab_pin.sym} 1020 780 0 1 {name=l82 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 1060 810 0 0 {name=l83 sig_type=std_logic lab=BN3}
 C {lab_pin.sym} 1060 780 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CFIX model=cap_cmim w=15.56u l=15.56u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CFIX model=cap_cmim w=14.12u l=14.12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 0 {name=l85 sig_type=std_logic lab=LA_P}
 C {lab_pin.sym} 1300 810 0 0 {name=l86 sig_type=std_logic lab=LA_N}
 T {trims the tank so that 2450 MHz falls on band 7} 1260 830 0 0 0.2 0.2 {}

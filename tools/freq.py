@@ -64,11 +64,34 @@ def rising_crossings(times, values, level):
     return crossings
 
 
+def first_crossing(times, values, level, rising=True, after=None):
+    """Time of the first crossing of `level` in the given direction after `after`, or None."""
+    for i in range(1, len(times)):
+        if after is not None and times[i] <= after:
+            continue
+        below, above = (values[i - 1], values[i]) if rising else (values[i], values[i - 1])
+        if below < level <= above:
+            share = (level - values[i - 1]) / (values[i] - values[i - 1])
+            return times[i - 1] + share * (times[i] - times[i - 1])
+    return None
+
+
 def mean_level(times, values):
+    """Time average of a record, by the trapezoidal rule over its own steps."""
     area = 0.0
     for i in range(1, len(times)):
         area += 0.5 * (values[i] + values[i - 1]) * (times[i] - times[i - 1])
     return area / (times[-1] - times[0])
+
+
+def carrier_offset(locked, opened, target):
+    """Open-loop carrier from the target, numerical slowing removed.
+
+    The loop pulls the simulated tank, step error included, to the target, so
+    only the difference between the open and the locked records' corrections
+    is added to the open record's raw frequency.
+    """
+    return opened["raw_freq_hz"] + opened["trap_correction_hz"] - locked["trap_correction_hz"] - target
 
 
 def frequency(times, values, min_cycles=MIN_CYCLES):

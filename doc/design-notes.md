@@ -1,0 +1,81 @@
+# Design notes
+
+Failures met while designing aucuba-loop, each with its cause and fix. Figures
+come from schematic runs unless a note says otherwise.
+
+## cp, lbuf and lpf
+
+- The rppd symbol's default body (sub!) became a floating node inside the
+  subcircuit, so the operating point silently fell back to a transient one.
+  Every rppd body is now tied to VSS.
+- xschem exits with code 10 when a port is left unconnected, which stopped
+  make. UP and DNB now drive half-size dummy switches on CP, and NBIAS is taken
+  from the IBIAS node through an rppd.
+- Parameters in braces are not expanded inside a .control block, so a deck
+  failed with "TSTOP invalid". The .tran and .meas lines of the decks are
+  plain dot lines.
+- The loop switch with equal N and P widths (30 um each) injected -13 fC net
+  into VCTRL when it opened. Halving the NMOS to 15 um brought the net charge
+  to about +1 fC at 0.8 V.
+- A thin-oxide lbuf input pair large enough for a 10 mV offset leaked 4.9 pA
+  through its gates at ff and 70 C, the whole input share of the hold budget.
+  The pair is thick oxide (sg13_hv_nmos), which leaks about 2e-18 A.
+- The first hold runs showed a doublet of about 3 mV for 20 to 40 ns on VCTRL
+  as the switch opened and as lbuf turned on, although the net step was only
+  -0.26 mV at tt. The transmission gate's N and P edges were not aligned and
+  lbuf's tail node fell from 450 to 154 mV at enable, coupling through the
+  input pair's gates.
+
+## pfd, div8 and aucuba_cal
+
+- The first PFD had an 890 ps reset pulse, because the reset gate's pull-up
+  was a long (l = 0.5 um) series PMOS pair hanging on UPB. The gate now takes
+  the flip-flops' internal nodes, with minimum-length 1 um PMOS, a 1 um clear
+  NMOS and a 2 um hold PMOS, and the pulse is 202 ps at tt.
+- UP and UPB were 21 to 35 ps apart because the UPB inverter also carried the
+  reset gate. With the reset gate moved to the internal nodes, a 2x UPB
+  inverter and a weak pass gate on UP, the skew is under 4 ps.
+- An internal net named up was shorted to the port UP, because SPICE names
+  ignore case. Internal nets are named up_q and dn_q.
+- d_cosim gave all-zero outputs when sim_args named the compiled file without
+  its .vvp suffix. Icarus printed "Unable to open input file" and nothing else
+  failed. The bench names the whole file by its absolute path, and the
+  co-simulation test fails on that message.
+- adc_bridge and d_cosim each add 1 ns by default, which put every control
+  2.08 ns after the REF edge it was timed from. Both are set to 10 ps.
+- Hand runs picked up another kit's OSDI files from the machine's PDK
+  variable. The Makefile exports PDK=ihp-sg13g2 and the loop bench writes its
+  own .spiceinit with absolute paths.
+- The loop switch's N edge came first (about -2 mV on VCTRL) and its P edge
+  followed (about +4 mV), so the two charges landed at different times on C2.
+  Slowing the N edge alone made it worse, because the P charge then came
+  first. The NMOS is now as wide as the PMOS, so its overlap charge cancels
+  the P channel charge at 0.8 V, and rppd gate resistors (R3, R4) make the two
+  gate edges overlap. The hold droop fell to 0.81 mV at tt and 0.95 mV at fast.
+- Enabling lbuf by a foot switch dropped its tail node by 300 mV and pulled
+  charge from VCTRL through the input gate (-2.2 mV). The tail is now always
+  biased and EN switches the output (M6), which keeps the input device's
+  operating point fixed and the kick under 0.25 mV. lbuf therefore draws its
+  5 uA tail in every mode.
+- When CP_EN fell, the up source's gate rose and its overlap lifted the up
+  switch's source 84 mV above VDD, so the up switch leaked about 30 fC into CP
+  while the hold window opened. A PMOS clamp (M23) holds that node at VDD
+  while the pump is off.
+
+## vco and presc
+
+- The first cross-coupled pair (6 um NMOS, 12 um PMOS) did not start and drew
+  only 0.26 mA. It was widened to 20 um and 40 um.
+- The kit's MOS w is the total width, not the width of a finger. The first
+  varactor was 10 um^2 and gave -12 MHz/V, and the bank switches did not scale
+  with ng. Both now scale w.
+- The band bank's switch nodes floated up, because the tank swing is
+  rectified by the junctions, so the on switches lost gate drive and band 15
+  died. Each switch node has a 20 um rppd to VSS.
+- With three inverter stages the TSPC dividers got too small a clock swing at
+  slow and 2.3 GHz. A fourth stage was added.
+- A 2.5 um / 5 um prescaler input moved the tank by 301 aF when gated (about
+  260 kHz of carrier), because its Miller term makes the input about 65 fF on
+  and 11 fF off. A smaller input behind a 15 fF cap_cmim gives -14 aF.
+- In a ngspice .control block, < is taken as a redirection, so the decks use
+  lt. A single-point AC result is a scalar and cannot be indexed.

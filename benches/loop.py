@@ -156,6 +156,9 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             ".model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)\n"
             + "".join(f"rsrc_{c} {c} {c}_pin 1k\n" for c in analog_controls)
             + f".ic v(xana.vctrl)={VMID} v(la_p)=0.9 v(la_n)=0.3\n"
+            # the varactors carry milliamps of tank current into VCTRL, and at the default
+            # reltol the Newton tolerance alone drifted the held VCTRL by about 2 mV/us
+            ".option reltol=1e-5\n"
             f".tran {MAX_STEP} {t_stop} 0 {MAX_STEP}\n"
             ".save v(la_p) v(la_n) v(xana.ref_buf) v(xana.div_out) v(xana.vctrl) v(xana.cp_en_buf) v(tx_ready) "
             "v(xana.loop_en_buf) v(fsk) v(cal_fail) i(v.xsupply.vsup) i(vibias)\n"

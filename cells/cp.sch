@@ -29,18 +29,18 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=bgate}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {lifts IBIAS by one vgs to bias m25} 240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=1.5u w=75u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {up mirror input, 37 uA, 2u long for output resistance} 540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M3 l=2u w=1024u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up mirror input, 37 uA, 1.5u long for output resistance} 540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M3 l=1.5u w=769u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=upsrc}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {10.24x m2, centres the mismatch over 0.7 to 0.9 V and keeps 0.17 V at ss} 840 60 0 0 0.2 0.2 {}
+T {10.25x m2 centres the mismatch over 0.7 to 0.9 V, and a longer pair settles past 100 ns after CP_EN} 840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=UPB}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=dnsrc}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=bgate}
 C {lab_pin.sym} 320 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {18.4x m1: 20x less the 8 % its higher vds adds} 240 360 0 0 0.2 0.2 {}
+T {18.4x m1, 20x less the 8 % its higher vds adds} 240 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M8 l=2.8u w=31.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=leg}
 C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=bgate}
@@ -141,13 +141,13 @@ C {lab_pin.sym} 920 930 0 0 {name=l81 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 880 900 0 0 {name=l82 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 920 870 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 900 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {4u fingers as m18, 4u long for its vds change} 840 960 0 0 0.2 0.2 {}
+T {4u fingers as in m18, 4u long against their vds difference} 840 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M18 l=4u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=l85 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1180 900 0 0 {name=l86 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 1220 870 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 900 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {10 x ibias into rv, 4u fingers as m17} 1140 960 0 0 0.2 0.2 {}
+T {10x ibias into r1} 1140 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=M19 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 930 0 0 {name=l89 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 1480 900 0 0 {name=l90 sig_type=std_logic lab=PRESET}
@@ -159,11 +159,11 @@ C {lab_pin.sym} 20 1170 0 0 {name=l93 sig_type=std_logic lab=vbot}
 C {lab_pin.sym} -20 1200 0 0 {name=l94 sig_type=std_logic lab=preset_slow}
 C {lab_pin.sym} 20 1230 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {a few ohm, counted in rv} -60 1260 0 0 0.2 0.2 {}
+T {a few ohm, counted in r1} -60 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R6 w=0.5u l=140u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
 C {lab_pin.sym} 300 1170 0 0 {name=l97 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 300 1230 0 0 {name=l98 sig_type=std_logic lab=preset_slow}
-T {72 kohm, lets r1 go as m18 stops: earlier leaves m18 current on VCTRL, later drains it through r1} 240 1260 0 0 0.2 0.2 {}
+T {72 kohm lets r1 go as m18 stops, since an earlier release leaves m18 current on VCTRL and a later one drains VCTRL through r1} 240 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M21 l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l99 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 580 1200 0 0 {name=l100 sig_type=std_logic lab=UP}

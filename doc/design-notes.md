@@ -25,6 +25,26 @@ come from schematic runs unless a note says otherwise.
   -0.26 mV at tt. The transmission gate's N and P edges were not aligned and
   lbuf's tail node fell from 450 to 154 mV at enable, coupling through the
   input pair's gates.
+- VMID was 35 mV low at slow, because the 10x mirror's reference device sat
+  at the PMOS diode's gate voltage, not at the IBIAS diode's. A diode stacked
+  on the IBIAS pin (M24) and a cascode (M25) now set its drain. The IBIAS pin
+  therefore sits at about 0.66 V at tt and 0.75 V at slow.
+- The 10x PMOS mirror gave 9.3x, because its two devices had different finger
+  widths (4 um and 10 um) and very different drain voltages. Both now have
+  4 um fingers and are 4 um long.
+- The larger mirror raised the kick on VCTRL when PRESET fell to +56 mV,
+  because the VMID resistor was released while the mirror still conducted and
+  its 200 uA went into the filter. A wider M19 turns the mirror off faster,
+  and R6 delays the release, which leaves +1.7 mV at tt. Too long a delay
+  (R6 at 400 um) drained VCTRL through the resistor instead (-32 mV).
+- The pump was -6.2 % at slow and VCTRL = 0.9 V, from the output conductance
+  of the 1 um long up source and a current 9 % high. The up mirror is 1.5 um
+  long and the pump runs at about 394 uA at tt. A 2 um length centred the
+  mismatch better but settled 5 times slower after CP_EN.
+- VMID still misses 0.8 V +- 10 mV by 2 to 3 mV at slow and fast, because the
+  bench's IBIAS follows rsh_rppd with no temperature term while the rppd in
+  cp rises about 220 ppm/K. With a reference that tracks the rppd, the same
+  cp gives 803.3, 794.6 and 810.1 mV (hand runs).
 
 ## pfd, div8 and aucuba_cal
 
@@ -79,3 +99,32 @@ come from schematic runs unless a note says otherwise.
   and 11 fF off. A smaller input behind a 15 fF cap_cmim gives -14 aF.
 - In a ngspice .control block, < is taken as a redirection, so the decks use
   lt. A single-point AC result is a scalar and cannot be indexed.
+- The VCO did not start on any band at slow without an initial kick, because
+  Vtn + |Vtp| is close to 1.14 V at ss and 0 C and the pair's start-up bias
+  was only 0.23 mA. The pair is 1.5 times wider (30 um NMOS, 60 um PMOS) and
+  the fixed tank capacitor was trimmed back to put 2450 MHz on band 7. A tail
+  resistor to hold the typical current was tried and rejected, because it
+  left band 15 barely starting at slow. Wider band switches did not help,
+  since band 15's extra loss is the antenna's, not the switches'.
+- The self-biased prescaler input sat near threshold at ss and 0 C, with a
+  gain of 0.26 at 2.3 GHz on its 0.1 V input, and did not divide. The tap is
+  larger (about 6 fF), the swamp capacitors are gone and the input inverters
+  are three times wider. Two MOS capacitors driven from EN cancel the input's
+  change of capacitance when it is gated at tt (+4 aF). Narrow cancelling
+  capacitors (0.3 to 1 um) made the change larger; only 3 um and wider ones
+  cancel it.
+
+## Loop bench
+
+- The first whole-loop run at tt (4 ps step, default reltol) locked on band 7
+  with a phase error of 48.8 ps and a lock time of 0.96 us, but VCTRL rose
+  about 0.6 mV/us after the loop opened, 150 kHz/us of carrier. The VCO alone
+  on a floating 35 pF VCTRL showed the same rise, which fell from 2.5 mV/us to
+  0.46 mV/us at reltol = 1e-4 and to 0.04 mV/us at 1e-5, while the step size
+  moved it without order. The cause is numerical: the main varactors carry
+  milliamps of tank current into VCTRL, and at the default reltol a Newton
+  solution may leave VCTRL 0.8 mV off at each step. The loop bench runs at
+  reltol = 1e-5, which costs about 12 % more time.
+- The same run showed a static phase offset of -47 ps (DIV leading), far above
+  the 25 ps budget, and a VCTRL step of -0.94 mV when CP_EN fell with the loop
+  switch still closed, which alone moves the carrier by about 230 kHz.

@@ -13,6 +13,7 @@ LOOP_MAX_STEP (s) overrides the maximum time step, for the half-step run.
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from freq import RecordError, carrier_offset, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
@@ -31,7 +32,8 @@ F_TARGET = 32 * F_REF
 VMID = 0.8
 KVCO_OFFSET = 0.06
 
-MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "4e-12"))
+MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "5e-12"))
+WORKERS = 4
 BAND_STEP = 10e-12
 BAND_RECORD = 470e-9
 BAND_START = 30e-9
@@ -46,9 +48,6 @@ OPEN_CYCLES = 16
 WINDOW = 420e-9
 GUARD = 30e-9
 
-CPU_SECONDS = 0.0
-
-
 def fail(message):
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
@@ -62,15 +61,11 @@ def spiceinit(folder):
 
 
 def ngspice(folder, deck_name, text):
-    global CPU_SECONDS
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
     with open(os.path.join(folder, deck_name), "w") as handle:
         handle.write(text)
-    before = os.times()
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
-    after = os.times()
-    CPU_SECONDS += (after.children_user - before.children_user) + (after.children_system - before.children_system)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, deck_name + ".log"), "w") as handle:
         handle.write(log)
@@ -157,8 +152,10 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             + "".join(f"rsrc_{c} {c} {c}_pin 1k\n" for c in analog_controls)
             + f".ic v(xana.vctrl)={VMID} v(la_p)=0.9 v(la_n)=0.3\n"
             # the varactors carry milliamps of tank current into VCTRL, and at the default
-            # reltol the Newton tolerance alone drifted the held VCTRL by about 2 mV/us
-            ".option reltol=1e-5\n"
+            # reltol the Newton tolerance alone drifted the held VCTRL by about 2 mV/us;
+            # the 1 Tohm shunts (0.8 pA on VCTRL) let the slow operating point converge at 1e-5
+            # XSPICE devices cut trtol to 1, which with reltol=1e-5 tripled the timepoints
+            ".option reltol=1e-5 rshunt=1e12 xtrtol=7\n"
             f".tran {MAX_STEP} {t_stop} 0 {MAX_STEP}\n"
             ".save v(la_p) v(la_n) v(xana.ref_buf) v(xana.div_out) v(xana.vctrl) v(xana.cp_en_buf) v(tx_ready) "
             "v(xana.loop_en_buf) v(fsk) v(cal_fail) i(v.xsupply.vsup) i(vibias)\n"
@@ -196,8 +193,10 @@ def main():
     if not os.path.exists(vvp):
         fail(f"{vvp} is missing: run make rtl")
 
+    # the VCO runs are independent, so up to four run side by side, each in its own folder
     try:
-        bands = [vco_frequency(band, VMID, f"band{band:02d}") for band in range(16)]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            bands = list(pool.map(lambda band: vco_frequency(band, VMID, f"band{band:02d}"), range(16)))
     except RecordError as error:
         fail(str(error))
     for band, freq_hz in enumerate(bands):
@@ -206,8 +205,9 @@ def main():
     print(f"band = {band}")
 
     try:
-        low = vco_frequency(band, VMID - KVCO_OFFSET, "kvco_low")
-        high = vco_frequency(band, VMID + KVCO_OFFSET, "kvco_high")
+        with ThreadPoolExecutor(2) as pool:
+            low, high = pool.map(lambda pair: vco_frequency(band, *pair),
+                                 [(VMID - KVCO_OFFSET, "kvco_low"), (VMID + KVCO_OFFSET, "kvco_high")])
     except RecordError as error:
         fail(str(error))
     print(f"kvco_mhz_v = {(high - low) / (2 * KVCO_OFFSET) / 1e6:.2f}")
@@ -274,7 +274,8 @@ def main():
     print(f"fsk_held = {int(all(abs(v - fsk_bit0) < 0.1 * VDD for v in fsk_settle))}")
     print(f"itx_ma = {itx_ma:.4f}")
     print(f"max_step_ps = {MAX_STEP * 1e12:.2f}")
-    print(f"cpu_min = {CPU_SECONDS / 60:.2f}")
+    children = os.times()
+    print(f"cpu_min = {(children.children_user + children.children_system) / 60:.2f}")
 
 
 if __name__ == "__main__":

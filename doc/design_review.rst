@@ -80,12 +80,12 @@ the pending list (signoff/pending).
        threatens its CPU budget.
      - medium
      - tools/freq.py corrects a record by its own steps on request and prints
-       the correction. The loop bench runs at a 4 ps maximum step and applies
-       only the difference of the corrections (see R1), and one run at half
-       the step shows the numerical error. Each long bench's CPU time is
+       the correction. The loop bench runs at a 5 ps maximum step and applies
+       only the difference of the corrections (see R1). One run at half the
+       step is to show the numerical error. Each long bench's CPU time is
        recorded.
      - tests/test_freq.py (ideal LC tank in ngspice at 2 ps and 4 ps); the
-       half-step run and the CPU minutes in the README.
+       CPU minutes in the README. The half-step run is not made yet.
    * - 8
      - With no enable, the VCO runs at about 2.2 mA in IDLE with VCTRL
        floating, outside the band.
@@ -119,3 +119,48 @@ the pending list (signoff/pending).
        TX_READY.
      - tests/test_cal_cosim.py holds TXD high through calibration; the loop
        bench holds TXD high through SETTLE and LOCK and prints fsk_held.
+
+Changes to the plan made in design
+----------------------------------
+
+These changes were made while the cells were designed and have not been
+reviewed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Block
+     - Change
+     - Reason
+   * - lbuf
+     - The tail is always biased and EN switches the output onto CP through a
+       PMOS, instead of gating the tail.
+     - Gating the tail stepped the input device's source by 300 mV and kicked
+       VCTRL by -2.2 mV through its gate. lbuf now draws its 5 uA tail in
+       every mode.
+   * - presc
+     - The input is a resistor-loaded NMOS stage behind a 2 um by 2 um MIM tap,
+       AC-coupled into the self-biased inverter chain, with EN-gated MOS
+       capacitors that cancel its change of capacitance when gated.
+     - A self-biased CMOS input behind the planned 2 fF tap did not divide at
+       slow, and with a larger tap its change of capacitance followed the
+       corner (-546 aF at slow).
+   * - cp
+     - The IBIAS pin carries a stacked diode, so it sits at about 0.66 V at tt
+       and 0.75 V at slow.
+     - It sets the drain of the VMID mirror's reference, which held VMID
+       within 12 mV of 0.8 V over corners instead of 35 mV.
+   * - loop bench
+     - The maximum step is 5 ps instead of 2 ps, with reltol = 1e-5.
+     - The loop bench costs about 3 to 4 ms of CPU a timepoint with about 270
+       transistors, so 2 ps would be about 70 minutes a corner against a 30
+       CPU-minute budget. The carrier figure removes the step error by the
+       difference of the corrections. The run at half the step has not been
+       made yet (see signoff/pending).
+   * - vco bank
+     - The band steps run from 28.3 MHz (band 0) to 18.6 MHz (band 15) and
+       cover -7.0 % to +7.5 % about 2450 MHz at tt.
+     - With a binary bank each step scales with the cube of the frequency, so
+       steps of at most 27 MHz cannot reach +-8.5 %. 2450 MHz lies inside
+       bands 0 to 15 at tt, slow and fast.

@@ -45,6 +45,21 @@ come from schematic runs unless a note says otherwise.
   bench's IBIAS follows rsh_rppd with no temperature term while the rppd in
   cp rises about 220 ppm/K. With a reference that tracks the rppd, the same
   cp gives 803.3, 794.6 and 810.1 mV (hand runs).
+- The self-biased CMOS input, with its cancelling capacitors sized at tt,
+  still changed the tank by -546 aF at slow and +368 aF at fast when gated,
+  because its Miller term follows the inverter gain (336 to 1610 aF before
+  cancellation across corners). The input is now a resistor-loaded NMOS stage
+  (225 to 325 aF before cancellation), AC-coupled into the self-biased
+  inverter chain, with EN-gated NMOS capacitors that cancel it: presc_dcin_af
+  reads +58.5, -31.8 and +11.4 aF at tt, slow and fast.
+- With that input and two inverters the prescaler miscounted at slow and
+  3 GHz (divide by 6 to 7). A third inverter restores full clock swing. Taps
+  of 1.4 and 1.6 um (instead of 2 um) reduced the change but stopped the
+  division at slow and 3 GHz.
+- A large-signal check, both inputs driven by the full tank swing and the
+  2.45 GHz component of the input current taken, shows the IN_N side still
+  changing by -80 aF at slow and +65 aF at fast. The presc deck drives IN_P
+  alone with a small signal about the self-bias point and does not see it.
 
 ## pfd, div8 and aucuba_cal
 
@@ -128,3 +143,14 @@ come from schematic runs unless a note says otherwise.
 - The same run showed a static phase offset of -47 ps (DIV leading), far above
   the 25 ps budget, and a VCTRL step of -0.94 mV when CP_EN fell with the loop
   switch still closed, which alone moves the carrier by about 230 kHz.
+- With reltol = 1e-5 the whole loop took over 90 minutes a corner and hit
+  the bench's time limit. XSPICE devices cut trtol to 1, which with the
+  tighter reltol made the truncation-error control three times stricter than
+  at the default reltol. Setting xtrtol = 7 keeps the usual trtol (a 120 ns
+  window went from over 97 s to 120 s of CPU, against 97 s at the default
+  reltol), while the Newton tolerance that held VCTRL still is kept. The VCO
+  runs now go four at a time and the maximum step is 5 ps.
+- At reltol = 1e-5 alone the slow corner's operating point failed with NaN.
+  A 1 Tohm shunt on every node (rshunt, 0.8 pA on VCTRL) lets it converge;
+  easing abstol and vntol instead also converged but let VCTRL drift
+  0.27 mV/us again.

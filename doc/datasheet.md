@@ -1,0 +1,54 @@
+# aucuba-loop datasheet
+
+aucuba-loop is a 2.45 GHz BFSK transmitter macro in IHP SG13G2 for a wearable
+sensor patch. It runs from 1.2 V (1.14 to 1.26 V) over 0 to 70 C and sends
+300 kbps by open-loop direct modulation of an LC VCO whose inductor is the
+patch's loop antenna. Every figure below comes from a schematic simulation
+(no block is drawn yet), names the run that made it, and is at typical
+(tt, 1.2 V, 27 C) unless a corner is named.
+
+## Operation
+
+After RST_N rises, aucuba_cal starts the VCO with VCTRL preset to VMID
+(10 x IBIAS into a 4 kohm rppd, 0.8 V), takes a band (BAND_OVR in this
+release, since the band search is not built yet), closes the loop with the
+divider released on a REF edge, and after LOCK opens the loop in four steps of
+four REF cycles: the pump is disabled, the loop switch opens, the leakage
+buffer takes the pump side of the switch, and the divider chain is gated off.
+TX_READY then rises and TXD keys the FSK varactor. FSK is held at its bit-0
+level from reset until TX_READY, whatever TXD does.
+
+| State | VCO_EN | DIV_EN | DIV_RUN | PRESET | CP_EN | LOOP_EN | LBUF_EN |
+|---|---|---|---|---|---|---|---|
+| IDLE (RST_N low) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| SETTLE | 1 | 1 | 0 | 1 | 0 | 1 | 0 |
+| LOCK | 1 | 1 | 1 | 0 | 1 | 1 | 0 |
+| TX | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.14 to 1.26 V) |
+| LA_P, LA_N | analog | loop antenna terminals (6.0 nH, Q of 8 at 2.45 GHz) |
+| IBIAS | analog input | 20 uA sunk, of the bandgap-over-rppd kind; the pin sits at about 0.66 V |
+| REF | input | 76.5625 MHz reference |
+| RST_N | input | low holds the macro idle with the VCO off; its rising edge starts calibration |
+| TXD | input | data bit, live while TX_READY is high; 1 sends the higher tone |
+| BAND_OVR_EN, BAND_OVR[3:0] | input | lock on this band without a search |
+| TX_READY | output | loop open and TXD live |
+| CAL_FAIL | output | no band found (always, without BAND_OVR_EN, in this release) |
+| BAND[3:0] | output | band in use |
+
+## Performance
+
+PERFORMANCE_TABLE
+
+![VCO frequency at VMID against band code](bands_tt.png)
+
+![VCTRL and DIV - REF phase error through settle, lock and opening](lock_tt.png)
+
+## Area
+
+No block is drawn yet, so the area is not known. cp and lbuf are the first
+blocks to be drawn (see signoff/pending).

@@ -24,7 +24,38 @@ rtl/ and runs in the loop bench through ngspice's d_cosim with Icarus.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic netlists (no block is drawn yet) in ngspice,
+with the kit's models at each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V,
+0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). The real-number
+model is not built yet, so no figure here comes from it.
+
+The whole loop, from `signoff sim signoff/aucuba.toml loop --corner C --out
+build/signoff/loop_C` at commit b54fab8 (benches/loop.py, 5 ps maximum step):
+
+LOOP_TABLE
+
+The blocks, from `signoff sim signoff/aucuba.toml hold lbuf startup --corner
+tt,slow,fast --samples 0` at the same commit, and from `signoff sim
+signoff/aucuba.toml pump hold --corner tt,slow,fast` (30 pump samples, 20
+hold samples at fast) on the same cp and lbuf:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Pump mismatch, systematic plus 3 sigma over 0.7 to 0.9 V (%) | within 8 | met | -6.45 (worst, 0.9 V) | +5.80 (worst, 0.7 V) |
+| Hold droop over 500 us (droop_mv, mV) | at most 1 | 0.806 | 0.866 | 0.847 |
+| Hold droop with mismatch, worst of 20 samples (mV) | at most 1 | | | 0.941 |
+| Leakage buffer phase margin (pm_deg, deg) | at least 60 | 76.5 | 77.3 | 76.1 |
+| VCO start-up (vco_ns, ns) | at most 300 | 3.1 | 14.3 | 2.0 |
+| Prescaler start-up (presc_ns, ns) | at most 100 | 4.3 | 6.5 | 3.9 |
+| VMID (mV) | 800 +- 10 (plan) | 800.2 | 788.1 | 813.0 |
+| Prescaler tank-side change when gated (presc_dcin_af, aF, small signal) | 69 (plan) | +58.5 | -31.8 | +11.4 |
+
+The band runs, the lock, the opening and both tones of the loop bench take
+the CPU minutes in the table above for each corner. The VCO runs go four at a
+time, so the bench takes less wall time than CPU time. The plan's budget is
+30 CPU minutes a corner. signoff runs the three corners side by side with the
+other benches, so the whole of CI takes about as long as one loop corner plus
+its build and tests.
 
 ## Commands
 

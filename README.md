@@ -32,7 +32,17 @@ model is not built yet, so no figure here comes from it.
 The whole loop, from `signoff sim signoff/aucuba.toml loop --corner C --out
 build/signoff/loop_C` at commit b54fab8 (benches/loop.py, 5 ps maximum step):
 
-LOOP_TABLE
+The loop runs of this commit at tt, slow and fast were still running when
+this page was last written, so their figures are not given here; CI's
+`signoff run` prints them (build/signoff/aucuba/report.json). The last loop
+run that finished used an earlier cut of cp, vco and presc and the default
+reltol (about 0.6 mV/us of numerical VCTRL drift, see doc/design-notes.md).
+At tt it locked on band 7 with a phase error of 48.8 ps and a lock time of
+0.96 us, and read a carrier offset of +442 kHz, an FSK step of 575 kHz and a
+transmit current of 1.68 mA. Band frequencies at VMID of this commit, from
+the same runs' VCO stage, put 2450 MHz on band 7 at tt (2447.6 MHz) and slow
+(2451.6 MHz) and on band 5 at fast (2452.4 MHz), with KVCO of -265, -230 and
+-291 MHz/V.
 
 The blocks, from `signoff sim signoff/aucuba.toml hold lbuf startup --corner
 tt,slow,fast --samples 0` at the same commit, and from `signoff sim
@@ -50,8 +60,7 @@ hold samples at fast) on the same cp and lbuf:
 | VMID (mV) | 800 +- 10 (plan) | 800.2 | 788.1 | 813.0 |
 | Prescaler tank-side change when gated (presc_dcin_af, aF, small signal) | 69 (plan) | +58.5 | -31.8 | +11.4 |
 
-The band runs, the lock, the opening and both tones of the loop bench take
-the CPU minutes in the table above for each corner. The VCO runs go four at a
+The loop bench of this commit took about 3 CPU minutes of band runs and over 35 CPU minutes of loop at each corner. The VCO runs go four at a
 time, so the bench takes less wall time than CPU time. The plan's budget is
 30 CPU minutes a corner. signoff runs the three corners side by side with the
 other benches, so the whole of CI takes about as long as one loop corner plus

@@ -42,7 +42,7 @@ level from reset until TX_READY, whatever TXD does.
 
 ## Performance
 
-PERFORMANCE_TABLE
+The figures of every row at tt, slow and fast are in the README's results, with the runs that made them.
 
 ![VCO frequency at VMID against band code](bands_tt.png)
 

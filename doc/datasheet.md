@@ -46,7 +46,9 @@ The figures of every row at tt, slow and fast are in the README's results, with 
 
 ![VCO frequency at VMID against band code](bands_tt.png)
 
-![VCTRL and DIV - REF phase error through settle, lock and opening](lock_tt.png)
+The plot is made by tools/plots.py from the band runs of `signoff sim
+signoff/aucuba.toml loop --corner tt` (VCO and prescaler, VCTRL at 0.8 V,
+1000 cycles or more each, corrected by each record's own steps).
 
 ## Area
 

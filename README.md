@@ -60,7 +60,7 @@ hold samples at fast) on the same cp and lbuf:
 | VMID (mV) | 800 +- 10 (plan) | 800.2 | 788.1 | 813.0 |
 | Prescaler tank-side change when gated (presc_dcin_af, aF, small signal) | 69 (plan) | +58.5 | -31.8 | +11.4 |
 
-The loop bench of this commit took about 3 CPU minutes of band runs and over 35 CPU minutes of loop at each corner. The VCO runs go four at a
+The loop bench of this commit took about 3 CPU minutes of band runs and over 45 CPU minutes of loop at each corner, above the plan's 30. The VCO runs go four at a
 time, so the bench takes less wall time than CPU time. The plan's budget is
 30 CPU minutes a corner. signoff runs the three corners side by side with the
 other benches, so the whole of CI takes about as long as one loop corner plus

@@ -12,7 +12,6 @@ held control voltage over 500 us with the loop open
 
 .param tstep=52.2n
 .param tpreset=1.5u
-.param tcp_en=1.6u
 .param topen=2u
 .param thold=500u
 .param tend={topen + tstep + thold}
@@ -21,9 +20,9 @@ xsupply vdd 0 supply
 xbias ibias vdd ibias_source
 xantenna la_p la_n 0 antenna_dc
 
-* preset, a short lock phase with the pump idle, then the open order
+* preset, a short lock phase with the pump idle, then the open order; CP_EN only
+* enables the pfd, which this bench leaves out (UP and DN held low), so its step is not here
 vpreset preset_in 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+100p} 0)
-vcp_en cp_en_in 0 pwl(0 0 {tcp_en} 0 {tcp_en+100p} {vdd} {topen} {vdd} {topen+100p} 0)
 vloop_en loop_en_in 0 pwl(0 {vdd} {topen+tstep} {vdd} {topen+tstep+100p} 0)
 vlbuf_en lbuf_en_in 0 pwl(0 0 {topen+2*tstep} 0 {topen+2*tstep+100p} {vdd})
 vlow low_in 0 dc 0
@@ -31,7 +30,6 @@ vhigh high_in 0 dc {vdd}
 
 * band 1000 and FSK at its bit-0 level
 xbuf_preset preset preset_in vdd 0 sg13g2_buf_2
-xbuf_cp_en cp_en cp_en_in vdd 0 sg13g2_buf_2
 xbuf_loop_en loop_en loop_en_in vdd 0 sg13g2_buf_2
 xbuf_lbuf_en lbuf_en lbuf_en_in vdd 0 sg13g2_buf_2
 xbuf_vco_en vco_en high_in vdd 0 sg13g2_buf_2
@@ -46,7 +44,7 @@ xbuf_dn dn low_in vdd 0 sg13g2_buf_2
 xbuf_dnb dnb high_in vdd 0 sg13g2_buf_2
 
 xvco la_p la_n vctrl b0 b1 b2 b3 fsk vco_en vdd 0 vco
-xcp up upb dn dnb cp_en loop_en preset ibias nbias cp vctrl vdd 0 cp
+xcp up upb dn dnb loop_en preset ibias nbias cp vctrl vdd 0 cp
 xlbuf vctrl cp cp lbuf_en nbias vdd 0 lbuf
 xlpf vctrl 0 lpf
 

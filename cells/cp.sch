@@ -8,7 +8,6 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=UP}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=UPB}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=DN}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=DNB}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=CP_EN}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=LOOP_EN}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=PRESET}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=IBIAS}
@@ -40,7 +39,7 @@ C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=upsrc}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {10.25x m2 centres the mismatch over 0.7 to 0.9 V, and a longer pair settles past 100 ns after CP_EN} 840 60 0 0 0.2 0.2 {}
+T {10.25x m2 centres the mismatch over 0.7 to 0.9 V, and a longer pair settles past 100 ns after LOOP_EN} 840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=UPB}
@@ -55,10 +54,10 @@ C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {down switch} 1440 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M6 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l25 sig_type=std_logic lab=dnsw}
-C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=CP_EN}
+C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=pen}
 C {lab_pin.sym} 20 330 0 0 {name=l27 sig_type=std_logic lab=dnsrc}
 C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {pump enable, down side} -60 360 0 0 0.2 0.2 {}
+T {pump enable, down side: the pump runs steered into vdump whenever the loop switch is closed (pen)} -60 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M7 l=2.8u w=313u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=dnsrc}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=bgate}
@@ -73,22 +72,16 @@ C {lab_pin.sym} 620 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {1.84x m1, same ratio as m7} 540 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l37 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 880 300 0 0 {name=l38 sig_type=std_logic lab=CP_EN}
+C {lab_pin.sym} 880 300 0 0 {name=l38 sig_type=std_logic lab=pen}
 C {lab_pin.sym} 920 330 0 0 {name=l39 sig_type=std_logic lab=leg}
 C {lab_pin.sym} 920 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {pump enable, up side} 840 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l41 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 1180 300 0 0 {name=l42 sig_type=std_logic lab=CP_EN}
+C {lab_pin.sym} 1180 300 0 0 {name=l42 sig_type=std_logic lab=pen}
 C {lab_pin.sym} 1220 270 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 300 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {holds the up mirror off} 1140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 330 0 0 {name=l45 sig_type=std_logic lab=upsrc}
-C {lab_pin.sym} 1480 300 0 0 {name=l46 sig_type=std_logic lab=CP_EN}
-C {lab_pin.sym} 1520 270 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 300 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {clamps upsrc while the m3 gate rises, else m3 overlap lifts it 80 mV over VDD and m4 leaks into CP} 1440 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M11 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=CP}
 C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=ngate}
@@ -196,3 +189,67 @@ C {capa.sym} 600 1500 0 0 {name=Cwire_LOOP_ENB m=1 value=5f}
 C {lab_pin.sym} 600 1470 0 0 {name=l115 sig_type=std_logic lab=LOOP_ENB}
 C {lab_pin.sym} 600 1530 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {wire load estimate} 540 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M4d l=0.13u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 0 {name=l1001 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} -20 1800 0 0 {name=l1002 sig_type=std_logic lab=UP}
+C {lab_pin.sym} 20 1770 0 0 {name=l1003 sig_type=std_logic lab=upsrc}
+C {lab_pin.sym} 20 1800 0 0 {name=l1004 sig_type=std_logic lab=VDD}
+T {steers the up current into vdump between pulses, same size as m4 so upsrc does not move} -60 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=M5d l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 0 {name=l1005 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 280 1800 0 0 {name=l1006 sig_type=std_logic lab=DNB}
+C {lab_pin.sym} 320 1830 0 0 {name=l1007 sig_type=std_logic lab=dnsw}
+C {lab_pin.sym} 320 1800 0 0 {name=l1008 sig_type=std_logic lab=VSS}
+T {steers the down current from vdump between pulses, same size as m5} 240 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=Mf1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l1009 sig_type=std_logic lab=fd}
+C {lab_pin.sym} 580 1800 0 0 {name=l1010 sig_type=std_logic lab=fin}
+C {lab_pin.sym} 620 1830 0 0 {name=l1011 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 620 1800 0 0 {name=l1012 sig_type=std_logic lab=VSS}
+T {dump follower input, from CP through rf, so nothing is added on VCTRL} 540 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=Mf2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 0 {name=l1013 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 880 1800 0 0 {name=l1014 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 920 1830 0 0 {name=l1015 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 920 1800 0 0 {name=l1016 sig_type=std_logic lab=VSS}
+T {unity feedback; 20u wide keeps the offset under 20 mV at the pump mismatch current} 840 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=Mf3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1830 0 0 {name=l1017 sig_type=std_logic lab=fd}
+C {lab_pin.sym} 1180 1800 0 0 {name=l1018 sig_type=std_logic lab=fd}
+C {lab_pin.sym} 1220 1770 0 0 {name=l1019 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1800 0 0 {name=l1020 sig_type=std_logic lab=VDD}
+T {follower mirror diode} 1140 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=Mf4 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1830 0 0 {name=l1021 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 1480 1800 0 0 {name=l1022 sig_type=std_logic lab=fd}
+C {lab_pin.sym} 1520 1770 0 0 {name=l1023 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1800 0 0 {name=l1024 sig_type=std_logic lab=VDD}
+T {follower mirror output} 1440 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=Mf6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l1025 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} -20 2100 0 0 {name=l1026 sig_type=std_logic lab=pen}
+C {lab_pin.sym} 20 2130 0 0 {name=l1027 sig_type=std_logic lab=fsw}
+C {lab_pin.sym} 20 2100 0 0 {name=l1028 sig_type=std_logic lab=VSS}
+T {follower on with the pump from SETTLE, so vdump sits at VMID when the pfd starts} -60 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2100 0 0 {name=Mf5 l=2.8u w=68u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2070 0 0 {name=l1029 sig_type=std_logic lab=fsw}
+C {lab_pin.sym} 280 2100 0 0 {name=l1030 sig_type=std_logic lab=bgate}
+C {lab_pin.sym} 320 2130 0 0 {name=l1031 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2100 0 0 {name=l1032 sig_type=std_logic lab=VSS}
+T {4x m1, 80 uA tail: sinks or sources the steered mismatch} 240 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2100 0 0 {name=Cd model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2070 0 0 {name=l1033 sig_type=std_logic lab=vdump}
+C {lab_pin.sym} 600 2130 0 0 {name=l1034 sig_type=std_logic lab=VSS}
+T {4 pF: holds vdump within 10 mV while the two pairs steer at different times} 540 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 2100 0 0 {name=Rf w=0.5u l=68u model=rhigh body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
+C {lab_pin.sym} 900 2070 0 0 {name=l1100 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 900 2130 0 0 {name=l1101 sig_type=std_logic lab=fin}
+T {200 kohm: with the mf1 gate, 14 ns, so the follower's kick when the pump stops reaches CP after the loop switch has opened} 840 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 2100 0 0 {name=Rpen w=0.5u l=34u model=rhigh body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
+C {lab_pin.sym} 1200 2070 0 0 {name=l1102 sig_type=std_logic lab=LOOP_EN}
+C {lab_pin.sym} 1200 2130 0 0 {name=l1103 sig_type=std_logic lab=pen}
+T {100 kohm into the enable gates, so their load no longer slows the LOOP_EN edge that times the loop switch} 1140 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2100 0 0 {name=Cpen model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 2070 0 0 {name=l1104 sig_type=std_logic lab=pen}
+C {lab_pin.sym} 1500 2130 0 0 {name=l1105 sig_type=std_logic lab=VSS}
+T {1 pF with rpen, 100 ns: the pump and follower stop 100 to 300 ns after LOOP_EN falls, when lbuf holds CP, so their kick on CP is apart from the switch's own} 1440 2160 0 0 0.2 0.2 {}

@@ -47,33 +47,33 @@ C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=up_a}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mup_inv1p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=up_q}
+C {lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=up_c}
 C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 20 170 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 200 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mup_inv1n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 0 {name=l29 sig_type=std_logic lab=up_q}
+C {lab_pin.sym} 320 170 0 0 {name=l29 sig_type=std_logic lab=up_c}
 C {lab_pin.sym} 280 200 0 0 {name=l30 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 320 230 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=Mup_inv2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=Mup_inv2p l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} 620 170 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mup_inv2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=Mup_inv2n l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l37 sig_type=std_logic lab=UPB}
 C {lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} 920 230 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {2x, drives the pump switch gates (a few fF)} 840 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mup_tgn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives m5d and m22 of cp (about 30 fF)} 840 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Mup_tgn l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l41 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1180 200 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 230 0 0 {name=l43 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {weak pass gate, delay matched to the outb inverter} 1140 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=Mup_tgp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pass gate, delay matched to the upb inverter, drives m5 of cp (about 20 fF)} 1140 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=Mup_tgp l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1480 200 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 170 0 0 {name=l47 sig_type=std_logic lab=up_q}
@@ -109,31 +109,31 @@ C {lab_pin.sym} 1480 400 0 0 {name=l70 sig_type=std_logic lab=dn_a}
 C {lab_pin.sym} 1520 430 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 400 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mdn_inv1p l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l73 sig_type=std_logic lab=dn_q}
+C {lab_pin.sym} 20 630 0 0 {name=l73 sig_type=std_logic lab=dn_c}
 C {lab_pin.sym} -20 600 0 0 {name=l74 sig_type=std_logic lab=dn_b}
 C {lab_pin.sym} 20 570 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 600 0 0 {name=l76 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=Mdn_inv1n l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l77 sig_type=std_logic lab=dn_q}
+C {lab_pin.sym} 320 570 0 0 {name=l77 sig_type=std_logic lab=dn_c}
 C {lab_pin.sym} 280 600 0 0 {name=l78 sig_type=std_logic lab=dn_b}
 C {lab_pin.sym} 320 630 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 600 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=Mdn_inv2p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=Mdn_inv2p l=0.13u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 630 0 0 {name=l81 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 580 600 0 0 {name=l82 sig_type=std_logic lab=dn_q}
 C {lab_pin.sym} 620 570 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 600 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=Mdn_inv2n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=Mdn_inv2n l=0.13u w=15u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l85 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 880 600 0 0 {name=l86 sig_type=std_logic lab=dn_q}
 C {lab_pin.sym} 920 630 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 600 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Mdn_tgn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Mdn_tgn l=0.13u w=15u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l89 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1180 600 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 630 0 0 {name=l91 sig_type=std_logic lab=dn_q}
 C {lab_pin.sym} 1220 600 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=Mdn_tgp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=Mdn_tgp l=0.13u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 0 {name=l93 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1480 600 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 570 0 0 {name=l95 sig_type=std_logic lab=dn_q}
@@ -170,3 +170,49 @@ C {lab_pin.sym} 1520 770 0 0 {name=l117 sig_type=std_logic lab=rst_x}
 C {lab_pin.sym} 1480 800 0 0 {name=l118 sig_type=std_logic lab=dn_b}
 C {lab_pin.sym} 1520 830 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 800 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mup_inv3p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1130 0 0 {name=l2001 sig_type=std_logic lab=up_d}
+C {lab_pin.sym} -20 1100 0 0 {name=l2002 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} 20 1070 0 0 {name=l2003 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1100 0 0 {name=l2004 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=Mup_inv3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1070 0 0 {name=l2005 sig_type=std_logic lab=up_d}
+C {lab_pin.sym} 280 1100 0 0 {name=l2006 sig_type=std_logic lab=up_c}
+C {lab_pin.sym} 320 1130 0 0 {name=l2007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1100 0 0 {name=l2008 sig_type=std_logic lab=VSS}
+T {taper: the output stage is 3x and 8x the first inverter} -60 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=Mup_inv4p l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1130 0 0 {name=l2009 sig_type=std_logic lab=up_q}
+C {lab_pin.sym} 580 1100 0 0 {name=l2010 sig_type=std_logic lab=up_d}
+C {lab_pin.sym} 620 1070 0 0 {name=l2011 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1100 0 0 {name=l2012 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=Mup_inv4n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 0 {name=l2013 sig_type=std_logic lab=up_q}
+C {lab_pin.sym} 880 1100 0 0 {name=l2014 sig_type=std_logic lab=up_d}
+C {lab_pin.sym} 920 1130 0 0 {name=l2015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1100 0 0 {name=l2016 sig_type=std_logic lab=VSS}
+T {drives the upb inverter and the pass gate} 540 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=Mdn_inv3p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 0 {name=l2017 sig_type=std_logic lab=dn_d}
+C {lab_pin.sym} -20 1400 0 0 {name=l2018 sig_type=std_logic lab=dn_c}
+C {lab_pin.sym} 20 1370 0 0 {name=l2019 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1400 0 0 {name=l2020 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=Mdn_inv3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 0 {name=l2021 sig_type=std_logic lab=dn_d}
+C {lab_pin.sym} 280 1400 0 0 {name=l2022 sig_type=std_logic lab=dn_c}
+C {lab_pin.sym} 320 1430 0 0 {name=l2023 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1400 0 0 {name=l2024 sig_type=std_logic lab=VSS}
+T {taper for the heavy down-side load} -60 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1400 0 0 {name=Mdn_inv4p l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1430 0 0 {name=l2025 sig_type=std_logic lab=dn_q}
+C {lab_pin.sym} 580 1400 0 0 {name=l2026 sig_type=std_logic lab=dn_d}
+C {lab_pin.sym} 620 1370 0 0 {name=l2027 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1400 0 0 {name=l2028 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=Mdn_inv4n l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1370 0 0 {name=l2029 sig_type=std_logic lab=dn_q}
+C {lab_pin.sym} 880 1400 0 0 {name=l2030 sig_type=std_logic lab=dn_d}
+C {lab_pin.sym} 920 1430 0 0 {name=l2031 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1400 0 0 {name=l2032 sig_type=std_logic lab=VSS}
+T {drives the dnb inverter and the pass gate} 540 1450 0 0 0.2 0.2 {}
+T {dn side: the dnb inverter (30u/15u) drives m4 of cp (55 um, about 100 fF), its pass gate (15u/30u) m4d and m21 (about 160 fF)} 840 650 0 0 0.2 0.2 {}
+T {up and dn sides are sized for their loads in cp, so each steering pair's gates cross together} -60 1750 0 0 0.2 0.2 {}

@@ -164,3 +164,21 @@ reviewed yet.
      - With a binary bank each step scales with the cube of the frequency, so
        steps of at most 27 MHz cannot reach +-8.5 %. 2450 MHz lies inside
        bands 0 to 15 at tt, slow and fast.
+   * - cp
+     - The pump steers: between pulses M4d and M5d carry the up and down
+       currents into a node vdump, held at CP by a five-transistor follower
+       (80 uA tail) and a 4 pF MIM. The pump and the follower run from
+       LOOP_EN through a 100 ns RC, CP_EN enables only the pfd, and cp has no
+       CP_EN port.
+     - The switched-drain pump locked 47 ps off at tt, because each pulse was
+       mostly the discharge of the sources' drain nodes (see
+       doc/design-notes.md). The steered pump draws its 394 uA and the
+       follower its 80 uA from SETTLE to OPEN, about 0.5 mA more than the
+       plan's lock-mode budget for pfd and cp (0.1 mA); no row judges that
+       current, and TX and IDLE are unchanged.
+   * - pfd
+     - Each side's outputs have a three-inverter taper sized for its load in
+       cp: about 20 fF on the up side and 100 to 160 fF on the down side.
+     - The 0.3/0.6 um pass gates brought the sink switch's gate only to
+       0.66 V in a 200 ps pulse. benches/offset.sp prints the static phase
+       offset of pfd and cp alone at each corner (plan budget 25 ps).

@@ -84,6 +84,24 @@ def test_bad_records_fail(tmp_path, text):
     assert len(result.stderr.strip().splitlines()) == 1
 
 
+def test_repeated_breakpoint_is_read(tmp_path):
+    times, values = sine(1200)
+    # ngspice writes a breakpoint twice: same time, same or a new value
+    times = times[:500] + [times[499]] + times[500:]
+    values = values[:500] + [values[499]] + values[500:]
+    result = run_tool(write_record(tmp_path / "twice.txt", times, values))
+    assert result.returncode == 0, result.stderr
+    assert abs(float(result.stdout.split()[2]) / F0 - 1) < 1e-5
+
+
+def test_time_going_back_fails(tmp_path):
+    times, values = sine(1200)
+    times[500], times[501] = times[501], times[500]
+    result = run_tool(write_record(tmp_path / "back.txt", times, values))
+    assert result.returncode != 0
+    assert "goes back" in result.stderr
+
+
 def test_missing_file_fails(tmp_path):
     result = run_tool(tmp_path / "absent.txt")
     assert result.returncode != 0

@@ -28,6 +28,7 @@ def read_record(path, start=None, stop=None):
         raise RecordError(f"cannot read {path}: {error.strerror}")
 
     times, values = [], []
+    last = None
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
@@ -40,8 +41,10 @@ def read_record(path, start=None, stop=None):
             raise RecordError(f"{path}:{number}: not a number: {line.strip()[:40]}")
         if not (math.isfinite(time) and math.isfinite(value)):
             raise RecordError(f"{path}:{number}: non-finite value")
-        if times and time <= times[-1]:
-            raise RecordError(f"{path}:{number}: time does not increase")
+        # ngspice writes a breakpoint twice at the same time; time never goes back
+        if last is not None and time < last:
+            raise RecordError(f"{path}:{number}: time goes back")
+        last = time
         if start is not None and time < start:
             continue
         if stop is not None and time > stop:

@@ -96,6 +96,44 @@ come from schematic runs unless a note says otherwise.
   switch's source 84 mV above VDD, so the up switch leaked about 30 fC into CP
   while the hold window opened. A PMOS clamp (M23) holds that node at VDD
   while the pump is off.
+- The first whole-loop runs locked 47 ps off at tt and never held 10 cycles
+  under 50 ps at tt and slow (CI of e7c9cf8). benches/offset.sp, pfd and cp
+  alone with DIV 20 ps early and 20 ps late, found the cause: the pump
+  switched its sources' drains, so between pulses the 769 um up source's drain
+  rose to VDD and the sink's fell to VSS, and each 200 ps pulse was mostly the
+  discharge of those nodes, not the 394 uA. The net charge moved 2.5 fC per ps
+  of skew instead of 0.39, and was -105 fC at zero skew. The pfd's 0.3/0.6 um
+  pass gates also brought the sink switch's gate only to 0.66 V. The pump now
+  steers: M4d and M5d carry both currents into a node vdump between pulses, so
+  the sources never stop. The pfd's output stages are sized for their loads in
+  cp (20 fF on the up side, 100 to 160 fF on the down side).
+- vdump first came from a resistor divider (2 kohm at 0.8 V). It swung from
+  0.40 to 1.08 V during each pulse, because the two pairs steer at different
+  times, and the result still moved 27 fC per 100 mV of VCTRL: the up switch
+  works in triode, so its source follows whichever drain it is on, and the
+  769 um source's drain capacitance is charged by the difference. A 4 pF MIM
+  on vdump and a follower of CP (an 80 uA five-transistor OTA) replaced the
+  divider. The offset bench then reads a few ps at each corner at 0.8 V.
+- With the pump enabled by CP_EN, the sink stopped at once and the up mirror's
+  10 pF gate rose slowly, so vdump ran to VDD and the follower's input gate
+  kicked CP and VCTRL (+2 mV, -0.6 mV net) while the switch was still closed.
+  The pump and the follower now run from LOOP_EN, steered into vdump whenever
+  the switch is closed; CP_EN only enables the pfd, and cp has no CP_EN port.
+  M23 is gone: M4d holds the up source's drain on vdump while the pump is off.
+- The same kick then arrived as the switch opened, and the hold bench's peak
+  rose from 0.81 to 1.21 mV at tt; the enable gates' load had also slowed the
+  LOOP_EN edge that times the switch, which deepened its own dip. A 200 kohm
+  rhigh (rf) now feeds the follower's input, and the pump and follower take
+  LOOP_EN through 100 kohm and 1 pF (pen), so they stop 100 to 300 ns after
+  the switch opens, while lbuf holds CP. The hold bench then reads 0.808 mV
+  at tt and 0.839 mV at fast, and 0.914 mV for the worst of 20 mismatch
+  samples at fast (`signoff sim signoff/aucuba.toml hold --corner tt,fast`,
+  schematic), against 0.806, 0.847 and 0.941 mV before the steered pump.
+- benches/offset.sp then reads a static phase offset of 4.6, 7.5 and 3.4 ps
+  (DIV lagging) at tt, slow and fast at VCTRL = 0.8 V, and a pump gain of
+  604, 486 and 705 uA per unit of phase, above the 394 uA of current because
+  the pulse shapes change with the skew (`signoff sim signoff/aucuba.toml
+  offset --corner tt,slow,fast`, schematic).
 
 ## vco and presc
 

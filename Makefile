@@ -27,7 +27,7 @@ loop: all
 
 # the same at half the maximum step, to show the numerical error
 loop-halfstep: all
-	LOOP_MAX_STEP=2.5e-12 signoff sim signoff/aucuba.toml loop --corner tt --out build/signoff/halfstep
+	signoff sim signoff/aucuba.toml loop_halfstep --corner tt --out build/signoff/halfstep
 
 clean:
 	rm -rf build

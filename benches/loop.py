@@ -49,7 +49,7 @@ WINDOW = 420e-9
 GUARD = 30e-9
 
 def fail(message):
-    print(f"loop: {message}", file=sys.stderr)
+    print(f"{os.path.basename(sys.argv[0])}: {message}", file=sys.stderr)
     sys.exit(1)
 
 

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Carrier shift when the prescaler is gated, run by signoff as the command of bench "gating".
+
+The VCO runs on band 7 with VCTRL held at VMID by a source, the prescaler
+divides, and its EN falls halfway, as DIV_EN falls at the end of OPEN. The
+carrier over at least 1000 cycles before and after is printed, with their
+difference: the part of the carrier error that the open loop can no longer
+correct, supply pushing by the prescaler's current included. The presc deck
+gives the same change as a small-signal capacitance about the self-bias point,
+which does not see the full tank swing.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+from freq import RecordError, measure  # noqa: E402
+from loop import RUN, VMID, fail, includes, ngspice  # noqa: E402
+
+BAND = 7
+STEP = 5e-12
+T_START = 50e-9
+WINDOW = 420e-9
+T_GATE = T_START + WINDOW + 10e-9
+T_STOP = T_GATE + 30e-9 + WINDOW
+
+
+def deck():
+    bits = " ".join("vdd" if BAND >> i & 1 else "0" for i in range(4))
+    return ("vco and prescaler, prescaler gated halfway\n"
+            + includes()
+            + "xsupply vdd 0 supply\n"
+            "xantenna la_p la_n 0 loop_antenna\n"
+            f"vctrl vctrl 0 dc {VMID}\n"
+            f"ven en_src 0 pwl(0 {{vdd}} {T_GATE:.6e} {{vdd}} {T_GATE + 100e-12:.6e} 0)\n"
+            "xbuf_en en en_src vdd 0 sg13g2_buf_2\n"
+            # FSK at 0 and VCO_EN at VDD, as in the loop bench's band runs
+            f"xvco la_p la_n vctrl {bits} 0 vdd vdd 0 vco\n"
+            "xpresc la_p la_n en presc_out vdd 0 presc\n"
+            "xload presc_load presc_out vdd 0 sg13g2_buf_2\n"
+            ".ic v(la_p)=0.9 v(la_n)=0.3\n"
+            ".option reltol=1e-5 rshunt=1e12\n"
+            f".tran {STEP} {T_STOP:.6e} 0 {STEP}\n"
+            ".save v(la_p) v(la_n)\n"
+            ".control\nrun\n"
+            "wrdata tank.txt v(la_p)-v(la_n)\n"
+            "quit\n.endc\n.end\n")
+
+
+def main():
+    folder = os.path.join(RUN, "gating")
+    ngspice(folder, "gating.sp", deck())
+    record = os.path.join(folder, "tank.txt")
+    try:
+        on = measure(record, T_START, T_START + WINDOW, correct=True)["freq_hz"]
+        off = measure(record, T_GATE + 30e-9, T_STOP, correct=True)["freq_hz"]
+    except RecordError as error:
+        fail(str(error))
+    print(f"band = {BAND}")
+    print(f"freq_on_mhz = {on / 1e6:.4f}")
+    print(f"freq_off_mhz = {off / 1e6:.4f}")
+    print(f"gate_khz = {(off - on) / 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

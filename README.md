@@ -30,41 +30,59 @@ with the kit's models at each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 model is not built yet, so no figure here comes from it.
 
 The whole loop, from `signoff sim signoff/aucuba.toml loop --corner C --out
-build/signoff/loop_C` at commit b54fab8 (benches/loop.py, 5 ps maximum step):
-
-The loop runs of this commit at tt, slow and fast were still running when
-this page was last written, so their figures are not given here; CI's
-`signoff run` prints them (build/signoff/aucuba/report.json). The last loop
-run that finished used an earlier cut of cp, vco and presc and the default
-reltol (about 0.6 mV/us of numerical VCTRL drift, see doc/design-notes.md).
-At tt it locked on band 7 with a phase error of 48.8 ps and a lock time of
-0.96 us, and read a carrier offset of +442 kHz, an FSK step of 575 kHz and a
-transmit current of 1.68 mA. Band frequencies at VMID of this commit, from
-the same runs' VCO stage, put 2450 MHz on band 7 at tt (2447.6 MHz) and slow
-(2451.6 MHz) and on band 5 at fast (2452.4 MHz), with KVCO of -265, -230 and
--291 MHz/V.
-
-The blocks, from `signoff sim signoff/aucuba.toml hold lbuf startup --corner
-tt,slow,fast --samples 0` at the same commit, and from `signoff sim
-signoff/aucuba.toml pump hold --corner tt,slow,fast` (30 pump samples, 20
-hold samples at fast) on the same cp and lbuf:
+build/signoff/loop_C` at commit 74cc92b (benches/loop.py, 5 ps maximum step).
+The band is the one nearest 2450 MHz from the bench's own VCO runs at VMID,
+standing in for the band search, which is not built yet:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Pump mismatch, systematic plus 3 sigma over 0.7 to 0.9 V (%) | within 8 | met | -6.45 (worst, 0.9 V) | +5.80 (worst, 0.7 V) |
-| Hold droop over 500 us (droop_mv, mV) | at most 1 | 0.806 | 0.866 | 0.847 |
-| Hold droop with mismatch, worst of 20 samples (mV) | at most 1 | | | 0.941 |
-| Leakage buffer phase margin (pm_deg, deg) | at least 60 | 76.5 | 77.3 | 76.1 |
+| Band taken (nearest 2450 MHz at VMID) |  | 7 | 7 | 5 |
+| KVCO at VMID (MHz/V) |  | -264.73 | -229.83 | -290.78 |
+| Phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 9.15 | 26.29 | 16.28 |
+| Lock time (t_lock_us, us) | at most 1.0 | 0.6595 | 0.8816 | 0.5420 |
+| Locked VCTRL (vctrl_v, V) | 0.7 to 0.9 (model row) | 0.79989 | 0.80734 | 0.82652 |
+| Open-loop carrier at bit 0 from 2450 MHz (carrier_offset_khz, kHz) | within 150 | -319.48 | 9.31 | -343.05 |
+| FSK step, bit 1 minus bit 0 (fsk_khz, kHz) | 400 to 800 | 660.20 | 564.04 | 752.53 |
+| Transmit current (itx_ma, mA) | at most 2.6 at tt | 2.0567 | 1.4782 | 2.7957 |
+| idle_ua (uA): the supply's ringing from the tank's initial condition, not the IDLE current (see signoff/pending) |  | 30.535 | 4.314 | 70.128 |
+| VCTRL from lock to the end of bit 1 (vctrl_drift_mv, mV) |  | -0.308 | -1.791 | 0.047 |
+| CPU time of the bench (cpu_min, min) |  | 84.45 | 74.46 | 94.08 |
+
+lock_phase, lock_time, fsk_step and tx_current are met at every corner where
+they apply. main_tt and main are not: at tt and fast the carrier falls by
+about 320 to 340 kHz when the loop opens, because gating the prescaler moves
+the carrier with VCTRL held (gate_khz below), and supply pushing adds a
+little as the pump stops. The slow figure is met only because the loop was
+still settling there and a VCTRL move cancelled the same shift. Both rows
+stay on signoff/pending, with the analysis in doc/attempts/.
+
+The blocks, from `signoff sim signoff/aucuba.toml BENCH --corner tt,slow,fast`
+at the same cells (30 pump samples at each corner, 20 hold samples at fast,
+`--samples 0` for startup; the offset and presc benches carry no row):
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Pump mismatch, systematic plus 3 sigma over 0.7 to 0.9 V (mismatch_pct, %) | within 8 | +3.60 (0.7 V) | -6.17 (0.9 V) | +5.19 (0.7 V) |
+| Hold droop over 500 us (droop_mv, mV) | at most 1 | 0.808 | 0.881 | 0.839 |
+| Hold droop with mismatch, worst of 20 samples (droop_mv, mV) | at most 1 | | | 0.914 |
+| Leakage buffer phase margin (pm_deg, deg) | at least 60 | 79.8 | 80.5 | 79.4 |
 | VCO start-up (vco_ns, ns) | at most 300 | 3.1 | 14.3 | 2.0 |
 | Prescaler start-up (presc_ns, ns) | at most 100 | 4.3 | 6.5 | 3.9 |
-| VMID (mV) | 800 +- 10 (plan) | 800.2 | 788.1 | 813.0 |
+| Static phase offset of pfd and cp alone, DIV lagging (offset_ps, ps) | 25 (plan) | 4.6 | 7.5 | 3.4 |
+| VMID (vmid in the hold bench, mV) | 800 +- 10 (plan) | 800.2 | 788.1 | 812.9 |
 | Prescaler tank-side change when gated (presc_dcin_af, aF, small signal) | 69 (plan) | +58.5 | -31.8 | +11.4 |
+| Carrier shift when the prescaler is gated, band 7, VCTRL held at 0.8 V (gate_khz, kHz) | 60 (plan) | -383.27 | -219.10 | -454.53 |
 
-The loop bench of this commit took about 3 CPU minutes of band runs and over 45 CPU minutes of loop at each corner, above the plan's 30. The VCO runs go four at a
-time, so the bench takes less wall time than CPU time. The plan's budget is
-30 CPU minutes a corner. signoff runs the three corners side by side with the
-other benches, so the whole of CI takes about as long as one loop corner plus
-its build and tests.
+The loop bench took 84.5, 74.5 and 94.1 CPU minutes at tt, slow and fast
+(cpu_min, band runs included), against the plan's budget of 30. The loop
+run holds about 290 PSP transistors over 2.5 us at a 5 ps maximum step and
+reltol = 1e-5, which the carrier figure needs (see doc/design-notes.md).
+The VCO runs go four at a time, so the bench takes less wall time than CPU
+time (about 90 minutes at fast). signoff runs the three corners side by side
+with the other benches, so the whole of CI takes about as long as the fast
+loop corner plus the build, the tests and the three unjudged benches: over
+60 minutes on 8 cores. The last CI run on record, on the switched-drain pump
+of e7c9cf8, took 76 minutes.
 
 ## Commands
 

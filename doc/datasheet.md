@@ -13,8 +13,11 @@ After RST_N rises, aucuba_cal starts the VCO with VCTRL preset to VMID
 (10 x IBIAS into a 4 kohm rppd, 0.8 V), takes a band (BAND_OVR in this
 release, since the band search is not built yet), closes the loop with the
 divider released on a REF edge, and after LOCK opens the loop in four steps of
-four REF cycles: the pump is disabled, the loop switch opens, the leakage
-buffer takes the pump side of the switch, and the divider chain is gated off.
+four REF cycles: the phase detector is disabled, the loop switch opens, the
+leakage buffer takes the pump side of the switch, and the divider chain is
+gated off. The charge pump steers its currents into a node held at CP between
+pulses; it runs while the loop switch is closed and stops 100 to 300 ns after
+the switch opens.
 TX_READY then rises and TXD keys the FSK varactor. FSK is held at its bit-0
 level from reset until TX_READY, whatever TXD does.
 

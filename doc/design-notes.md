@@ -192,3 +192,19 @@ come from schematic runs unless a note says otherwise.
   A 1 Tohm shunt on every node (rshunt, 0.8 pA on VCTRL) lets it converge;
   easing abstol and vntol instead also converged but let VCTRL drift
   0.27 mV/us again.
+- With the steered pump, the loop bench at 74cc92b's cells locked with 9.15,
+  26.29 and 16.28 ps of phase error in 0.66, 0.88 and 0.54 us at tt, slow and
+  fast, but the carrier after opening read -319.5, +9.3 and -343.1 kHz. The
+  first cut's pass at tt (CI of e7c9cf8) had come from the old pump's -0.94 mV
+  step at CP_EN cancelling most of the prescaler's gating shift. The gating
+  bench (benches/gating.py: VCO on band 7, VCTRL held, the prescaler's EN
+  falling halfway) reads -383, -219 and -455 kHz at tt, slow and fast, while
+  the small-signal presc deck reads +58.5, -31.8 and +11.4 aF. A hand run with
+  the prescaler left on and a 0.474 mA supply step instead read -72 kHz, so
+  most of the shift is the input stage's capacitance under the full swing.
+  This is open (doc/attempts/main_tt-1.md, main-1.md).
+- When the VCO starts at SETTLE, VCTRL falls from 0.81 to 0.32 V within
+  40 ns at tt and VMID brings it back to 0.78 V in about 250 ns. The loop
+  bench's SETTLE is 24 REF cycles (313 ns) against the plan's 1 us, to save
+  CPU time, so LOCK starts 20 to 40 mV from VMID and the slow corner still
+  settles in frequency when CP_EN falls.

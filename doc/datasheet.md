@@ -53,6 +53,14 @@ The plot is made by tools/plots.py from the band runs of `signoff sim
 signoff/aucuba.toml loop --corner tt` (VCO and prescaler, VCTRL at 0.8 V,
 1000 cycles or more each, corrected by each record's own steps).
 
+![VCTRL and the divided clock's phase error through SETTLE, LOCK and OPEN](lock_tt.png)
+
+The lock plot is made by tools/plots.py from the loop run of the same
+command at commit 74cc92b's cells (schematic): VCTRL at the top, and below,
+the time of each DIV edge after its REF edge while the divider runs. The
+loop closes at 0.374 us and opens at 1.43 us; the phase error stays under
+50 ps from 1.03 us.
+
 ## Area
 
 No block is drawn yet, so the area is not known. cp and lbuf are the first

@@ -44,7 +44,9 @@ the pending list (signoff/pending).
      - A tap of about 2 fF into an input stage ten times larger, so the tank
        sees the change reduced by the square of the ratio.
      - main_tt and main (carrier after opening); the presc deck prints the
-       tank-side capacitance with EN high and low (presc_dcin_af).
+       tank-side capacitance with EN high and low (presc_dcin_af), and the
+       gating bench the carrier shift with VCTRL held (gate_khz), which is
+       -383 kHz at tt and keeps both rows open.
    * - 4
      - The pfet varactor gives a negative KVCO, so the conventional PFD-to-pump
        wiring runs VCTRL to a rail. The FSK varactor's sign is likewise
@@ -85,7 +87,9 @@ the pending list (signoff/pending).
        step is to show the numerical error. Each long bench's CPU time is
        recorded.
      - tests/test_freq.py (ideal LC tank in ngspice at 2 ps and 4 ps); the
-       CPU minutes in the README. The half-step run is not made yet.
+       CPU minutes in the README; the half-step run (make loop-halfstep) at
+       tt, recorded in doc/design-notes.md and the README: the carrier reads
+       -340.62 kHz at 2.5 ps against -319.48 kHz at 5 ps.
    * - 8
      - With no enable, the VCO runs at about 2.2 mA in IDLE with VCTRL
        floating, outside the band.

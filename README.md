@@ -56,6 +56,14 @@ little as the pump stops. The slow figure is met only because the loop was
 still settling there and a VCTRL move cancelled the same shift. Both rows
 stay on signoff/pending, with the analysis in doc/attempts/.
 
+The same bench at half the step (`make loop-halfstep`, 2.5 ps, tt, 103 CPU
+minutes, same cells) read a carrier of -340.62 kHz, a phase error of
+9.36 ps, a lock time of 0.6465 us and an FSK step of 654.9 kHz. The raw
+open-loop frequencies of the two runs agree within 4 kHz; the 21 kHz between
+the carrier figures is the correction for the different steps of the locked
+and open windows at 5 ps, so the 5 ps carrier figure is good to about
+20 kHz.
+
 The blocks, from `signoff sim signoff/aucuba.toml BENCH --corner tt,slow,fast`
 at the same cells (30 pump samples at each corner, 20 hold samples at fast,
 `--samples 0` for startup; the offset and presc benches carry no row):

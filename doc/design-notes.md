@@ -208,3 +208,24 @@ come from schematic runs unless a note says otherwise.
   bench's SETTLE is 24 REF cycles (313 ns) against the plan's 1 us, to save
   CPU time, so LOCK starts 20 to 40 mV from VMID and the slow corner still
   settles in frequency when CP_EN falls.
+- The loop bench at half the step (`make loop-halfstep`, 2.5 ps, tt, 103 CPU
+  minutes) read a carrier of -340.62 kHz against -319.48 kHz at 5 ps, with
+  9.36 ps of phase error, a lock time of 0.6465 us and an FSK step of
+  654.9 kHz (against 9.15 ps, 0.6595 us and 660.2 kHz). The raw open-loop
+  offsets agree within 4 kHz (-341.3 and -345.2 kHz); the difference is the
+  step correction between the locked and the open windows, +25.70 kHz at
+  5 ps and +0.64 kHz at 2.5 ps: at 5 ps the locked window takes shorter
+  steps than the open one, where no pfd or pump edge limits them. The 5 ps carrier figure is therefore good to
+  about 20 kHz, against the plan's 10 kHz for numerical error.
+- Hand runs of the gating bench's deck at tt with the prescaler changed in a
+  copy of the netlist (not committed) split its -383 kHz: with MCP and MCN
+  at 0.15 um it reads -246 kHz, with the prescaler on an ideal supply of its
+  own -141 kHz, and with both +1.6 kHz. The input stage itself barely changes
+  the tank under the full swing; the small-signal-sized cancelling capacitors
+  add about -140 kHz, and the prescaler's GHz current through the shared
+  supply fixture (1 nH) pulls the VCO by about -240 kHz. With MCP and MCN
+  at 0.15 um and the prescaler fed through an ideal 20 ohm and 20 pF, it
+  reads -61.8 kHz, close to the supply pushing of its DC current alone.
+  This is the next attempt at main_tt and main: a filtered supply for the
+  prescaler inside the macro and cancelling capacitors sized on the gating
+  bench.

@@ -36,6 +36,9 @@ failed lock_phase and lock_time.
 
 ## Next
 
-Size the prescaler's cancelling capacitors against the gating bench's
-large-signal figure at every corner instead of the small-signal one, or gate
-the prescaler while the loop is still closed and can correct its shift.
+Hand runs with a changed copy of the prescaler (doc/design-notes.md) show
+that the shift is mostly the prescaler's GHz supply current pulling the VCO
+through the shared supply, plus the cancelling capacitors sized on the
+small-signal deck; the input stage alone changes the carrier by +1.6 kHz.
+The next attempt gives the prescaler a filtered supply inside the macro and
+sizes the cancelling capacitors on the gating bench at every corner.

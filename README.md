@@ -66,7 +66,8 @@ and open windows at 5 ps, so the 5 ps carrier figure is good to about
 
 The blocks, from `signoff sim signoff/aucuba.toml BENCH --corner tt,slow,fast`
 at the same cells (30 pump samples at each corner, 20 hold samples at fast,
-`--samples 0` for startup; the offset and presc benches carry no row):
+`--samples 0` for startup; the offset, presc and gating benches carry no
+row, and .ci/run runs them at the three corners):
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -97,6 +98,11 @@ of e7c9cf8, took 76 minutes.
 Run the whole loop at typical (band runs, lock, open, both tones):
 
     make loop
+
+Run the same at half the maximum step (2.5 ps), for the numerical error of
+the carrier figure:
+
+    make loop-halfstep
 
 Run the unit tests (measurement code and the logic's co-simulation):
 

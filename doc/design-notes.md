@@ -225,7 +225,8 @@ come from schematic runs unless a note says otherwise.
   add about -140 kHz, and the prescaler's GHz current through the shared
   supply fixture (1 nH) pulls the VCO by about -240 kHz. With MCP and MCN
   at 0.15 um and the prescaler fed through an ideal 20 ohm and 20 pF, it
-  reads -61.8 kHz, close to the supply pushing of its DC current alone.
+  reads -61.8 kHz at tt, close to the supply pushing of its DC current
+  alone, and -106.3 and -67.2 kHz at slow and fast.
   This is the next attempt at main_tt and main: a filtered supply for the
   prescaler inside the macro and cancelling capacitors sized on the gating
   bench.

@@ -90,8 +90,9 @@ The VCO runs go four at a time, so the bench takes less wall time than CPU
 time (about 90 minutes at fast). signoff runs the three corners side by side
 with the other benches, so the whole of CI takes about as long as the fast
 loop corner plus the build, the tests and the three unjudged benches: over
-60 minutes on 8 cores. The last CI run on record, on the switched-drain pump
-of e7c9cf8, took 76 minutes.
+60 minutes on 8 cores. `.ci/run` in a fresh clone of cbdb30f with an empty
+HOME took 106 minutes on 8 cores and ended in SIGNOFF OPEN, with every
+failure on signoff/pending.
 
 ## Commands
 

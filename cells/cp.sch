@@ -212,7 +212,7 @@ C {lab_pin.sym} 920 1770 0 0 {name=l1013 sig_type=std_logic lab=vdump}
 C {lab_pin.sym} 880 1800 0 0 {name=l1014 sig_type=std_logic lab=vdump}
 C {lab_pin.sym} 920 1830 0 0 {name=l1015 sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 920 1800 0 0 {name=l1016 sig_type=std_logic lab=VSS}
-T {unity feedback; 20u wide keeps the offset under 20 mV at the pump mismatch current} 840 1860 0 0 0.2 0.2 {}
+T {unity feedback, wide pair for a small offset at the steered mismatch current} 840 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=Mf3 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1830 0 0 {name=l1017 sig_type=std_logic lab=fd}
 C {lab_pin.sym} 1180 1800 0 0 {name=l1018 sig_type=std_logic lab=fd}
@@ -240,11 +240,11 @@ T {4x m1, 80 uA tail: sinks or sources the steered mismatch} 240 2160 0 0 0.2 0.
 C {sg13g2_pr/cap_cmim.sym} 600 2100 0 0 {name=Cd model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2070 0 0 {name=l1033 sig_type=std_logic lab=vdump}
 C {lab_pin.sym} 600 2130 0 0 {name=l1034 sig_type=std_logic lab=VSS}
-T {4 pF: holds vdump within 10 mV while the two pairs steer at different times} 540 2160 0 0 0.2 0.2 {}
+T {4 pF: holds vdump while the two pairs steer at different times} 540 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 2100 0 0 {name=Rf w=0.5u l=68u model=rhigh body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
 C {lab_pin.sym} 900 2070 0 0 {name=l1100 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 900 2130 0 0 {name=l1101 sig_type=std_logic lab=fin}
-T {200 kohm: with the mf1 gate, 14 ns, so the follower's kick when the pump stops reaches CP after the loop switch has opened} 840 2160 0 0 0.2 0.2 {}
+T {200 kohm: with the mf1 gate, 14 ns, slows the follower's kick onto CP when vdump moves} 840 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 2100 0 0 {name=Rpen w=0.5u l=34u model=rhigh body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
 C {lab_pin.sym} 1200 2070 0 0 {name=l1102 sig_type=std_logic lab=LOOP_EN}
 C {lab_pin.sym} 1200 2130 0 0 {name=l1103 sig_type=std_logic lab=pen}

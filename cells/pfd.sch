@@ -180,7 +180,7 @@ C {lab_pin.sym} 320 1070 0 0 {name=l2005 sig_type=std_logic lab=up_d}
 C {lab_pin.sym} 280 1100 0 0 {name=l2006 sig_type=std_logic lab=up_c}
 C {lab_pin.sym} 320 1130 0 0 {name=l2007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1100 0 0 {name=l2008 sig_type=std_logic lab=VSS}
-T {taper: the output stage is 3x and 8x the first inverter} -60 1150 0 0 0.2 0.2 {}
+T {taper from the 1.5 um first inverter} -60 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=Mup_inv4p l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1130 0 0 {name=l2009 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} 580 1100 0 0 {name=l2010 sig_type=std_logic lab=up_d}
@@ -215,4 +215,4 @@ C {lab_pin.sym} 920 1430 0 0 {name=l2031 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1400 0 0 {name=l2032 sig_type=std_logic lab=VSS}
 T {drives the dnb inverter and the pass gate} 540 1450 0 0 0.2 0.2 {}
 T {dn side: the dnb inverter (30u/15u) drives m4 of cp (55 um, about 100 fF), its pass gate (15u/30u) m4d and m21 (about 160 fF)} 840 650 0 0 0.2 0.2 {}
-T {up and dn sides are sized for their loads in cp, so each steering pair's gates cross together} -60 1750 0 0 0.2 0.2 {}
+T {up and dn sides are sized for their loads in cp} -60 1750 0 0 0.2 0.2 {}

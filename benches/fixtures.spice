@@ -20,6 +20,16 @@ rsup src mid 0.5
 lsup mid VDD 1n
 .ends
 
+* one source, a board path shared by both pins, then a bond wire to each
+.subckt supply_split VDD VDDV VSS
+vsup src VSS dc {vdd}
+rboard src board 50m
+rsup board mid 0.5
+lsup mid VDD 1n
+rsupv board midv 0.5
+lsupv midv VDDV 1n
+.ends
+
 * the SoC's bandgap-over-rppd bias, sunk by the macro
 .subckt ibias_source IBIAS VDD
 iref VDD IBIAS dc {20u*260/rsh_rppd}

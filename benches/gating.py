@@ -30,15 +30,16 @@ def deck():
     bits = " ".join("vdd" if BAND >> i & 1 else "0" for i in range(4))
     return ("vco and prescaler, prescaler gated halfway\n"
             + includes()
-            + "xsupply vdd 0 supply\n"
+            + "xsupply vdd vddv 0 supply_split\n"
             "xantenna la_p la_n 0 loop_antenna\n"
             f"vctrl vctrl 0 dc {VMID}\n"
             f"ven en_src 0 pwl(0 {{vdd}} {T_GATE:.6e} {{vdd}} {T_GATE + 100e-12:.6e} 0)\n"
             "xbuf_en en en_src vdd 0 sg13g2_buf_2\n"
             # FSK at 0 and VCO_EN at VDD, as in the loop bench's band runs
-            f"xvco la_p la_n vctrl {bits} 0 vdd vdd 0 vco\n"
+            f"xvco la_p la_n vctrl {bits} 0 vddv vddv 0 vco\n"
             "xpresc la_p la_n en presc_out vdd 0 presc\n"
             "xload presc_load presc_out vdd 0 sg13g2_buf_2\n"
+            "xdecap vdd 0 vdd_decap\n"
             ".ic v(la_p)=0.9 v(la_n)=0.3\n"
             ".option reltol=1e-5 rshunt=1e12\n"
             f".tran {STEP} {T_STOP:.6e} 0 {STEP}\n"

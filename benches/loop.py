@@ -16,7 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
-from freq import RecordError, carrier_offset, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
+from freq import RecordError, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
 from phase import lock_figures, phase_errors  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -81,7 +81,8 @@ def includes():
     return (f".include {HEADER}\n"
             f".include {NETLIST}\n"
             f".include {PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
-            f".include {ROOT}/benches/fixtures.spice\n")
+            f".include {ROOT}/benches/fixtures.spice\n"
+            f".include {ROOT}/cells/aucuba_analog.spice\n")
 
 
 # band runs
@@ -90,12 +91,13 @@ def band_deck(band, vctrl):
     bits = " ".join("vdd" if band >> i & 1 else "0" for i in range(4))
     return (f"vco and prescaler at band {band}, VCTRL {vctrl} V\n"
             + includes()
-            + "xsupply vdd 0 supply\n"
+            + "xsupply vdd vddv 0 supply_split\n"
             "xantenna la_p la_n 0 loop_antenna\n"
             f"vctrl vctrl 0 dc {vctrl}\n"
-            f"xvco la_p la_n vctrl {bits} 0 vdd vdd 0 vco\n"
+            f"xvco la_p la_n vctrl {bits} 0 vddv vddv 0 vco\n"
             "xpresc la_p la_n vdd presc_out vdd 0 presc\n"
             "xload presc_load presc_out vdd 0 sg13g2_buf_2\n"
+            "xdecap vdd 0 vdd_decap\n"
             ".ic v(la_p)=0.9 v(la_n)=0.3\n"
             f".tran {BAND_STEP} {BAND_START + BAND_RECORD} 0 {BAND_STEP}\n"
             ".save v(la_p) v(la_n)\n"
@@ -129,13 +131,12 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
                        "div_run"]
     return ("aucuba-loop whole loop at one corner\n"
             + includes()
-            + f".include {ROOT}/cells/aucuba_analog.spice\n"
-            "xsupply vdd 0 supply\n"
+            + "xsupply vdd vddv 0 supply_split\n"
             "xantenna la_p la_n 0 loop_antenna\n"
             "xbias ibias_src vdd ibias_source\n"
             "vibias ibias_src ibias dc 0\n"
             f"xref ref 0 ref_clock delay={REF_DELAY}\n"
-            "xana la_p la_n ibias ref " + " ".join(f"{c}_pin" for c in analog_controls) + " div presc vdd 0 aucuba_analog\n"
+            "xana la_p la_n ibias ref " + " ".join(f"{c}_pin" for c in analog_controls) + " div presc vdd vddv 0 aucuba_analog\n"
             + "\n* logic and its bridges\n"
             f"vrst rst_n 0 {rst}\n"
             f"vtxd txd 0 {txd}\n"
@@ -252,8 +253,11 @@ def main():
     except RecordError as error:
         fail(str(error))
 
+    # the loop pulls the simulated tank, step error and all, onto the target, so the
+    # carrier is the open record's raw frequency; the shift between the two records'
+    # step corrections is printed, not added, since a half-step run does not bear it out
     step_shift = bit0["trap_correction_hz"] - locked["trap_correction_hz"]
-    offset = carrier_offset(locked, bit0, F_TARGET)
+    offset = bit0["raw_freq_hz"] - F_TARGET
     fsk = bit1["freq_hz"] - bit0["freq_hz"]
 
     print(f"idle_ua = {idle_ua:.3f}")

@@ -1,16 +1,16 @@
 * aucuba-loop analog level: the leaf cells joined, each digital control through a kit buffer
 
 .subckt aucuba_analog LA_P LA_N IBIAS REF VCO_EN B0 B1 B2 B3 FSK PRESET CP_EN LOOP_EN LBUF_EN DIV_EN DIV_RUN
-+ DIV PRESC VDD VSS
++ DIV PRESC VDD VDDV VSS
 
-* control buffers
+* control buffers, those of the vco on its own rail
 xbuf_ref ref_buf REF VDD VSS sg13g2_buf_2
-xbuf_vco_en vco_en_buf VCO_EN VDD VSS sg13g2_buf_2
-xbuf_b0 b0_buf B0 VDD VSS sg13g2_buf_2
-xbuf_b1 b1_buf B1 VDD VSS sg13g2_buf_2
-xbuf_b2 b2_buf B2 VDD VSS sg13g2_buf_2
-xbuf_b3 b3_buf B3 VDD VSS sg13g2_buf_2
-xbuf_fsk fsk_buf FSK VDD VSS sg13g2_buf_2
+xbuf_vco_en vco_en_buf VCO_EN VDDV VSS sg13g2_buf_2
+xbuf_b0 b0_buf B0 VDDV VSS sg13g2_buf_2
+xbuf_b1 b1_buf B1 VDDV VSS sg13g2_buf_2
+xbuf_b2 b2_buf B2 VDDV VSS sg13g2_buf_2
+xbuf_b3 b3_buf B3 VDDV VSS sg13g2_buf_2
+xbuf_fsk fsk_buf FSK VDDV VSS sg13g2_buf_2
 xbuf_preset preset_buf PRESET VDD VSS sg13g2_buf_2
 xbuf_cp_en cp_en_buf CP_EN VDD VSS sg13g2_buf_2
 xbuf_loop_en loop_en_buf LOOP_EN VDD VSS sg13g2_buf_2
@@ -19,7 +19,7 @@ xbuf_div_en div_en_buf DIV_EN VDD VSS sg13g2_buf_2
 xbuf_div_run div_run_buf DIV_RUN VDD VSS sg13g2_buf_2
 
 * oscillator and divider chain
-xvco LA_P LA_N vctrl b0_buf b1_buf b2_buf b3_buf fsk_buf vco_en_buf VDD VSS vco
+xvco LA_P LA_N vctrl b0_buf b1_buf b2_buf b3_buf fsk_buf vco_en_buf VDDV VSS vco
 xpresc LA_P LA_N div_en_buf presc_out VDD VSS presc
 xdiv8 presc_out div_run_buf div_out VDD VSS div8
 xbuf_presc PRESC presc_out VDD VSS sg13g2_buf_2
@@ -33,4 +33,15 @@ xcp dn dnb up upb loop_en_buf preset_buf IBIAS nbias cp vctrl VDD VSS cp
 xlbuf vctrl cp cp lbuf_en_buf nbias VDD VSS lbuf
 xlpf vctrl VSS lpf
 
+* decoupling
+xdecap VDD VSS vdd_decap
+
+.ends
+
+* VDD decoupling, damped by rsil against the bond wire (7.5 to 8.5 ohm peak over cap corners)
+.subckt vdd_decap VDD VSS
+xc1 VDD mid cap_cmim w=80u l=80u
+xc2 VDD mid cap_cmim w=80u l=80u
+xc3 VDD mid cap_cmim w=80u l=80u
+xr mid VSS VSS rsil w=6u l=4u
 .ends

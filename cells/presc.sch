@@ -24,18 +24,18 @@ T {fixed swamp, so the input gets about 0.3 of the tank swing} 480 50 0 0 0.2 0.
 C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CSN model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l7 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 780 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MCP l=0.3u w=1.06u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MCP l=0.3u w=0.38u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l9 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1020 0 0 1 {name=l10 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1060 30 0 0 {name=l11 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {inverted only while EN is low, adds back what the input loses} 1000 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MCN l=0.3u w=0.69u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverted only while EN is low; sized on the gating bench under the full tank swing, not on the small-signal deck} 1000 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MCN l=0.3u w=0.29u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l13 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1280 0 0 1 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1320 30 0 0 {name=l15 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1320 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {smaller than mcp, as the n side changes less at full swing} 1260 50 0 0 0.2 0.2 {}
+T {smaller than mcp, as the n side changes less} 1260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MIN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l17 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1540 0 0 1 {name=l18 sig_type=std_logic lab=GP}

@@ -4,7 +4,8 @@ Design review
 The plan of aucuba-loop was reviewed before design work by reviewers who had no
 part in it. They worked concrete cases through the plan by hand and with short
 behavioural calculations, without circuit simulation. A second reading of the
-plan and the specification added three cases (R1 to R3). Each case that held is
+plan and the specification added three cases (R1 to R3). Findings 9 and up
+come from the review of the first cut. Each case that held is
 kept here with its fix and the test or run that covers it. "Later" names the
 part of the project that will carry the test once it is built; such parts are on
 the pending list (signoff/pending).
@@ -45,8 +46,9 @@ the pending list (signoff/pending).
        sees the change reduced by the square of the ratio.
      - main_tt and main (carrier after opening); the presc deck prints the
        tank-side capacitance with EN high and low (presc_dcin_af), and the
-       gating bench the carrier shift with VCTRL held (gate_khz), which is
-       -383 kHz at tt and keeps both rows open.
+       gating bench the carrier shift with VCTRL held (gate_khz). The
+       cancelling capacitors are sized on the gating bench, which reads
+       +2.5, -40.0 and +20.3 kHz at tt, slow and fast (finding 9 below).
    * - 4
      - The pfet varactor gives a negative KVCO, so the conventional PFD-to-pump
        wiring runs VCTRL to a rail. The FSK varactor's sign is likewise
@@ -82,9 +84,9 @@ the pending list (signoff/pending).
        threatens its CPU budget.
      - medium
      - tools/freq.py corrects a record by its own steps on request and prints
-       the correction. The loop bench runs at a 5 ps maximum step and applies
-       only the difference of the corrections (see R1). One run at half the
-       step is to show the numerical error. Each long bench's CPU time is
+       the correction. The loop bench runs at a 5 ps maximum step, and its
+       carrier figure is the raw one (see R1 and 13). One run at half the
+       step shows the numerical error. Each long bench's CPU time is
        recorded.
      - tests/test_freq.py (ideal LC tank in ngspice at 2 ps and 4 ps); the
        CPU minutes in the README; the half-step run (make loop-halfstep) at
@@ -97,15 +99,48 @@ the pending list (signoff/pending).
      - VCO_EN from aucuba_cal, low in IDLE, through a low-resistance switch.
      - vco_startup, measured from VCO_EN; the loop bench prints the IDLE
        supply current (idle_ua).
+   * - 9
+     - The macro's only decoupling was the VCO's 14.7 pF, which rings with the
+       fixture's 1 nH at 1.31 GHz. The VCO pushes by about -300 kHz per mV of
+       supply, so the currents that stop at opening moved the carrier, and
+       the gating bench read -383, -219 and -455 kHz.
+     - high
+     - The VCO and its own control buffers on a supply pin of their own,
+       VDDV, with the fixture's 50 mohm board path shared with VDD. VDD
+       decoupled by 29 pF behind a damping rsil. The prescaler's cancelling
+       capacitors sized on the gating bench.
+     - The loop bench and the gating bench run on the split fixture; main_tt
+       and main. Later: an .ac deck of each rail's impedance at three cap
+       corners (VDDV still carries the VCO's undamped 14.7 pF), a pushing
+       deck, and the gating bench on each corner's own band, loaded by div8.
+   * - 13
+     - The step correction is contradicted by the half-step run: the raw open
+       offsets at 5 and 2.5 ps agree within 4 kHz, while the corrections
+       applied differ by 25 kHz.
+     - medium
+     - The carrier figure is the raw one until the correction passes a test
+       with forced breakpoints.
+     - benches/loop.py (carrier_err_khz). Later: the ideal-tank test with
+       breakpoints every 13 ns at 5 and 2.5 ps in tests/test_freq.py.
+   * - 15
+     - The README's test command failed on a fresh machine with "No module
+       named pytest", because only .ci/run installed the Python packages.
+     - medium
+     - make test installs pytest, numpy and matplotlib from PyPI and builds
+       the netlists and the logic before it runs.
+     - make test in the work tree with no pytest installed (33 passed).
    * - R1
      - Correcting the open record by its own steps adds a false slowing back
        after the loop has already pulled the simulated tank to 2450 MHz, so a
        perfect circuit would read about +193 kHz at 2 ps.
      - high
-     - carrier_err_khz adds only the difference between the corrections of
-       the open record and of a locked record taken just before OPEN. Free
-       running VCO runs keep the full correction.
-     - benches/loop.py (step_shift_khz is printed); main_tt and main.
+     - No correction is added to the open record, since the loop has pulled
+       the simulated tank, step error included, onto the target. The
+       difference of the two records' corrections, first added, is only
+       printed since the half-step run (finding 13). Free-running VCO runs
+       keep the full correction.
+     - benches/loop.py (carrier_err_khz from the raw frequency,
+       step_shift_khz printed); main_tt and main.
    * - R2
      - CP_EN switching just after a REF edge cuts a PFD pulse, leaving about
        10 fC on the filter, and at LOCK the PFD can see DIV first.

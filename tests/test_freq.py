@@ -159,23 +159,3 @@ def test_mean_level_weights_uneven_steps():
     times = [0.0, 1.0, 4.0]
     values = [0.0, 0.0, 3.0]
     assert freq.mean_level(times, values) == pytest.approx(4.5 / 4)
-
-
-def corrected(raw, correction):
-    return {"raw_freq_hz": raw, "trap_correction_hz": correction, "freq_hz": raw + correction}
-
-
-def test_carrier_offset_of_a_perfect_circuit_is_zero():
-    # the loop pulls the slowed simulation to the target, and opening changes nothing
-    target, slowing = 2450e6, 193e3
-    locked = corrected(target, slowing)
-    opened = corrected(target, slowing)
-    assert freq.carrier_offset(locked, opened, target) == pytest.approx(0.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("locked_step, open_step", [(190e3, 200e3), (200e3, 190e3)])
-def test_carrier_offset_keeps_sign_and_step_difference(locked_step, open_step):
-    target = 2450e6
-    locked = corrected(target, locked_step)
-    opened = corrected(target - 250e3 - (open_step - locked_step), open_step)
-    assert freq.carrier_offset(locked, opened, target) == pytest.approx(-250e3, abs=1e-3)

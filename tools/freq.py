@@ -87,16 +87,6 @@ def mean_level(times, values):
     return area / (times[-1] - times[0])
 
 
-def carrier_offset(locked, opened, target):
-    """Open-loop carrier from the target, numerical slowing removed.
-
-    The loop pulls the simulated tank, step error included, to the target, so
-    only the difference between the open and the locked records' corrections
-    is added to the open record's raw frequency.
-    """
-    return opened["raw_freq_hz"] + opened["trap_correction_hz"] - locked["trap_correction_hz"] - target
-
-
 def frequency(times, values, min_cycles=MIN_CYCLES):
     crossings = rising_crossings(times, values, mean_level(times, values))
     cycles = len(crossings) - 1

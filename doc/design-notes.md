@@ -230,3 +230,29 @@ come from schematic runs unless a note says otherwise.
   This is the next attempt at main_tt and main: a filtered supply for the
   prescaler inside the macro and cancelling capacitors sized on the gating
   bench.
+- The VCO now has its own supply pin, VDDV, and the bench fixture is one
+  source behind a 50 mohm board path shared by both pins, then 0.5 ohm and
+  1 nH to each. The VCO's own control buffers (VCO_EN, B[3:0], FSK) run from
+  VDDV too. With that alone the gating bench read -320.8, -240.3 and
+  -184.2 kHz at tt, slow and fast. VDD had no capacitance left on it once
+  the VCO's 14.7 pF went to VDDV, so the prescaler ran on a bare bond wire.
+  VDD now has 29 pF of MIM behind a 6 by 4 um rsil (vdd_decap in
+  aucuba_analog.spice), whose impedance peaks at 7.5 to 8.5 ohm near 1.2 GHz
+  over the cap corners at res typical (hand .ac run of the rail alone). The
+  gating bench then read -98.9, -139.4 and -74.3 kHz. The path by which the
+  ringing VDD reached the tank was not isolated.
+- The prescaler's cancelling capacitors had been sized on the small-signal
+  presc deck and over-cancel under the full tank swing. On the gating bench
+  (band 7, VCTRL held at 0.8 V, `signoff sim signoff/aucuba.toml gating
+  --corner tt,slow,fast` in copies of the project with only the widths
+  changed, schematic), MCP and MCN at 1.06 and 0.69 um read -98.9, -139.4
+  and -74.3 kHz, at 0.15 um both +42.5, +2.9 and +62.0 kHz, and at 0.38 and
+  0.29 um +2.5, -40.0 and +20.3 kHz, which is kept: every corner is inside
+  the plan's 60 kHz share for gating. The small-signal presc deck now reads
+  +212.6, +117.2 and +151.1 aF (presc_dcin_af), so it no longer tells the
+  gating shift and is kept only as a record of the input's capacitance.
+- The loop bench's carrier figure is now the open record's raw frequency
+  less 2450 MHz. The loop pulls the simulated tank onto the target with its
+  step error, and the raw open figures of the 5 ps and 2.5 ps runs agreed
+  within 4 kHz, while the difference of the step corrections added 25.7 and
+  0.6 kHz. The difference is still printed (step_shift_khz) and not added.

@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl python-packages test loop loop-halfstep clean
+.PHONY: all netlists rtl test loop loop-halfstep clean
 
 all: netlists rtl
 
@@ -18,11 +18,16 @@ build/netlist/%.spice: cells/%.sch
 	@rm -rf build/netlist/$*
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-python-packages:
-	python3 -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+# the tests' packages go into a virtual environment of their own, since a
+# distribution's python3 may refuse pip installs
+VENV_PYTHON := build/venv/bin/python3
 
-test: python-packages all
-	python3 -m pytest -q tests
+$(VENV_PYTHON):
+	python3 -m venv build/venv
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+
+test: $(VENV_PYTHON) all
+	$(VENV_PYTHON) -m pytest -q tests
 
 # one corner of the whole-loop bench, as signoff runs it
 loop: all

@@ -90,8 +90,9 @@ the pending list (signoff/pending).
        recorded.
      - tests/test_freq.py (ideal LC tank in ngspice at 2 ps and 4 ps); the
        CPU minutes in the README; the half-step run (make loop-halfstep) at
-       tt, recorded in doc/design-notes.md and the README: the carrier reads
-       -340.62 kHz at 2.5 ps against -319.48 kHz at 5 ps.
+       tt, recorded in doc/design-notes.md and the README. At 74cc92b's cells
+       the raw open-loop offset read -341.3 kHz at 2.5 ps against -345.2 kHz
+       at 5 ps.
    * - 8
      - With no enable, the VCO runs at about 2.2 mA in IDLE with VCTRL
        floating, outside the band.
@@ -126,9 +127,11 @@ the pending list (signoff/pending).
      - The README's test command failed on a fresh machine with "No module
        named pytest", because only .ci/run installed the Python packages.
      - medium
-     - make test installs pytest, numpy and matplotlib from PyPI and builds
-       the netlists and the logic before it runs.
-     - make test in the work tree with no pytest installed (33 passed).
+     - make test makes a virtual environment in build/venv, installs pytest,
+       numpy and matplotlib there from PyPI, and builds the netlists and the
+       logic before it runs.
+     - make test in a fresh clone with an empty HOME and a python3 that had
+       no pytest (33 passed).
    * - R1
      - Correcting the open record by its own steps adds a false slowing back
        after the loop has already pulled the simulated tank to 2450 MHz, so a
@@ -194,9 +197,8 @@ reviewed yet.
      - The maximum step is 5 ps instead of 2 ps, with reltol = 1e-5.
      - The loop bench costs about 3 to 4 ms of CPU a timepoint with about 270
        transistors, so 2 ps would be about 70 minutes a corner against a 30
-       CPU-minute budget. The carrier figure removes the step error by the
-       difference of the corrections. The run at half the step has not been
-       made yet (see signoff/pending).
+       CPU-minute budget. The run at half the step (make loop-halfstep)
+       shows the numerical error of the raw carrier figure.
    * - vco bank
      - The band steps run from 28.3 MHz (band 0) to 18.6 MHz (band 15) and
        cover -7.0 % to +7.5 % about 2450 MHz at tt.

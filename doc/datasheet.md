@@ -32,7 +32,7 @@ level from reset until TX_READY, whatever TXD does.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDDV | supply | the VCO's own 1.2 V pin, with its control buffers; bonded separately from VDD so that the currents that stop at opening do not push the carrier |
+| VDDV | supply | the VCO's own 1.2 V pin, with its control buffers, bonded apart from VDD so that the other blocks' currents reach the VCO only through the shared board path |
 | VDD, VSS | supply | 1.2 V (1.14 to 1.26 V), every other block, with 29 pF of damped decoupling on chip |
 | LA_P, LA_N | analog | loop antenna terminals (6.0 nH, Q of 8 at 2.45 GHz) |
 | IBIAS | analog input | 20 uA sunk, of the bandgap-over-rppd kind; the pin sits at about 0.66 V |

@@ -256,3 +256,13 @@ come from schematic runs unless a note says otherwise.
   step error, and the raw open figures of the 5 ps and 2.5 ps runs agreed
   within 4 kHz, while the difference of the step corrections added 25.7 and
   0.6 kHz. The difference is still printed (step_shift_khz) and not added.
+- With those changes the loop bench at 684c823 read a carrier of +52.84,
+  +181.43 and +152.96 kHz at tt, slow and fast (`signoff sim
+  signoff/aucuba.toml loop --corner tt,slow,fast`, schematic). Read in 40 ns
+  windows, the carrier at tt and fast rises by 100 to 220 kHz between CP_EN
+  falling and LBUF_EN rising, with VCTRL within 0.2 mV, and settles 60 to
+  140 kHz above where it was locked. The gating of the prescaler is a small
+  part of that. The cause is open (doc/attempts/main-2.md).
+- The same bench at 2.5 ps (`make loop-halfstep`, tt) read +56.00 kHz, so
+  the raw carrier at 5 ps is good to about 3 kHz. Its step_shift_khz was
+  0.05 kHz against 26.40 kHz at 5 ps.

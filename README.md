@@ -102,9 +102,12 @@ The VCO runs go four at a time, so the bench takes less wall time than CPU
 time. signoff runs the three corners side by side with the other benches,
 and .ci/run runs the three unjudged benches on one core beside it, so the
 whole of CI takes about as long as the fast loop corner plus the build and
-the tests: over 60 minutes on 8 cores. `.ci/run` in a fresh clone of cbdb30f
-with an empty HOME took 106 minutes on 8 cores and ended in SIGNOFF OPEN,
-with every failure on signoff/pending.
+the tests: over 60 minutes on 8 cores. `.ci/run` in a fresh clone of b09f5fe
+with an empty HOME and a read-only copy of the shared lock beside it took
+84 minutes (5022 s) on 8 cores and ended in SIGNOFF OPEN (11 of 23
+specification items passed, main_tt among them), with every failure on
+signoff/pending. .ci/run does not yet print a table of each bench's CPU
+minutes at each corner.
 
 ## Commands
 

@@ -19,14 +19,16 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 # the tests' packages go into a virtual environment of their own, since a
-# distribution's python3 may refuse pip installs
+# distribution's python3 may refuse pip installs; the stamp is written only
+# after pip succeeds, so a failed install is tried again
 VENV_PYTHON := build/venv/bin/python3
 
-$(VENV_PYTHON):
+build/venv/installed:
 	python3 -m venv build/venv
 	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	touch $@
 
-test: $(VENV_PYTHON) all
+test: build/venv/installed all
 	$(VENV_PYTHON) -m pytest -q tests
 
 # one corner of the whole-loop bench, as signoff runs it

@@ -106,8 +106,10 @@ the tests: over 60 minutes on 8 cores. `.ci/run` in a fresh clone of b09f5fe
 with an empty HOME and a read-only copy of the shared lock beside it took
 84 minutes (5022 s) on 8 cores and ended in SIGNOFF OPEN (11 of 23
 specification items passed, main_tt among them), with every failure on
-signoff/pending. .ci/run does not yet print a table of each bench's CPU
-minutes at each corner.
+signoff/pending. In that run the loop bench took 77.11, 65.78 and 88.75 CPU
+minutes at tt, slow and fast (its cpu_min). .ci/run does not yet print a
+table of each bench's CPU minutes at each corner, and CI over 60 minutes is
+on signoff/pending (ci_time, ci_cpu_table).
 
 ## Commands
 

@@ -18,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from freq import RecordError, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
 from phase import lock_figures, phase_errors  # noqa: E402
+from cal_timers import cal_timers  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 RUN = os.environ["SIGNOFF_DIR"]
@@ -38,13 +39,15 @@ BAND_STEP = 10e-12
 BAND_RECORD = 470e-9
 BAND_START = 30e-9
 
-# aucuba_cal_loop.vvp: RST_N synchroniser, SETTLE, LOCK and the four OPEN steps, in REF cycles
+# the product's timers, in REF cycles: two synchroniser flops and IDLE, SETTLE,
+# the one-cycle SEARCH under BAND_OVR, LOCK and the four OPEN steps
 T_RESET = 20e-9
 REF_DELAY = 2e-9
+TIMERS = cal_timers()
 SYNC_CYCLES = 3
-SETTLE_CYCLES = 24
-LOCK_CYCLES = 77
-OPEN_CYCLES = 16
+SETTLE_CYCLES = TIMERS["SETTLE_CYCLES"] + 1
+LOCK_CYCLES = TIMERS["LOCK_CYCLES"]
+OPEN_CYCLES = 4 * TIMERS["STEP_CYCLES"]
 WINDOW = 420e-9
 GUARD = 30e-9
 
@@ -72,7 +75,8 @@ def ngspice(folder, deck_name, text):
     if result.returncode != 0:
         fail(f"ngspice exited {result.returncode} in {folder}/{deck_name}")
     for line in log.splitlines():
-        if line.lower().startswith("error") or "Timestep too small" in line or "aborted" in line:
+        if (line.lower().startswith("error") or "Timestep too small" in line or "aborted" in line
+                or "Unable to open" in line):
             fail(f"ngspice: {line.strip()} ({folder}/{deck_name})")
     return log
 
@@ -113,6 +117,39 @@ def vco_frequency(band, vctrl, label):
     return measure(os.path.join(folder, "tank.txt"), start=BAND_START, correct=True)["freq_hz"]
 
 
+# IDLE: RST_N low holds every control low; REF keeps running
+
+IDLE_STEP = 50e-12
+IDLE_STOP = 1e-6
+IDLE_FROM = 0.5e-6
+
+
+def idle_deck():
+    controls = ["vco_en", "b0", "b1", "b2", "b3", "fsk", "preset", "cp_en", "loop_en", "lbuf_en", "div_en",
+                "div_run"]
+    return ("aucuba-loop macro in IDLE\n"
+            + includes()
+            + "xsupply vdd vddv 0 supply_split\n"
+            "xantenna la_p la_n 0 loop_antenna\n"
+            "xbias ibias vdd ibias_source\n"
+            f"xref ref 0 ref_clock delay={REF_DELAY}\n"
+            "vlow low 0 dc 0\n"
+            "xana la_p la_n ibias ref " + " ".join("low" for _ in controls) + " div presc vdd vddv 0 aucuba_analog\n"
+            # with every block off the slow operating point does not converge without the shunts
+            ".option rshunt=1e12\n"
+            f".tran {IDLE_STEP} {IDLE_STOP} 0 {IDLE_STEP}\n"
+            ".save i(v.xsupply.vsup)\n"
+            ".control\nrun\n"
+            "wrdata supply.txt -i(v.xsupply.vsup)\n"
+            "quit\n.endc\n.end\n")
+
+
+def idle_current():
+    folder = os.path.join(RUN, "idle")
+    ngspice(folder, "idle.sp", idle_deck())
+    return average(os.path.join(folder, "supply.txt"), IDLE_FROM, IDLE_STOP)
+
+
 # loop run
 
 def pwl(points):
@@ -133,8 +170,7 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             + includes()
             + "xsupply vdd vddv 0 supply_split\n"
             "xantenna la_p la_n 0 loop_antenna\n"
-            "xbias ibias_src vdd ibias_source\n"
-            "vibias ibias_src ibias dc 0\n"
+            "xbias ibias vdd ibias_source\n"
             f"xref ref 0 ref_clock delay={REF_DELAY}\n"
             "xana la_p la_n ibias ref " + " ".join(f"{c}_pin" for c in analog_controls) + " div presc vdd vddv 0 aucuba_analog\n"
             + "\n* logic and its bridges\n"
@@ -147,7 +183,7 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             ".model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)\n"
             "acal [d_ref d_presc d_div d_rst_n d_ovr_en d_ovr3 d_ovr2 d_ovr1 d_ovr0 d_txd] ["
             + " ".join(f"d_{c}" for c in outputs) + "] cal\n"
-            f".model cal d_cosim simulation=\"ivlng\" delay=10p sim_args=[\"{ROOT}/build/rtl/aucuba_cal_loop.vvp\"]\n"
+            f".model cal d_cosim simulation=\"ivlng\" delay=10p sim_args=[\"{ROOT}/build/rtl/aucuba_cal.vvp\"]\n"
             "adac [" + " ".join(f"d_{c}" for c in outputs) + "] [" + " ".join(outputs) + "] dac\n"
             ".model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)\n"
             + "".join(f"rsrc_{c} {c} {c}_pin 1k\n" for c in analog_controls)
@@ -159,7 +195,7 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             ".option reltol=1e-5 rshunt=1e12 xtrtol=7\n"
             f".tran {MAX_STEP} {t_stop} 0 {MAX_STEP}\n"
             ".save v(la_p) v(la_n) v(xana.ref_buf) v(xana.div_out) v(xana.vctrl) v(xana.cp_en_buf) v(tx_ready) "
-            "v(xana.loop_en_buf) v(fsk) v(cal_fail) i(v.xsupply.vsup) i(vibias)\n"
+            "v(xana.loop_en_buf) v(fsk) v(cal_fail) i(v.xsupply.vsup) v(vdd) v(vddv) v(xana.cp)\n"
             ".control\nrun\n"
             "wrdata tank.txt v(la_p)-v(la_n)\n"
             "wrdata ref.txt v(xana.ref_buf)\n"
@@ -171,7 +207,7 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             "wrdata fsk.txt v(fsk)\n"
             "wrdata cal_fail.txt v(cal_fail)\n"
             "wrdata supply.txt -i(v.xsupply.vsup)\n"
-            "wrdata ibias.txt i(vibias)\n"
+            "wrdata rails.txt v(vdd) v(vddv) v(xana.cp)\n"
             "quit\n.endc\n.end\n")
 
 
@@ -190,14 +226,17 @@ def main():
     for tool in ("ngspice",):
         if subprocess.run(["which", tool], capture_output=True).returncode != 0:
             fail(f"{tool} is not installed")
-    vvp = os.path.join(ROOT, "build/rtl/aucuba_cal_loop.vvp")
+    vvp = os.path.join(ROOT, "build/rtl/aucuba_cal.vvp")
     if not os.path.exists(vvp):
         fail(f"{vvp} is missing: run make rtl")
 
-    # the VCO runs are independent, so up to four run side by side, each in its own folder
+    # the VCO runs and the IDLE run are independent, so up to four run side by side,
+    # each in its own folder
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
+            idle = pool.submit(idle_current)
             bands = list(pool.map(lambda band: vco_frequency(band, VMID, f"band{band:02d}"), range(16)))
+            idle_ua = idle.result() * 1e6
     except RecordError as error:
         fail(str(error))
     for band, freq_hz in enumerate(bands):
@@ -227,9 +266,7 @@ def main():
         return os.path.join(folder, name)
 
     level = VDD / 2
-    t_idle = T_RESET - 2e-9
     try:
-        idle_ua = average(record("supply.txt"), 5e-9, t_idle) * 1e6
         t_close = crossing(record("cp_en.txt"), level, rising=True)
         t_cp_off = crossing(record("cp_en.txt"), level, rising=False, after=t_close)
         t_ready = crossing(record("tx_ready.txt"), level, rising=True)
@@ -246,8 +283,8 @@ def main():
 
         vctrl_lock = average(record("vctrl.txt"), t_cp_off - 10 * T_REF, t_cp_off)
         vctrl_open = average(record("vctrl.txt"), t_stop - 10 * T_REF, t_stop)
-        itx_ma = (average(record("supply.txt"), t_txd_high - WINDOW, t_txd_high)
-                  + average(record("ibias.txt"), t_txd_high - WINDOW, t_txd_high)) * 1e3
+        # the bias source hangs on the chip's VDD, so the supply current already holds IBIAS
+        itx_ma = average(record("supply.txt"), t_txd_high - WINDOW, t_txd_high) * 1e3
         fsk_bit0 = average(record("fsk.txt"), t_txd_high - WINDOW, t_txd_high)
         fsk_settle = read_record(record("fsk.txt"), t_close, t_ready - 1e-9)[1]
     except RecordError as error:

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module aucuba_cal #(
-    parameter int SETTLE_CYCLES = 77,
-    parameter int LOCK_CYCLES = 154,
+    parameter int SETTLE_CYCLES = 24,
+    parameter int LOCK_CYCLES = 104,
     parameter int STEP_CYCLES = 4,
     // pending the VCO measurement of the FSK varactor sign
     parameter bit FSK_HIGH_TONE_LEVEL = 1'b0

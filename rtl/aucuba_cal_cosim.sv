@@ -1,21 +1,13 @@
 `timescale 1ns / 1ps
 
 // d_cosim wrapper for Icarus; vectors keep the bit order fixed whatever the
-// simulator does with port order
-module aucuba_cal_cosim #(
-    parameter int SETTLE_CYCLES = 77,
-    parameter int LOCK_CYCLES = 154,
-    parameter bit FSK_HIGH_TONE_LEVEL = 1'b0
-) (
+// simulator does with port order; the timers are aucuba_cal's own defaults
+module aucuba_cal_cosim (
     input  wire [9:0]  in,
     output wire [17:0] out
 );
 
-  aucuba_cal #(
-      .SETTLE_CYCLES(SETTLE_CYCLES),
-      .LOCK_CYCLES(LOCK_CYCLES),
-      .FSK_HIGH_TONE_LEVEL(FSK_HIGH_TONE_LEVEL)
-  ) cal (
+  aucuba_cal cal (
       .REF(in[9]),
       .PRESC(in[8]),
       .DIV(in[7]),
@@ -23,7 +15,7 @@ module aucuba_cal_cosim #(
       .BAND_OVR_EN(in[5]),
       .BAND_OVR(in[4:1]),
       .TXD(in[0]),
-            .VCO_EN(out[17]),
+      .VCO_EN(out[17]),
       .B(out[16:13]),
       .PRESET(out[12]),
       .CP_EN(out[11]),

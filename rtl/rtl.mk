@@ -4,17 +4,11 @@ IVERILOG_FLAGS := -g2012 -s aucuba_cal_cosim
 
 .PHONY: synth
 
-rtl: build/rtl/aucuba_cal.vvp build/rtl/aucuba_cal_loop.vvp
+rtl: build/rtl/aucuba_cal.vvp
 
 build/rtl/aucuba_cal.vvp: $(RTL_SOURCES)
 	@mkdir -p build/rtl
 	iverilog $(IVERILOG_FLAGS) -o $@ $^
-
-# short settle and lock windows for the whole-loop bench
-build/rtl/aucuba_cal_loop.vvp: $(RTL_SOURCES)
-	@mkdir -p build/rtl
-	iverilog $(IVERILOG_FLAGS) -P aucuba_cal_cosim.SETTLE_CYCLES=23 \
-	    -P aucuba_cal_cosim.LOCK_CYCLES=77 -o $@ $^
 
 synth: build/rtl/aucuba_cal_synth.v
 

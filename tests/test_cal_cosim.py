@@ -5,15 +5,17 @@ import subprocess
 import numpy as np
 import pytest
 
+from cal_timers import cal_timers
 from conftest import ROOT
 
 DECK = os.path.join("tests", "cases", "cal_cosim.spice")
 RECORD = os.path.join(ROOT, "build", "rtl", "cal_cosim.txt")
 VDD = 1.2
 PERIOD = 1 / 76.5625e6
-SETTLE_CYCLES = 77
-LOCK_CYCLES = 154
-STEP_CYCLES = 4
+TIMERS = cal_timers()
+SETTLE_CYCLES = TIMERS["SETTLE_CYCLES"]
+LOCK_CYCLES = TIMERS["LOCK_CYCLES"]
+STEP_CYCLES = TIMERS["STEP_CYCLES"]
 BAND_OVR = 0b1010
 BIT0_LEVEL = 1
 RESTART = 3.8e-6

@@ -159,3 +159,30 @@ def test_mean_level_weights_uneven_steps():
     times = [0.0, 1.0, 4.0]
     values = [0.0, 0.0, 3.0]
     assert freq.mean_level(times, values) == pytest.approx(4.5 / 4)
+
+
+def tank_with_breakpoints(folder, step):
+    # a pulse source on a node of its own forces breakpoints every 13 ns, as REF does in the loop
+    inductance, capacitance = 6e-9, 0.70363e-12
+    deck = folder / f"tank_{step}.sp"
+    deck.write_text(
+        "ideal lc tank beside a pulse source\n"
+        f"l1 a 0 {inductance}\n"
+        f"c1 a 0 {capacitance}\n"
+        "vclock b 0 pulse(0 1.2 1n 100p 100p 6.4n 13.06n)\n"
+        "rclock b 0 1k\n"
+        ".ic v(a)=1\n"
+        f".tran {step} 450n 0 {step} uic\n"
+        f".control\nrun\nwrdata tank_{step}.txt v(a)\nquit\n.endc\n.end\n"
+    )
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, check=True)
+    return freq.measure(str(folder / f"tank_{step}.txt"), correct=True)
+
+
+def test_step_correction_with_forced_breakpoints(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    coarse = tank_with_breakpoints(tmp_path, "5p")
+    fine = tank_with_breakpoints(tmp_path, "2.5p")
+    # the raw records differ by about 900 kHz, so the correction is what brings them together
+    assert coarse["raw_freq_hz"] < fine["raw_freq_hz"] - 500e3
+    assert abs(coarse["freq_hz"] - fine["freq_hz"]) < 2e3

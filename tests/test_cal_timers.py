@@ -1,0 +1,38 @@
+import pytest
+
+from cal_timers import cal_timers
+
+TEXT = """module aucuba_cal #(
+    parameter int SETTLE_CYCLES = 24,
+    parameter int LOCK_CYCLES = 104,
+    parameter int STEP_CYCLES = 4
+) ();
+"""
+
+
+def test_defaults_read(tmp_path):
+    path = tmp_path / "cal.sv"
+    path.write_text(TEXT)
+    assert cal_timers(str(path)) == {"SETTLE_CYCLES": 24, "LOCK_CYCLES": 104, "STEP_CYCLES": 4}
+
+
+def test_product_rtl_has_every_timer():
+    timers = cal_timers()
+    assert timers["SETTLE_CYCLES"] > 0 and timers["LOCK_CYCLES"] > 0 and timers["STEP_CYCLES"] > 0
+
+
+@pytest.mark.parametrize("broken", [
+    TEXT.replace("    parameter int LOCK_CYCLES = 104,\n", ""),
+    TEXT.replace("LOCK_CYCLES = 104", "LOCK_CYCLES = LOCK_DEFAULT"),
+    TEXT + "parameter int LOCK_CYCLES = 77,\n",
+])
+def test_missing_garbled_or_repeated_default_fails(tmp_path, broken):
+    path = tmp_path / "cal.sv"
+    path.write_text(broken)
+    with pytest.raises(ValueError):
+        cal_timers(str(path))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        cal_timers(str(tmp_path / "none.sv"))

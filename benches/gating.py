@@ -40,6 +40,7 @@ def deck():
             "xpresc la_p la_n en presc_out vdd 0 presc\n"
             "xload presc_load presc_out vdd 0 sg13g2_buf_2\n"
             "xdecap vdd 0 vdd_decap\n"
+            "xdecapv vddv 0 vddv_decap\n"
             ".ic v(la_p)=0.9 v(la_n)=0.3\n"
             ".option reltol=1e-5 rshunt=1e12\n"
             f".tran {STEP} {T_STOP:.6e} 0 {STEP}\n"

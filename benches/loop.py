@@ -36,7 +36,9 @@ KVCO_OFFSET = 0.06
 MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "5e-12"))
 WORKERS = 4
 BAND_STEP = 10e-12
-BAND_RECORD = 470e-9
+# 150 ns (about 360 cycles) reads a band within 1.3 kHz of a 470 ns record, against the 0.3 MHz a band table needs
+BAND_RECORD = 150e-9
+BAND_CYCLES = 300
 BAND_START = 30e-9
 
 # the product's timers, in REF cycles: two synchroniser flops and IDLE, SETTLE,
@@ -102,6 +104,7 @@ def band_deck(band, vctrl):
             "xpresc la_p la_n vdd presc_out vdd 0 presc\n"
             "xload presc_load presc_out vdd 0 sg13g2_buf_2\n"
             "xdecap vdd 0 vdd_decap\n"
+            "xdecapv vddv 0 vddv_decap\n"
             ".ic v(la_p)=0.9 v(la_n)=0.3\n"
             f".tran {BAND_STEP} {BAND_START + BAND_RECORD} 0 {BAND_STEP}\n"
             ".save v(la_p) v(la_n)\n"
@@ -114,7 +117,7 @@ def vco_frequency(band, vctrl, label):
     folder = os.path.join(RUN, label)
     ngspice(folder, "vco.sp", band_deck(band, vctrl))
     # a free-running tank: the whole trapezoidal slowing is added back
-    return measure(os.path.join(folder, "tank.txt"), start=BAND_START, correct=True)["freq_hz"]
+    return measure(os.path.join(folder, "tank.txt"), start=BAND_START, min_cycles=BAND_CYCLES, correct=True)["freq_hz"]
 
 
 # IDLE: RST_N low holds every control low; REF keeps running

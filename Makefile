@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop loop-halfstep clean
+.PHONY: all netlists rtl test loop loop-halfstep crossings clean
 
 all: netlists rtl
 
@@ -38,6 +38,14 @@ loop: all
 # the same at half the maximum step, to show the numerical error
 loop-halfstep: all
 	signoff sim signoff/aucuba.toml loop_halfstep --corner tt --out build/signoff/halfstep
+
+# each block's shortest bench once at each crossing of the locked corners,
+# on one core and without mismatch
+CROSSINGS := slow,ss_cold_1v26,ff_hot_1v14,ss_cold_rc_bcs,ff_hot_rc_wcs
+
+crossings: netlists
+	signoff sim crossings/aucuba-crossings.toml startup presc pump lbuf hold \
+	    -j 1 --samples 0 --corner $(CROSSINGS) --out build/signoff/crossings
 
 clean:
 	rm -rf build

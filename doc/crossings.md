@@ -39,9 +39,12 @@ exactly once at each crossing with no mismatch, and the pump deck runs at its
 default vcp of 0.8 V. signoff exits non-zero when a row is missed, so
 `make crossings` fails while any row misses at a crossing.
 
-The whole target took 7.35 CPU minutes (438.7 s user and 2.4 s system, from
-`/usr/bin/time`, netlists already built), almost all of it in the startup
-deck.
+The whole target took 7.35 CPU minutes at 1f349f0 with the netlists already
+built (438.7 s user and 2.4 s system, from `/usr/bin/time`), and 6.69 CPU
+minutes in a fresh clone of be56f77 with the netlists built from the
+schematics (399.3 s user and 2.2 s system). The machine was shared with
+other simulations in both runs. Almost all of the time goes into the startup
+deck. The fresh clone printed the same figures.
 
 ## Results
 

@@ -111,18 +111,57 @@ the pending list (signoff/pending).
        decoupled by 29 pF behind a damping rsil. The prescaler's cancelling
        capacitors sized on the gating bench.
      - The loop bench and the gating bench run on the split fixture; main_tt
-       and main. Later: an .ac deck of each rail's impedance at three cap
-       corners (VDDV still carries the VCO's undamped 14.7 pF), a pushing
-       deck, and the gating bench on each corner's own band, loaded by div8.
+       and main. VDDV carries 53 pF of its own beside the VCO's 14.7 pF,
+       behind a damping rsil (vddv_decap). benches/rails.sp prints each
+       rail's impedance peak up to 5 GHz at every corner (row
+       rail_impedance, at most 10 ohm), and benches/pushing.sp the VCO's
+       kHz per mV of VDDV. Later: the gating bench on each corner's own
+       band, loaded by div8.
+   * - 10
+     - The hold deck opened the switch from VMID, where the transmission
+       gate's charges cancel. The lock lands anywhere in 0.7 to 0.9 V, and
+       the P channel's charge grows by about 4.5 fC per 100 mV away from it.
+     - high
+     - The hold deck takes a vlock parameter, VCTRL forced to it through a
+       switch that PRESET releases. A cancellation that follows VCTRL is
+       still to come.
+     - Project rows hold_vlock and hold_mismatch_vlock at vlock = 0.7 and
+       0.9 V at fast in signoff/aucuba.toml; the locked rows still open from
+       VMID.
+   * - 11
+     - The loop bench built aucuba_cal with SETTLE 23 and LOCK 77 cycles
+       while the product's defaults were 77 and 154, and at slow the loop
+       opened while still settling.
+     - high
+     - One set of timers, aucuba_cal's defaults: SETTLE 24 and LOCK 104 REF
+       cycles (0.31 and 1.36 us), with the reasons beside them in the RTL.
+       The loop bench and tests/test_cal_cosim.py read the counts from the
+       RTL (tools/cal_timers.py) and run the one build.
+     - The loop bench at every corner; tests/test_cal_cosim.py and
+       tests/test_cal_timers.py. Later: model_ready with the same timers.
+   * - 12
+     - CI took 106 of its 120 minutes, with the loop bench at 74 to 94 CPU
+       minutes a corner.
+     - high
+     - The loop bench's maximum step is 8 ps, chosen by the half-step pair
+       at 8 and 4 ps; its band runs are 150 ns; the benches that no row
+       judges run on one core beside sign-off.
+     - .ci/run prints each bench's CPU minutes at each corner
+       (tools/cpu/ngspice records each ngspice run's time); the half-step
+       pair in doc/design-notes.md and the README; ci_time on
+       signoff/pending while CI is over 60 minutes.
    * - 13
      - The step correction is contradicted by the half-step run: the raw open
        offsets at 5 and 2.5 ps agree within 4 kHz, while the corrections
        applied differ by 25 kHz.
      - medium
-     - The carrier figure is the raw one until the correction passes a test
-       with forced breakpoints.
-     - benches/loop.py (carrier_err_khz). Later: the ideal-tank test with
-       breakpoints every 13 ns at 5 and 2.5 ps in tests/test_freq.py.
+     - The correction is tested on an ideal tank beside a pulse source that
+       forces breakpoints every 13.06 ns. The carrier figure stays the raw
+       one, because in the loop the half-step pairs agree better raw than
+       corrected.
+     - tests/test_freq.py (test_step_correction_with_forced_breakpoints:
+       5 and 2.5 ps agree within 0.7 kHz after correction, about 900 kHz
+       apart raw); benches/loop.py (carrier_err_khz, raw).
    * - 15
      - The README's test command failed on a fresh machine with "No module
        named pytest", because only .ci/run installed the Python packages.
@@ -132,6 +171,24 @@ the pending list (signoff/pending).
        logic before it runs.
      - make test in a fresh clone with an empty HOME and a python3 that had
        no pytest (33 passed).
+   * - 14
+     - Drawing cp threatens VCTRL with coupling from the full-swing nets
+       beside it, the mirrors' unequal finger widths, and IR drop on M3's
+       source bus.
+     - medium
+     - The pump's mirrors are whole units of one finger each (M2 8 and M3
+       73 of 10.7 um, M1 2, M8 4 and M7 37 of 8.5 um), which recentres the
+       systematic error. The layout is still to come.
+     - pump_mismatch at every corner (worst 4.69 % at fast and 0.7 V, against
+       6.17 % before). Later: hold and pump on the extracted core, and the
+       layout fault.
+   * - 16
+     - Margins at the worst corner were thin: fsk_step 6 %, hold_mismatch
+       9 %, lock_time 12 %.
+     - medium
+     - Each row's margin at its worst corner is given in the README's
+       table. The FSK varactor is not recentred yet.
+     - The README's results tables.
    * - R1
      - Correcting the open record by its own steps adds a false slowing back
        after the loop has already pulled the simulated tank to 2450 MHz, so a

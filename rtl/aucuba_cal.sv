@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
 module aucuba_cal #(
+    // SETTLE covers the VCO's start and PRESET pulling VCTRL back to VMID as the
+    // swing grows; LOCK covers the slowest lock (0.88 us at slow, 67 cycles) plus
+    // ten cycles, with a third more for margin
     parameter int SETTLE_CYCLES = 24,
     parameter int LOCK_CYCLES = 104,
     parameter int STEP_CYCLES = 4,

@@ -35,6 +35,7 @@ xlpf vctrl VSS lpf
 
 * decoupling
 xdecap VDD VSS vdd_decap
+xdecapv VDDV VSS vddv_decap
 
 .ends
 
@@ -43,5 +44,17 @@ xdecap VDD VSS vdd_decap
 xc1 VDD mid cap_cmim w=80u l=80u
 xc2 VDD mid cap_cmim w=80u l=80u
 xc3 VDD mid cap_cmim w=80u l=80u
+xr mid VSS VSS rsil w=6u l=4u
+.ends
+
+* VDDV decoupling beside the VCO's own 14.7 pF, which stays undamped as the return of its
+* twice-carrier current; four plates hold the 1.31 GHz resonance of that 14.7 pF with the bond wire
+* under 8.1 ohm at every cap corner, where three leave it at 9.9
+.subckt vddv_decap VDDV VSS
+xc1 VDDV mid cap_cmim w=80u l=80u
+xc2 VDDV mid cap_cmim w=80u l=80u
+xc3 VDDV mid cap_cmim w=80u l=80u
+xc4 VDDV mid cap_cmim w=80u l=80u
+* about 5 ohm, near sqrt(1 nH / 53 pF); narrower for more damping lets the upper peak through
 xr mid VSS VSS rsil w=6u l=4u
 .ends

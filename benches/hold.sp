@@ -16,6 +16,10 @@ held control voltage over 500 us with the loop open
 .param thold=500u
 .param tend={topen + tstep + thold}
 
+* vlock = 0 leaves VCTRL at the pump's own VMID; any other value is forced onto VCTRL until PRESET falls
+.param vlock=0
+.param force_level={vlock > 0 ? vdd : 0}
+
 xsupply vdd 0 supply
 xbias ibias vdd ibias_source
 xantenna la_p la_n 0 antenna_dc
@@ -26,6 +30,7 @@ vpreset preset_in 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+100p} 0)
 vloop_en loop_en_in 0 pwl(0 {vdd} {topen+tstep} {vdd} {topen+tstep+100p} 0)
 vlbuf_en lbuf_en_in 0 pwl(0 0 {topen+2*tstep} 0 {topen+2*tstep+100p} {vdd})
 vlow low_in 0 dc 0
+vforce_on force_on 0 pwl(0 {force_level} {tpreset} {force_level} {tpreset+100p} 0)
 vhigh high_in 0 dc {vdd}
 
 * band 1000 and FSK at its bit-0 level
@@ -47,6 +52,11 @@ xvco la_p la_n vctrl b0 b1 b2 b3 fsk vco_en vdd 0 vco
 xcp up upb dn dnb loop_en preset ibias nbias cp vctrl vdd 0 cp
 xlbuf vctrl cp cp lbuf_en nbias vdd 0 lbuf
 xlpf vctrl 0 lpf
+
+* locked level, forced beside the pump's preset switch and released with it
+vforce force 0 dc {vlock}
+sforce vctrl force force_on 0 force_switch
+.model force_switch sw vt={vdd/2} vh=0 ron=10 roff=1e15
 
 .options method=gear reltol=1e-4
 .save v(vctrl)

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Carrier shift when the prescaler is gated, run by signoff as the command of bench "gating".
 
-The VCO runs on band 7 with VCTRL held at VMID by a source, the prescaler
-divides, and its EN falls halfway, as DIV_EN falls at the end of OPEN. The
-carrier over at least 1000 cycles before and after is printed, with their
-difference: the part of the carrier error that the open loop can no longer
-correct, supply pushing by the prescaler's current included. The presc deck
-gives the same change as a small-signal capacitance about the self-bias point,
-which does not see the full tank swing.
+The VCO runs on the corner's own band (the one nearest 2450 MHz at VMID, from
+the loop bench's band runs) with VCTRL held at VMID by a source, the prescaler
+divides into div8 and the PRESC pin's buffer as in the macro, and its EN falls
+halfway, as DIV_EN falls at the end of OPEN. The carrier over at least 1000
+cycles before and after is printed, with their difference: the part of the
+carrier error that the open loop can no longer correct, supply pushing by the
+prescaler's current included. The presc deck gives the same change as a
+small-signal capacitance about the self-bias point, which does not see the
+full tank swing.
 """
 
 import os
@@ -16,9 +18,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from freq import RecordError, measure  # noqa: E402
-from loop import RUN, VMID, fail, includes, ngspice  # noqa: E402
+from loop import F_TARGET, RUN, VMID, fail, includes, ngspice, vco_frequency  # noqa: E402
 
-BAND = 7
+FIRST_BAND = 7
 STEP = 5e-12
 T_START = 50e-9
 WINDOW = 420e-9
@@ -26,8 +28,31 @@ T_GATE = T_START + WINDOW + 10e-9
 T_STOP = T_GATE + 30e-9 + WINDOW
 
 
-def deck():
-    bits = " ".join("vdd" if BAND >> i & 1 else "0" for i in range(4))
+def own_band():
+    """Walks from band 7 toward 2450 MHz at VMID until the carrier crosses it, keeping the nearer band."""
+    freqs = {}
+
+    def freq(band):
+        if band not in freqs:
+            freqs[band] = vco_frequency(band, VMID, f"band{band:02d}")
+            print(f"band{band:02d}_mhz = {freqs[band] / 1e6:.3f}")
+        return freqs[band]
+
+    band = FIRST_BAND
+    # a higher code adds bank capacitance, so it lowers the carrier
+    direction = 1 if freq(band) > F_TARGET else -1
+    while 0 <= band + direction <= 15:
+        following = band + direction
+        if (freq(following) - F_TARGET) * (freq(band) - F_TARGET) <= 0:
+            if abs(freq(following) - F_TARGET) < abs(freq(band) - F_TARGET):
+                band = following
+            break
+        band = following
+    return band
+
+
+def deck(band):
+    bits = " ".join("vdd" if band >> i & 1 else "0" for i in range(4))
     return ("vco and prescaler, prescaler gated halfway\n"
             + includes()
             + "xsupply vdd vddv 0 supply_split\n"
@@ -38,8 +63,11 @@ def deck():
             # FSK at 0 and VCO_EN at VDD, as in the loop bench's band runs
             f"xvco la_p la_n vctrl {bits} 0 vddv vddv 0 vco\n"
             "xpresc la_p la_n en presc_out vdd 0 presc\n"
-            "xload presc_load presc_out vdd 0 sg13g2_buf_2\n"
+            "xdiv8 presc_out vdd div_out vdd 0 div8\n"
+            "xbuf_presc presc_pin presc_out vdd 0 sg13g2_buf_2\n"
+            "xbuf_div div_pin div_out vdd 0 sg13g2_buf_2\n"
             "xdecap vdd 0 vdd_decap\n"
+            "xdecapv vddv 0 vddv_decap\n"
             ".ic v(la_p)=0.9 v(la_n)=0.3\n"
             ".option reltol=1e-5 rshunt=1e12\n"
             f".tran {STEP} {T_STOP:.6e} 0 {STEP}\n"
@@ -50,15 +78,19 @@ def deck():
 
 
 def main():
+    try:
+        band = own_band()
+    except RecordError as error:
+        fail(str(error))
     folder = os.path.join(RUN, "gating")
-    ngspice(folder, "gating.sp", deck())
+    ngspice(folder, "gating.sp", deck(band))
     record = os.path.join(folder, "tank.txt")
     try:
         on = measure(record, T_START, T_START + WINDOW, correct=True)["freq_hz"]
         off = measure(record, T_GATE + 30e-9, T_STOP, correct=True)["freq_hz"]
     except RecordError as error:
         fail(str(error))
-    print(f"band = {BAND}")
+    print(f"band = {band}")
     print(f"freq_on_mhz = {on / 1e6:.4f}")
     print(f"freq_off_mhz = {off / 1e6:.4f}")
     print(f"gate_khz = {(off - on) / 1e3:.2f}")

@@ -71,23 +71,29 @@ have put in an error of its own.
 
 The blocks, from `signoff sim signoff/aucuba.toml BENCH --corner
 tt,slow,fast` (30 pump samples at each corner, 20 hold samples at fast,
-`--samples 0` for startup). The presc, startup and gating figures are at
-684c823. The others are at 74cc92b, and their cells have not changed since.
-The offset, presc and gating benches carry no row, and .ci/run runs them at
-the three corners:
+`--samples 0` for startup). The presc figures are at 684c823, and the
+startup figures are the same at f4abc73. The rails, hold range, pushing and
+gating figures are at 8eca090. The others are at 74cc92b, and
+their cells have not changed since. The offset, presc, gating and pushing
+benches carry no row, and .ci/run runs them at the three corners:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Pump mismatch, systematic plus 3 sigma over 0.7 to 0.9 V (mismatch_pct, %) | within 8 | +3.60 (0.7 V) | -6.17 (0.9 V) | +5.19 (0.7 V) |
 | Hold droop over 500 us (droop_mv, mV) | at most 1 | 0.808 | 0.881 | 0.839 |
 | Hold droop with mismatch, worst of 20 samples (droop_mv, mV) | at most 1 | | | 0.914 |
+| Hold droop locked at 0.7 and 0.9 V (hold_range, droop_mv, mV; judged at fast) | at most 1 | 0.775 and 0.936 | 0.789 and 0.945 | 0.946 and 1.353 |
+| Hold droop locked at 0.7 and 0.9 V, worst of 20 samples (hold_range_mismatch, mV) | at most 1 | | | 0.969 and 1.556 |
+| Peak impedance of VDD up to 5 GHz (zpeak_vdd_ohm, ohm) | at most 10 | 7.80 | 7.37 | 8.16 |
+| Peak impedance of VDDV up to 5 GHz (zpeak_vddv_ohm, ohm) | at most 10 | 7.82 | 7.64 | 8.10 |
 | Leakage buffer phase margin (pm_deg, deg) | at least 60 | 79.8 | 80.5 | 79.4 |
 | VCO start-up (vco_ns, ns) | at most 300 | 3.1 | 14.3 | 2.0 |
 | Prescaler start-up (presc_ns, ns) | at most 100 | 3.9 | 4.9 | 3.9 |
 | Static phase offset of pfd and cp alone, DIV lagging (offset_ps, ps) | 25 (plan) | 4.6 | 7.5 | 3.4 |
 | VMID (vmid in the hold bench, mV) | 800 +- 10 (plan) | 800.2 | 788.1 | 812.9 |
 | Prescaler tank-side change when gated (presc_dcin_af, aF, small signal) | 69 (plan) | +212.6 | +117.2 | +151.1 |
-| Carrier shift when the prescaler is gated, band 7, VCTRL held at 0.8 V (gate_khz, kHz) | 60 (plan) | +2.49 | -40.04 | +20.31 |
+| Carrier shift when the prescaler is gated, own band (7, 7, 5), div8 load, VCTRL held at 0.8 V (gate_khz, kHz) | 60 (plan) | +9.47 | -40.44 | +45.14 |
+| VCO supply pushing, band 7, VCTRL held at 0.8 V (pushing_khz_mv, kHz/mV) |  | -309.7 | -255.5 | -320.7 |
 
 The prescaler's cancelling capacitors are sized on the gating bench, under
 the full tank swing, where the plan's 69 aF stands for 60 kHz. The

@@ -32,7 +32,7 @@ level from reset until TX_READY, whatever TXD does.
 
 | Port | Direction | Description |
 |---|---|---|
-| VDDV | supply | the VCO's own 1.2 V pin, with its control buffers, bonded apart from VDD so that the other blocks' currents reach the VCO only through the shared board path |
+| VDDV | supply | the VCO's own 1.2 V pin, with its control buffers, bonded apart from VDD so that the other blocks' currents reach the VCO only through the shared board path; the VCO's 14.7 pF and 38 pF of damped decoupling on chip |
 | VDD, VSS | supply | 1.2 V (1.14 to 1.26 V), every other block, with 29 pF of damped decoupling on chip |
 | LA_P, LA_N | analog | loop antenna terminals (6.0 nH, Q of 8 at 2.45 GHz) |
 | IBIAS | analog input | 20 uA sunk, of the bandgap-over-rppd kind; the pin sits at about 0.66 V |
@@ -47,6 +47,21 @@ level from reset until TX_READY, whatever TXD does.
 ## Performance
 
 The figures of every row at tt, slow and fast are in the README's results, with the runs that made them.
+
+The VCO's supply pushing and the on-chip impedance of both rails carry no
+specification limit and are quoted here. Pushing is the carrier's change for
+a 5 mV step of VDDV from a stiff source, on band 7 with VCTRL held at 0.8 V
+(`signoff sim signoff/aucuba.toml pushing --corner tt,slow,fast`). The rail
+impedance is the peak up to 5 GHz seen from the die through the bond wires
+and the shared board path, with every block running as in LOCK (`signoff sim
+signoff/aucuba.toml rails --corner tt,slow,fast`). Both are schematic runs of
+commit 8eca090.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Supply pushing (pushing_khz_mv, kHz/mV) | -309.7 | -255.5 | -320.7 |
+| VDD peak impedance (zpeak_vdd_ohm, ohm) | 7.80 at 1140 MHz | 7.37 at 1140 MHz | 8.16 at 1222 MHz |
+| VDDV peak impedance (zpeak_vddv_ohm, ohm) | 7.82 at 864 MHz | 7.64 at 864 MHz | 8.10 at 884 MHz |
 
 ![VCO frequency at VMID against band code](bands_tt.png)
 

@@ -108,12 +108,23 @@ the pending list (signoff/pending).
      - high
      - The VCO and its own control buffers on a supply pin of their own,
        VDDV, with the fixture's 50 mohm board path shared with VDD. VDD
-       decoupled by 29 pF behind a damping rsil. The prescaler's cancelling
+       decoupled by 29 pF behind a damping rsil, and VDDV by 38 pF behind
+       another beside the VCO's own 14.7 pF. The prescaler's cancelling
        capacitors sized on the gating bench.
-     - The loop bench and the gating bench run on the split fixture; main_tt
-       and main. Later: an .ac deck of each rail's impedance at three cap
-       corners (VDDV still carries the VCO's undamped 14.7 pF), a pushing
-       deck, and the gating bench on each corner's own band, loaded by div8.
+     - rail_impedance_vdd and rail_impedance_vddv (benches/rails.sp, at most
+       10 ohm up to 5 GHz at every corner); benches/pushing.sp prints the
+       pushing; the gating bench runs on each corner's own band, loaded by
+       div8; the loop bench on the split fixture, main_tt and main.
+   * - 10
+     - The hold deck opened the switch only from VMID, where the switch's N
+       overlap charge cancels its P channel charge. Away from VMID the peak on
+       the 3.3 pF directly on VCTRL grows by 0.6 to 1.2 mV.
+     - high
+     - Open. More capacitance directly on VCTRL (C2) or a cancellation that
+       follows VCTRL.
+     - benches/hold.sp forces VCTRL to vlock until PRESET falls; hold_range
+       and hold_range_mismatch at 0.7 and 0.9 V at fast, on
+       signoff/pending.
    * - 13
      - The step correction is contradicted by the half-step run: the raw open
        offsets at 5 and 2.5 ps agree within 4 kHz, while the corrections

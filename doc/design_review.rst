@@ -108,26 +108,23 @@ the pending list (signoff/pending).
      - high
      - The VCO and its own control buffers on a supply pin of their own,
        VDDV, with the fixture's 50 mohm board path shared with VDD. VDD
-       decoupled by 29 pF behind a damping rsil. The prescaler's cancelling
+       decoupled by 29 pF behind a damping rsil, and VDDV by 38 pF behind
+       another beside the VCO's own 14.7 pF. The prescaler's cancelling
        capacitors sized on the gating bench.
-     - The loop bench and the gating bench run on the split fixture; main_tt
-       and main. VDDV carries 53 pF of its own beside the VCO's 14.7 pF,
-       behind a damping rsil (vddv_decap). benches/rails.sp prints each
-       rail's impedance peak up to 5 GHz at every corner (row
-       rail_impedance, at most 10 ohm), and benches/pushing.sp the VCO's
-       kHz per mV of VDDV. Later: the gating bench on each corner's own
-       band, loaded by div8.
+     - rail_impedance_vdd and rail_impedance_vddv (benches/rails.sp, at most
+       10 ohm up to 5 GHz at every corner); benches/pushing.sp prints the
+       pushing; the gating bench runs on each corner's own band, loaded by
+       div8; the loop bench on the split fixture, main_tt and main.
    * - 10
-     - The hold deck opened the switch from VMID, where the transmission
-       gate's charges cancel. The lock lands anywhere in 0.7 to 0.9 V, and
-       the P channel's charge grows by about 4.5 fC per 100 mV away from it.
+     - The hold deck opened the switch only from VMID, where the switch's N
+       overlap charge cancels its P channel charge. Away from VMID the peak on
+       the 3.3 pF directly on VCTRL grows by 0.6 to 1.2 mV.
      - high
-     - The hold deck takes a vlock parameter, VCTRL forced to it through a
-       switch that PRESET releases. A cancellation that follows VCTRL is
-       still to come.
-     - Project rows hold_vlock and hold_mismatch_vlock at vlock = 0.7 and
-       0.9 V at fast in signoff/aucuba.toml; the locked rows still open from
-       VMID.
+     - Open. More capacitance directly on VCTRL (C2) or a cancellation that
+       follows VCTRL.
+     - benches/hold.sp forces VCTRL to vlock until PRESET falls; hold_range
+       and hold_range_mismatch at 0.7 and 0.9 V at fast, on
+       signoff/pending.
    * - 11
      - The loop bench built aucuba_cal with SETTLE 23 and LOCK 77 cycles
        while the product's defaults were 77 and 154, and at slow the loop
@@ -145,7 +142,7 @@ the pending list (signoff/pending).
      - high
      - The loop bench's maximum step is 8 ps, chosen by the half-step pair
        at 8 and 4 ps; its band runs are 150 ns; the benches that no row
-       judges run on one core beside sign-off.
+       judges run beside sign-off.
      - .ci/run prints each bench's CPU minutes at each corner
        (tools/cpu/ngspice records each ngspice run's time); the half-step
        pair in doc/design-notes.md and the README; ci_time on
@@ -162,15 +159,6 @@ the pending list (signoff/pending).
      - tests/test_freq.py (test_step_correction_with_forced_breakpoints:
        5 and 2.5 ps agree within 0.7 kHz after correction, about 900 kHz
        apart raw); benches/loop.py (carrier_err_khz, raw).
-   * - 15
-     - The README's test command failed on a fresh machine with "No module
-       named pytest", because only .ci/run installed the Python packages.
-     - medium
-     - make test makes a virtual environment in build/venv, installs pytest,
-       numpy and matplotlib there from PyPI, and builds the netlists and the
-       logic before it runs.
-     - make test in a fresh clone with an empty HOME and a python3 that had
-       no pytest (33 passed).
    * - 14
      - Drawing cp threatens VCTRL with coupling from the full-swing nets
        beside it, the mirrors' unequal finger widths, and IR drop on M3's
@@ -182,6 +170,15 @@ the pending list (signoff/pending).
      - pump_mismatch at every corner (worst 4.69 % at fast and 0.7 V, against
        6.17 % before). Later: hold and pump on the extracted core, and the
        layout fault.
+   * - 15
+     - The README's test command failed on a fresh machine with "No module
+       named pytest", because only .ci/run installed the Python packages.
+     - medium
+     - make test makes a virtual environment in build/venv, installs pytest,
+       numpy and matplotlib there from PyPI, and builds the netlists and the
+       logic before it runs.
+     - make test in a fresh clone with an empty HOME and a python3 that had
+       no pytest (33 passed).
    * - 16
      - Margins at the worst corner were thin: fsk_step 6 %, hold_mismatch
        9 %, lock_time 12 %.

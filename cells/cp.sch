@@ -28,18 +28,18 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=bgate}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {lifts IBIAS by one vgs to bias m25} 240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=1.5u w=75u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=1.5u w=85.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l9 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {up mirror input, 37 uA, 1.5u long for output resistance} 540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M3 l=1.5u w=769u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up mirror input, 8 units of 10.7u, 40 uA, 1.5u long for output resistance} 540 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M3 l=1.5u w=781.1u ng=73 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=upsrc}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {10.25x m2 centres the mismatch over 0.7 to 0.9 V, and a longer pair settles past 100 ns after LOOP_EN} 840 60 0 0 0.2 0.2 {}
+T {73 units of 10.7u, 9.125x m2: with m8 and m7 as units this centres the systematic mismatch (-2.4 to +3.2 % over corners and 0.7 to 0.9 V), and a longer pair settles past 100 ns after LOOP_EN} 840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=UPB}
@@ -58,18 +58,18 @@ C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=pen}
 C {lab_pin.sym} 20 330 0 0 {name=l27 sig_type=std_logic lab=dnsrc}
 C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {pump enable, down side: the pump runs steered into vdump whenever the loop switch is closed (pen)} -60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M7 l=2.8u w=313u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M7 l=2.8u w=314.5u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=dnsrc}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=bgate}
 C {lab_pin.sym} 320 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {18.4x m1, 20x less the 8 % its higher vds adds} 240 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M8 l=2.8u w=31.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {37 units of the 8.5u m1 finger, 18.5x m1, 20x less the 8 % its higher vds adds} 240 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M8 l=2.8u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=leg}
 C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=bgate}
 C {lab_pin.sym} 620 330 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {1.84x m1, same ratio as m7} 540 360 0 0 0.2 0.2 {}
+T {4 units, 2x m1 into m2, whole units of the m1 finger} 540 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l37 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 880 300 0 0 {name=l38 sig_type=std_logic lab=pen}

@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop loop-halfstep clean
+.PHONY: all netlists rtl test loop loop-halfstep layout pictures clean
 
 all: netlists rtl
 
@@ -17,6 +17,20 @@ build/netlist/%.spice: cells/%.sch
 	    build/netlist/$*/$*.spice > $@
 	@rm -rf build/netlist/$*
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# lbuf and cp drawn from the kit's Magic device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lbuf.gds
+
+build/layout/lbuf.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl build/layout > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/marks.py build/layout/*.gds
+
+pictures: layout
+	$(PYTHON_EXE) layout/picture.py build/layout doc
 
 # the tests' packages go into a virtual environment of their own, since a
 # distribution's python3 may refuse pip installs; the stamp is written only

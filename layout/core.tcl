@@ -187,31 +187,61 @@ proc row {y x0 gap c_gate c_sd devices} {
     return [list $x $top]
 }
 
-# every listed track drawn over its stubs; a port's track runs to the left edge
-# and takes its pin there, and a net in several channels gets a metal4 link
-proc wire_up {left right ports local} {
+# metal4 already drawn, and places that a link must not cross, as {x1 y1 x2 y2}
+set taken {}
+
+proc free {x lo hi} {
+    foreach r $::taken {
+        lassign $r x1 y1 x2 y2
+        if {$x + 0.5 > $x1 && $x - 0.5 < $x2 && $hi + 0.5 > $y1 && $lo - 0.5 < $y2} { return 0 }
+    }
+    return 1
+}
+
+# a net in several channels gets one metal4 link, placed where its tracks come out
+# shortest; every track is drawn over its stubs, and a port's track runs to the
+# left edge and takes its pin there
+proc wire_up {left ports local} {
     global chan span
     set nets {}
-    foreach key [array names span] {
+    foreach key [lsort [array names span]] {
         lassign [split $key ,] c net
         dict lappend nets $net $c
     }
-    set x [expr {$right + 1.0}]
     dict for {net cs} $nets {
-        set linked [expr {[llength $cs] > 1}]
         set ys {}
+        set ends {}
         foreach c $cs {
-            set y $chan($c,$net)
-            set lo [expr {[tcl::mathfunc::min {*}$span($c,$net)] - 0.3}]
-            set hi [expr {[tcl::mathfunc::max {*}$span($c,$net)] + 0.3}]
-            if {$linked} { set hi [expr {$x + 0.3}] }
-            if {$net in $ports && $net ni $local} { set lo $left }
-            track $y $lo $hi
-            lappend ys $y
+            lappend ys $chan($c,$net)
+            lappend ends [tcl::mathfunc::min {*}$span($c,$net)] [tcl::mathfunc::max {*}$span($c,$net)]
         }
-        if {$linked} {
-            link $x $ys
-            set x [expr {$x + 1.0}]
+        set lo [tcl::mathfunc::min {*}$ys]
+        set hi [tcl::mathfunc::max {*}$ys]
+        set best {}
+        if {[llength $cs] > 1} {
+            set cost 1e9
+            foreach x0 $ends {
+                foreach step {0.8 -0.8} {
+                    set x [expr {$x0 + 0.5 * $step / 0.8}]
+                    for {set k 0} {$k < 60 && ![free $x $lo $hi]} {incr k} { set x [expr {$x + $step}] }
+                    if {![free $x $lo $hi]} continue
+                    set length 0
+                    foreach c $cs {
+                        set a [tcl::mathfunc::min $x {*}$span($c,$net)]
+                        set b [tcl::mathfunc::max $x {*}$span($c,$net)]
+                        set length [expr {$length + $b - $a}]
+                    }
+                    if {$length < $cost} { set cost $length; set best $x }
+                }
+            }
+            link $best $ys
+            lappend ::taken [list [expr {$best - 0.15}] [expr {$lo - 0.2}] [expr {$best + 0.15}] [expr {$hi + 0.2}]]
+        }
+        foreach c $cs {
+            set a [expr {[tcl::mathfunc::min {*}$best {*}$span($c,$net)] - 0.3}]
+            set b [expr {[tcl::mathfunc::max {*}$best {*}$span($c,$net)] + 0.3}]
+            if {$net in $ports && $net ni $local} { set a $left }
+            track $chan($c,$net) $a $b
         }
     }
     foreach net $ports {
@@ -222,7 +252,6 @@ proc wire_up {left right ports local} {
             pin $net $chan($c,$net) $left
         }
     }
-    return $x
 }
 
 # lbuf
@@ -438,6 +467,7 @@ foreach {name plate} {cd1 vdump cd2 vdump cd3 vdump cd4 vdump cpen pen} {
     rect via4 [expr {$x1 + 2.5}] [expr {$y1 - 1.3}] [expr {$x1 + 3.5}] [expr {$y1 - 0.3}]
     set yt [at cm VSS [expr {$x1 + 3}]]
     rect metal4 [expr {$x1 + 2.5}] [expr {$yt - 0.2}] [expr {$x1 + 3.5}] [expr {$y1 - 0.3}]
+    lappend taken [list [expr {$x1 + 2.5}] [expr {$yt - 0.2}] [expr {$x1 + 3.5}] $y1]
     via via3 [expr {$x1 + 3}] $yt
     # top plate down through TopVia1 to a metal5 island
     set xc [expr {($x1 + $x2) / 2.0}]
@@ -447,13 +477,11 @@ foreach {name plate} {cd1 vdump cd2 vdump cd3 vdump cd4 vdump cpen pen} {
     rect via4 [expr {$xc - 0.3}] [expr {$y1 - 4.7}] [expr {$xc + 0.3}] [expr {$y1 - 4.1}]
     set yt [at cm $plate $xc]
     rect metal4 [expr {$xc - 0.3}] [expr {$yt - 0.2}] [expr {$xc + 0.3}] [expr {$y1 - 4.1}]
+    lappend taken [list [expr {$xc - 0.3}] [expr {$yt - 0.2}] [expr {$xc + 0.3}] $y1]
     via via3 $xc $yt
     set x [expr {$x2 + 3.0}]
 }
 set xm $x
-
-set right [expr {max($xa, $xb, $xc, $xd, $xm)}]
-wire_up -2 $right {UP UPB DN DNB LOOP_EN PRESET IBIAS NBIAS CP VCTRL VDD VSS} {VCTRL}
 
 # wide strap at the up mirror's centre, from its source track to the supply above
 rect metal4 [expr {$centre - 2}] [expr {$chan(sb,VDD) - 0.2}] [expr {$centre + 2}] [expr {$chan(sc,VDD) + 0.2}]
@@ -461,6 +489,13 @@ foreach c {sb sc} {
     rect metal3 [expr {$centre - 2}] [expr {$chan($c,VDD) - 0.2}] [expr {$centre + 2}] [expr {$chan($c,VDD) + 0.2}]
     rect via3 [expr {$centre - 1.8}] [expr {$chan($c,VDD) - 0.1}] [expr {$centre + 1.8}] [expr {$chan($c,VDD) + 0.1}]
 }
+lappend taken [list [expr {$centre - 2}] $chan(sb,VDD) [expr {$centre + 2}] $chan(sc,VDD)]
+
+# no link crosses VCTRL
+lappend taken [list [expr {[tcl::mathfunc::min {*}$span(sc,VCTRL)] - 1}] [expr {$chan(sc,VCTRL) - 0.2}] \
+    [expr {[tcl::mathfunc::max {*}$span(sc,VCTRL)] + 1}] [expr {$chan(sc,VCTRL) + 0.2}]]
+
+wire_up -2 {UP UPB DN DNB LOOP_EN PRESET IBIAS NBIAS CP VCTRL VDD VSS} {VCTRL}
 
 finish cp {UP UPB DN DNB LOOP_EN PRESET IBIAS NBIAS CP VCTRL VDD VSS}
 

@@ -491,6 +491,9 @@ foreach c {sb sc} {
 }
 lappend taken [list [expr {$centre - 2}] $chan(sb,VDD) [expr {$centre + 2}] $chan(sc,VDD)]
 
+# the up mirror's source track widened over the tops of its devices, where metal3 is free
+rect metal3 [expr {[stripe_x dpa 0] - 0.3}] [expr {$chan(sb,VDD) - 3.2}] [expr {[stripe_x dpb 2] + 0.3}] [expr {$chan(sb,VDD) + 0.2}]
+
 # no link crosses VCTRL
 lappend taken [list [expr {[tcl::mathfunc::min {*}$span(sc,VCTRL)] - 1}] [expr {$chan(sc,VCTRL) - 0.2}] \
     [expr {[tcl::mathfunc::max {*}$span(sc,VCTRL)] + 1}] [expr {$chan(sc,VCTRL) + 0.2}]]

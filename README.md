@@ -122,6 +122,11 @@ the carrier figure:
 
     make loop-halfstep
 
+Draw lbuf and cp (build/layout, with Magic) and the pictures of both in doc/:
+
+    make layout
+    make pictures
+
 Run the unit tests (measurement code and the logic's co-simulation):
 
     make test

@@ -72,13 +72,15 @@ have put in an error of its own.
 The blocks, from `signoff sim signoff/aucuba.toml BENCH --corner
 tt,slow,fast` (30 pump samples at each corner, 20 hold samples at fast,
 `--samples 0` for startup). The presc, startup and gating figures are at
-684c823. The others are at 74cc92b, and their cells have not changed since.
+684c823. The pump figures are at 99c6f0e, where the pump mirrors became whole
+units of one finger each for the layout. The others are at 74cc92b, before
+that change to cp.
 The offset, presc and gating benches carry no row, and .ci/run runs them at
 the three corners:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Pump mismatch, systematic plus 3 sigma over 0.7 to 0.9 V (mismatch_pct, %) | within 8 | +3.60 (0.7 V) | -6.17 (0.9 V) | +5.19 (0.7 V) |
+| Pump mismatch, systematic plus 3 sigma over 0.7 to 0.9 V (mismatch_pct, %) | within 8 | +3.96 (0.7 V) | -4.03 (0.9 V) | +4.69 (0.7 V) |
 | Hold droop over 500 us (droop_mv, mV) | at most 1 | 0.808 | 0.881 | 0.839 |
 | Hold droop with mismatch, worst of 20 samples (droop_mv, mV) | at most 1 | | | 0.914 |
 | Leakage buffer phase margin (pm_deg, deg) | at least 60 | 79.8 | 80.5 | 79.4 |
@@ -93,6 +95,33 @@ The prescaler's cancelling capacitors are sized on the gating bench, under
 the full tank swing, where the plan's 69 aF stands for 60 kHz. The
 small-signal presc figure is over that budget at every corner, and it no
 longer stands for the gating shift.
+
+### Layout
+
+lbuf and cp are drawn by layout/core.tcl (`make layout`, pictures in
+doc/layout_lbuf.png and doc/layout_cp.png), each judged by a configuration of
+its own on the extracted layout: signoff/lbuf.toml and signoff/cp.toml. The
+rest of the loop still simulates the schematics. The figures below are from
+`signoff run signoff/lbuf.toml` and `signoff run signoff/cp.toml` at 401b6b6
+(extracted layout, capacitance only).
+
+| Cell | Area (um2) | DRC | LVS | Row | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| lbuf | 1150.9 | clean | matched | phase margin loaded by cp's schematic (deg, at least 60) | 75.4 | 76.2 | 75.0 |
+| cp | 44861 | clean | matched but for the three estimated wire capacitors | pump mismatch, 3 sigma of 10 samples over 0.7 to 0.9 V (%, within 8) | +3.74 (0.7 V) | -4.47 (0.9 V) | +4.51 (0.7 V) |
+
+The pump mirrors are common-centroid rows of whole units between dummies, and
+the up mirror's source is fed from a 4 um strap at its centre. VCTRL lies on
+the outermost track of its channel next to VDD, so no other stub crosses it.
+Its extracted coupling to the switching nets is 0.72 fF to ngate and 0.64 fF to
+pgate_sw, all of it between the loop switch's own gate fingers and its VCTRL
+stripes, and under 0.2 fF to every other switching net.
+
+With both drawn cells switched in at tt (a copy of aucuba.toml with the layout
+keys, outside the project), the pump's nominal mismatch is +2.15, +0.90 and
+-0.64 % at 0.7, 0.8 and 0.9 V, and lbuf's phase margin is 83.6 degrees, since
+the extracted CP node (268 fF of wiring against the 20 fF estimate) lowers the
+unity-gain frequency from 25.8 to 11.4 MHz.
 
 The loop bench took 78.4, 67.5 and 86.0 CPU minutes at tt, slow and fast
 (cpu_min, band runs included), against the plan's budget of 30. The loop
@@ -141,4 +170,5 @@ specification at every corner. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items, signoff/pending. The project also needs ngspice with XSPICE and
 d_cosim, xschem, Icarus Verilog, Yosys, the IHP SG13G2 PDK under $PDK_ROOT,
-and Python 3 with pytest and numpy.
+Magic, and Python 3 with pytest and numpy ($PYTHON_EXE with the klayout
+module for the layout's marks and pictures).

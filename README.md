@@ -121,7 +121,9 @@ With both drawn cells switched in at tt (a copy of aucuba.toml with the layout
 keys, outside the project), the pump's nominal mismatch is +2.15, +0.90 and
 -0.64 % at 0.7, 0.8 and 0.9 V, and lbuf's phase margin is 83.6 degrees, since
 the extracted CP node (268 fF of wiring against the 20 fF estimate) lowers the
-unity-gain frequency from 25.8 to 11.4 MHz.
+unity-gain frequency from 25.8 to 11.4 MHz. The hold bench in the same copy
+reads a droop of 2.13 mV at tt against 1 mV (0.81 mV on the schematics), so
+the drawn cp is not yet fit for the loop.
 
 The loop bench took 78.4, 67.5 and 86.0 CPU minutes at tt, slow and fast
 (cpu_min, band runs included), against the plan's budget of 30. The loop

@@ -12,7 +12,9 @@ BEGIN { FS = "\t" }
     n = split($1, part, "/")
     for (i = 1; i < n; i++) if (part[i] == "spec") break
     if (i >= n - 1) { print "cpu table: no bench folder in " $1 > "/dev/stderr"; bad = 1; next }
+    # a configuration's own benches are named after it, unless it is the whole macro's
     bench = part[i + 1]
+    if (i > 1 && part[i - 1] != "aucuba" && part[i - 1] != bench) bench = part[i - 1] "/" bench
     split(part[i + 2], run, "_")
     corner = run[1]
     split($2, time, " ")
@@ -28,12 +30,12 @@ END {
     if (NR == 0) { print "cpu table: no ngspice.cpu records" > "/dev/stderr"; exit 1 }
     order = "tt slow fast"
     count = split(order, names, " ")
-    header = sprintf("%-14s", "bench")
+    header = sprintf("%-16s", "bench")
     for (c = 1; c <= count; c++) header = header sprintf(" %9s", names[c])
     print header sprintf(" %9s", "total")
     fflush()
     for (bench in benches) {
-        line = sprintf("%-14s", bench)
+        line = sprintf("%-16s", bench)
         total = 0
         for (c = 1; c <= count; c++) {
             if ((bench, names[c]) in minutes) {

@@ -116,6 +116,9 @@ rest of the loop still simulates the schematics. The figures below are from
 | lbuf | 1150.9 | clean | matched | phase margin loaded by cp's schematic (deg, at least 60) | 75.4 | 76.2 | 75.0 |
 | cp | 44861 | clean | matched but for the three estimated wire capacitors | pump mismatch, 3 sigma of 10 samples over 0.7 to 0.9 V (%, within 8) | +3.74 (0.7 V) | -4.47 (0.9 V) | +4.51 (0.7 V) |
 
+signoff/cp.toml now runs 30 samples at each corner, as the whole macro's
+row does; the 10-sample figures above are from the run at 401b6b6.
+
 The pump mirrors are common-centroid rows of whole units between dummies, and
 the up mirror's source is fed from a 4 um strap at its centre. VCTRL lies on
 the outermost track of its channel next to VDD, so no other stub crosses it.
@@ -163,6 +166,11 @@ Draw lbuf and cp (build/layout, with Magic) and the pictures of both in doc/:
 
     make layout
     make pictures
+
+Run each block's shortest bench at five crossings of the locked corners
+(outside CI; figures in doc/crossings.md):
+
+    make crossings
 
 Run the unit tests (measurement code and the logic's co-simulation):
 

@@ -49,7 +49,10 @@ deck. The fresh clone printed the same figures.
 ## Results
 
 All figures come from the schematic netlists in ngspice with the PDK's models,
-from `make crossings` at commit 1f349f0. A row's limit is the specification's.
+from `make crossings` at commit 1f349f0, and again at 1c940d5 after the pump's
+mirrors became whole units of one finger each. The pump rows below are from
+1c940d5. Every other figure read the same in both runs. A row's limit is the
+specification's.
 Figures without a limit carry no row and are given for reference. The slow
 column repeats the README's figures for the locked slow corner.
 
@@ -61,9 +64,9 @@ column repeats the README's figures for the locked slow corner.
 | presc | Tank-side capacitance, EN high (presc_cin_on_ff, fF) | | 4.980 | 5.038 | 4.346 | 4.320 | 5.028 |
 | presc | Tank-side capacitance, EN low (presc_cin_off_ff, fF) | | 4.863 | 4.863 | 4.138 | 4.125 | 4.878 |
 | presc | Change when gated (presc_dcin_af, aF) | | 117.2 | 175.0 | 208.1 | 195.1 | 150.4 |
-| pump | Up current at 0.8 V (iup_ua, uA) | | 335.96 | 353.45 | 439.43 | 405.31 | 379.54 |
-| pump | Down current at 0.8 V (idn_ua, uA) | | 342.40 | 355.08 | 437.33 | 411.81 | 374.33 |
-| pump | Systematic mismatch at 0.8 V (mismatch_pct, %) | | -1.90 | -0.46 | +0.48 | -1.59 | +1.38 |
+| pump | Up current at 0.8 V (iup_ua, uA) | | 334.08 | 351.39 | 433.27 | 402.30 | 374.65 |
+| pump | Down current at 0.8 V (idn_ua, uA) | | 334.62 | 347.12 | 431.13 | 403.18 | 368.63 |
+| pump | Systematic mismatch at 0.8 V (mismatch_pct, %) | | -0.16 | +1.22 | +0.49 | -0.22 | +1.62 |
 | lbuf | Phase margin in unity gain (pm_deg, deg) | at least 60 | 80.54 | 80.08 | 79.85 | 80.04 | 80.25 |
 | lbuf | Unity-gain frequency (ugf_mhz, MHz) | | 23.15 | 23.78 | 26.83 | 26.99 | 23.45 |
 | lbuf | Loop gain at 1 kHz (dc_gain_db, dB) | | 37.77 | 38.90 | 36.77 | 37.66 | 38.16 |
@@ -83,8 +86,8 @@ The hold row is missed at ss_cold_rc_bcs. The droop figure is set by a dip of
 0.18 mV about 2 ns later. From 2.1 us to the end of the 500 us, LBUF_EN's
 rise at 2.104 us included, VCTRL stays between -0.02 and +0.13 mV of its
 locked value. The same kick gives 0.881 mV at slow and 0.957 mV at
-ff_hot_1v14, 4 % inside the limit. The hold deck has no vlock parameter
-yet, so the switch opens only near VMID (792 mV here), never at 0.7 or
+ff_hot_1v14, 4 % inside the limit. The crossings run the hold deck at its
+default vlock, so the switch opens near VMID (792 mV here), not at 0.7 or
 0.9 V.
 
 Hand runs of the deck that signoff wrote for ss_cold_rc_bcs

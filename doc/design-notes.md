@@ -61,6 +61,29 @@ come from schematic runs unless a note says otherwise.
   changing by -80 aF at slow and +65 aF at fast. The presc deck drives IN_P
   alone with a small signal about the self-bias point and does not see it.
 
+- Making the pump's mirrors whole units of one finger each (M2 8 and M3 73 of
+  10.7 um by 1.5 um, M1 2, M8 4 and M7 37 of 8.5 um by 2.8 um) moved the
+  systematic mismatch up by about 4.4 %, more than the 2.5 % the review
+  expected, because narrower fingers change the effective width. 76, 72 and
+  73 units of M3 were compared at nominal and 73 was kept. 30 samples give
+  -4.03 to +4.69 % over the corners (`signoff sim signoff/aucuba.toml pump
+  --corner tt,slow,fast` at 99c6f0e), against -6.17 % before.
+- With VCTRL forced to 0.9 V before the loop locks, the hold droop at fast is
+  1.353 mV, and 1.16 to 1.56 mV over 20 mismatch samples, against 1 mV; at
+  0.7 V it is 0.95 mV (hold bench with vlock, at 466504a and again at
+  1c940d5). The peak comes about 1.5 ns after the loop switch opens, before
+  R1 lets C1 share the charge, so it scales with the capacitance directly on
+  VCTRL. In a copy of the netlist, C2 of 60 x 60 um (5.4 pF) brought 0.9 V
+  down to 0.71 mV nominal and 0.82 mV worst of 20, but by hand the loop's
+  phase margin falls from 56 to 46 degrees, and retuning R1 recovers only
+  about 1 degree. C2 is unchanged. The repair is open: more C1 area with C2,
+  or a cancellation of the switch's charge that tracks VCTRL.
+- The hold row is missed with ss transistors at 0 C and 1.14 V when the
+  passives are bcs: 1.234 mV (make crossings, doc/crossings.md), 1.061 mV
+  with cap bcs alone and 1.026 mV with res bcs alone. It is the same kick of
+  the loop switch. The locked corners pair ss with wcs passives, so they did
+  not show it. It is not mended yet.
+
 ## pfd, div8 and aucuba_cal
 
 - The first PFD had an 890 ps reset pulse, because the reset gate's pull-up
@@ -135,6 +158,27 @@ come from schematic runs unless a note says otherwise.
   the pulse shapes change with the skew (`signoff sim signoff/aucuba.toml
   offset --corner tt,slow,fast`, schematic).
 
+## Layout
+
+- The kit's Magic MOS generator breaks DRC in two ways. With the gate contact
+  on one side only, the guard ring's pSD comes too close to the gate, so both
+  contacts are kept. Its gate via at 0.13 um length lands within metal2
+  spacing of the source and drain stripes, so the gate via is left off and
+  each gate pad gets its own via and a metal1 patch for the area rule.
+- Magic leaves EXTBlock, and rhigh's nSD, out of its GDS. layout/marks.py
+  adds them after make layout.
+- Extracted, CP carries 268 fF of wiring against the schematic's 20 fF
+  estimate, 50 fF of it to VCTRL inside the loop switch's interleaved
+  fingers, and VCTRL couples 0.72 fF to ngate and 0.64 fF to pgate_sw
+  against the 0.3 fF aimed at. With both drawn cells switched in at tt (a
+  copy of the configuration outside the repository), the hold bench read
+  2.13 mV against 1 mV (0.81 mV on the schematics), and lbuf's unity-gain
+  frequency fell from 25.8 to 11.4 MHz with its phase margin at 83.6
+  degrees. The switch and the tracks on CP must be redrawn before the whole
+  macro's benches move to the layouts.
+- In the resistor channel, pen's track runs beside the follower's input and
+  couples 17.4 fF into it. Those tracks are to be split apart.
+
 ## vco and presc
 
 - The first cross-coupled pair (6 um NMOS, 12 um PMOS) did not start and drew
@@ -166,6 +210,20 @@ come from schematic runs unless a note says otherwise.
   change of capacitance when it is gated at tt (+4 aF). Narrow cancelling
   capacitors (0.3 to 1 um) made the change larger; only 3 um and wider ones
   cancel it.
+
+- The VCO's own 14.7 pF rang with the 1 nH bond wire at 1.31 GHz, and VDDV
+  reached 66 ohm there (rails bench, tt). A damped network the size of
+  VDD's (three 80 um MIM plates behind an rsil) left VDDV at 9.2 to 9.9
+  ohm, because the undamped 14.7 pF stays in parallel and its resonance is
+  held down only by the series resistor. A wider resistor raised the low
+  resonance (10.8 to 12.9 ohm at 8 to 12 um) and a narrower one let the
+  upper resonance through (11.4 ohm at 3 um). Four plates behind rsil w=6u
+  l=4u bring the peak to 7.6 to 8.1 ohm at the three cap corners. The
+  14.7 pF stays in the VCO as the return of its twice-carrier current.
+- The pushing deck read -310.82, -309.68 and -313.56 kHz/mV at tt for VDDV
+  steps of 2.5, 5 and 10 mV. The three are not monotonic, so the figure
+  resolves only to about 1 to 4 kHz/mV (the zero-crossing measure over
+  420 ns windows). 5 mV is kept.
 
 ## Loop bench
 
@@ -266,3 +324,15 @@ come from schematic runs unless a note says otherwise.
 - The same bench at 2.5 ps (`make loop-halfstep`, tt) read +56.00 kHz, so
   the raw carrier at 5 ps is good to about 3 kHz. Its step_shift_khz was
   0.05 kHz against 26.40 kHz at 5 ps.
+- The bias source of the benches hangs on the chip's VDD, so the supply
+  current already holds IBIAS. The loop bench added i(vibias) to it and
+  counted the 20 uA twice in itx_ma. It now takes the supply current alone.
+- The IDLE current is now a run of its own (the macro with every control
+  low and REF running, 1 us at 50 ps). At slow its operating point did not
+  converge until the 1 Tohm shunts of the loop run were added. At tt it
+  reads 24.8 uA, of which 20 uA is IBIAS.
+- ngspice lowercases the strings of a .model line, so d_cosim's path to the
+  logic broke in a copy of the project under a folder with capitals. The run
+  went on with the logic absent and failed only at its measures. The bench
+  now stops on ngspice's "Unable to open".
+

@@ -127,17 +127,24 @@ IDLE_STOP = 1e-6
 IDLE_FROM = 0.5e-6
 
 
-def idle_deck():
-    controls = ["vco_en", "b0", "b1", "b2", "b3", "fsk", "preset", "cp_en", "loop_en", "lbuf_en", "div_en",
-                "div_run"]
-    return ("aucuba-loop macro in IDLE\n"
-            + includes()
+# aucuba_analog's control pins in port order
+ANALOG_CONTROLS = ["vco_en", "b0", "b1", "b2", "b3", "fsk", "preset", "cp_en", "loop_en", "lbuf_en", "div_en",
+                   "div_run"]
+
+
+def macro(controls):
+    return (includes()
             + "xsupply vdd vddv 0 supply_split\n"
             "xantenna la_p la_n 0 loop_antenna\n"
             "xbias ibias vdd ibias_source\n"
             f"xref ref 0 ref_clock delay={REF_DELAY}\n"
-            "vlow low 0 dc 0\n"
-            "xana la_p la_n ibias ref " + " ".join("low" for _ in controls) + " div presc vdd vddv 0 aucuba_analog\n"
+            "xana la_p la_n ibias ref " + " ".join(controls) + " div presc vdd vddv 0 aucuba_analog\n")
+
+
+def idle_deck():
+    return ("aucuba-loop macro in IDLE\n"
+            + macro(["low"] * len(ANALOG_CONTROLS))
+            + "vlow low 0 dc 0\n"
             # with every block off the slow operating point does not converge without the shunts
             ".option rshunt=1e12\n"
             f".tran {IDLE_STEP} {IDLE_STOP} 0 {IDLE_STEP}\n"
@@ -167,15 +174,8 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
     # vector order of aucuba_cal_cosim, most significant bit first
     outputs = ["vco_en", "b3", "b2", "b1", "b0", "preset", "cp_en", "loop_en", "lbuf_en", "div_en", "div_run",
                "fsk", "tx_ready", "cal_fail", "band3", "band2", "band1", "band0"]
-    analog_controls = ["vco_en", "b0", "b1", "b2", "b3", "fsk", "preset", "cp_en", "loop_en", "lbuf_en", "div_en",
-                       "div_run"]
     return ("aucuba-loop whole loop at one corner\n"
-            + includes()
-            + "xsupply vdd vddv 0 supply_split\n"
-            "xantenna la_p la_n 0 loop_antenna\n"
-            "xbias ibias vdd ibias_source\n"
-            f"xref ref 0 ref_clock delay={REF_DELAY}\n"
-            "xana la_p la_n ibias ref " + " ".join(f"{c}_pin" for c in analog_controls) + " div presc vdd vddv 0 aucuba_analog\n"
+            + macro([f"{c}_pin" for c in ANALOG_CONTROLS])
             + "\n* logic and its bridges\n"
             f"vrst rst_n 0 {rst}\n"
             f"vtxd txd 0 {txd}\n"
@@ -189,7 +189,7 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             f".model cal d_cosim simulation=\"ivlng\" delay=10p sim_args=[\"{ROOT}/build/rtl/aucuba_cal.vvp\"]\n"
             "adac [" + " ".join(f"d_{c}" for c in outputs) + "] [" + " ".join(outputs) + "] dac\n"
             ".model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)\n"
-            + "".join(f"rsrc_{c} {c} {c}_pin 1k\n" for c in analog_controls)
+            + "".join(f"rsrc_{c} {c} {c}_pin 1k\n" for c in ANALOG_CONTROLS)
             + f".ic v(xana.vctrl)={VMID} v(la_p)=0.9 v(la_n)=0.3\n"
             # the varactors carry milliamps of tank current into VCTRL, and at the default
             # reltol the Newton tolerance alone drifted the held VCTRL by about 2 mV/us;

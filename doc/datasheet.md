@@ -48,8 +48,9 @@ level from reset until TX_READY, whatever TXD does.
 
 The figures of every row at tt, slow and fast are in the README's results, with the runs that made them.
 
-The VCO's supply pushing and the on-chip impedance of both rails carry no
-specification limit and are quoted here. Pushing is the carrier's change for
+The VCO's supply pushing carries no limit and is quoted here. The on-chip
+impedance of both rails is judged by rows of the project's own (at most
+10 ohm up to 5 GHz), not by the specification. Pushing is the carrier's change for
 a 5 mV step of VDDV from a stiff source, on band 7 with VCTRL held at 0.8 V
 (`signoff sim signoff/aucuba.toml pushing --corner tt,slow,fast`). The rail
 impedance is the peak up to 5 GHz seen from the die through the bond wires

@@ -33,7 +33,7 @@ F_TARGET = 32 * F_REF
 VMID = 0.8
 KVCO_OFFSET = 0.06
 
-MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "8e-12"))
+MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "5e-12"))
 WORKERS = 4
 BAND_STEP = 10e-12
 # 150 ns (about 360 cycles) reads a band within 1.3 kHz of a 470 ns record, against the 0.3 MHz a band table needs

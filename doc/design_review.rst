@@ -130,19 +130,23 @@ the pending list (signoff/pending).
        while the product's defaults were 77 and 154, and at slow the loop
        opened while still settling.
      - high
-     - One set of timers, aucuba_cal's defaults: SETTLE 24 and LOCK 104 REF
-       cycles (0.31 and 1.36 us), with the reasons beside them in the RTL.
+     - One set of timers, aucuba_cal's defaults: SETTLE 24 and LOCK 77 REF
+       cycles (0.31 and 1.01 us), with the reasons beside them in the RTL.
        The loop bench and tests/test_cal_cosim.py read the counts from the
-       RTL (tools/cal_timers.py) and run the one build.
+       RTL (tools/cal_timers.py) and run the one build. LOCK has no margin
+       over slow's lock time plus ten cycles yet: LOCK 104 was run at the
+       three corners, and its cost kept CI near its 120 minutes.
      - The loop bench at every corner; tests/test_cal_cosim.py and
        tests/test_cal_timers.py. Later: model_ready with the same timers.
    * - 12
      - CI took 106 of its 120 minutes, with the loop bench at 74 to 94 CPU
        minutes a corner.
      - high
-     - The loop bench's maximum step is 8 ps, chosen by the half-step pair
-       at 8 and 4 ps; its band runs are 150 ns; the benches that no row
-       judges run beside sign-off.
+     - The loop bench's band runs are 150 ns, and the benches that no row
+       judges and the drawn cells' configurations run beside the whole
+       macro's sign-off. A maximum step of 8 ps saved nothing: runs at 8 and
+       4 ps used CPU at the same rate, since the truncation error, not the
+       maximum, sets the step at reltol = 1e-5. The step stays at 5 ps.
      - .ci/run prints each bench's CPU minutes at each corner
        (tools/cpu/ngspice records each ngspice run's time); the half-step
        pair in doc/design-notes.md and the README; ci_time on

@@ -157,7 +157,7 @@ Run the whole loop at typical (band runs, lock, open, both tones):
 
     make loop
 
-Run the same at half the maximum step (4 ps), for the numerical error of
+Run the same at half the maximum step (2.5 ps), for the numerical error of
 the carrier figure:
 
     make loop-halfstep

@@ -134,8 +134,9 @@ the pending list (signoff/pending).
        cycles (0.31 and 1.01 us), with the reasons beside them in the RTL.
        The loop bench and tests/test_cal_cosim.py read the counts from the
        RTL (tools/cal_timers.py) and run the one build. LOCK has no margin
-       over slow's lock time plus ten cycles yet: LOCK 104 was run at the
-       three corners, and its cost kept CI near its 120 minutes.
+       over slow's lock time plus ten cycles yet: with LOCK 104 the loop
+       bench ran past its 120-minute time-out on a shared machine, and at tt
+       (4 ps) it read a carrier of +0.86 kHz (doc/attempts/main-3.md).
      - The loop bench at every corner; tests/test_cal_cosim.py and
        tests/test_cal_timers.py. Later: model_ready with the same timers.
    * - 12
@@ -144,9 +145,10 @@ the pending list (signoff/pending).
      - high
      - The loop bench's band runs are 150 ns, and the benches that no row
        judges and the drawn cells' configurations run beside the whole
-       macro's sign-off. A maximum step of 8 ps saved nothing: runs at 8 and
-       4 ps used CPU at the same rate, since the truncation error, not the
-       maximum, sets the step at reltol = 1e-5. The step stays at 5 ps.
+       macro's sign-off. A maximum step of 8 ps saved nothing: beside a
+       4 ps run that finished, it was still running at the bench's time-out,
+       since the truncation error, not the maximum, sets the step at
+       reltol = 1e-5. The step stays at 5 ps.
      - .ci/run prints each bench's CPU minutes at each corner
        (tools/cpu/ngspice records each ngspice run's time); the half-step
        pair in doc/design-notes.md and the README; ci_time on

@@ -28,41 +28,42 @@ decoupling. The benches feed both pins from one source through a shared
 
 ## Results
 
-All figures come from schematic netlists (no block is drawn yet) in ngspice,
+Figures come from schematic netlists in ngspice unless they are marked as
+extracted (the drawn cells' own configurations),
 with the kit's models at each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). The real-number
 model is not built yet, so no figure here comes from it.
 
-The whole loop, from `signoff sim signoff/aucuba.toml loop --corner
-tt,slow,fast` at commit 684c823 (benches/loop.py, 5 ps maximum step). The band
-is the one nearest 2450 MHz from the bench's own VCO runs at VMID, standing in
-for the band search, which is not built yet. The carrier is the raw
-zero-crossing frequency of the bit-0 record less 2450 MHz:
+The whole loop, from the CI run of 6f39539 (`.ci/run` in a fresh clone,
+schematic, 5 ps maximum step, aucuba_cal's own timers SETTLE 24 and LOCK 77).
+The band is the one nearest 2450 MHz from the bench's own VCO runs at VMID,
+standing in for the band search, which is not built yet. The carrier is the
+raw zero-crossing frequency of the bit-0 record less 2450 MHz:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Band taken (nearest 2450 MHz at VMID) |  | 7 | 7 | 5 |
-| KVCO at VMID (MHz/V) |  | -265.10 | -230.04 | -290.82 |
-| Phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 8.21 | 27.41 | 11.39 |
-| Lock time (t_lock_us, us) | at most 1.0 | 0.6595 | 0.8816 | 0.5420 |
-| Locked VCTRL (vctrl_v, V) | 0.7 to 0.9 (model row) | 0.79885 | 0.80730 | 0.82453 |
-| Open-loop carrier at bit 0 from 2450 MHz (carrier_offset_khz, kHz) | within 150 | +52.84 | +181.43 | +152.96 |
-| FSK step, bit 1 minus bit 0 (fsk_khz, kHz) | 400 to 800 | 661.69 | 567.73 | 751.85 |
-| Transmit current (itx_ma, mA) | at most 2.6 at tt | 2.0562 | 1.4780 | 2.7945 |
-| idle_ua (uA): the supply's ringing from the tank's initial condition, not the IDLE current (see signoff/pending) |  | 56.075 | 9.412 | 45.492 |
-| VCTRL from lock to the end of bit 1 (vctrl_drift_mv, mV) |  | -0.293 | -1.753 | +0.037 |
-| CPU time of the bench (cpu_min, min) |  | 78.36 | 67.54 | 85.95 |
+| KVCO at VMID (MHz/V) |  | -263.70 | -229.24 | -288.82 |
+| Phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 5.57 | 22.29 | 11.91 |
+| Lock time (t_lock_us, us) | at most 1.0 | 0.6465 | 0.8816 | 0.5420 |
+| Locked VCTRL (vctrl_v, V) | 0.7 to 0.9 (model row) | 0.80151 | 0.80788 | 0.83116 |
+| Open-loop carrier at bit 0 from 2450 MHz (carrier_offset_khz, kHz) | within 150 | +48.66 | +198.08 | +155.51 |
+| FSK step, bit 1 minus bit 0 (fsk_khz, kHz) | 400 to 800 | 662.26 | 569.22 | 752.02 |
+| Transmit current, IBIAS included once (itx_ma, mA) | at most 2.6 at tt | 2.0361 | 1.4597 | 2.7729 |
+| IDLE supply current, IBIAS included (idle_ua, uA) |  | 21.641 | 19.378 | 24.096 |
+| VCTRL from lock to the end of bit 1 (vctrl_drift_mv, mV) |  | -0.281 | -1.888 | +0.045 |
+| CPU time of the bench (cpu_min, min) |  | 82.88 | 72.13 | 91.58 |
 
 main_tt (tt alone), lock_phase, lock_time, fsk_step and tx_current are met
-at every corner where they apply. main is not met at slow and fast. At slow
-the loop is still settling when it opens and VCTRL falls by 1.2 mV through
-the opening steps. At fast the carrier rises by about 144 kHz through them
-with VCTRL nearly still, and the prescaler's gating is only a small part of
-that. The row stays on signoff/pending, with the analysis in
-doc/attempts/main-2.md.
+at every corner where they apply; the margins at the worst corner are 55 %
+for lock_phase (slow), 12 % for lock_time (slow), 6 % for fsk_step (fast)
+and 22 % for tx_current (tt). main is not met at slow and fast: the loop has
+not settled in frequency when LOCK ends. A run with LOCK 104 read +0.86 kHz
+at tt (doc/attempts/main-3.md), but it costs the bench more than CI's time
+allows yet. The row stays on signoff/pending.
 
 The same bench at half the step (`make loop-halfstep`, 2.5 ps, tt, 93.4 CPU
-minutes, same commit) read a carrier of +56.00 kHz against +52.84 kHz, a
+minutes, at 684c823) read a carrier of +56.00 kHz against +52.84 kHz, a
 phase error of 8.43 ps, a lock time of 0.6465 us and an FSK step of
 654.89 kHz. The raw carrier figure at 5 ps is therefore good to about 3 kHz.
 The difference of the two records' step corrections (step_shift_khz, printed
@@ -134,22 +135,30 @@ unity-gain frequency from 25.8 to 11.4 MHz. The hold bench in the same copy
 reads a droop of 2.13 mV at tt against 1 mV (0.81 mV on the schematics), so
 the drawn cp is not yet fit for the loop.
 
-The loop bench took 78.4, 67.5 and 86.0 CPU minutes at tt, slow and fast
-(cpu_min, band runs included), against the plan's budget of 30. The loop
-run holds about 290 PSP transistors over 2.5 us at a 5 ps maximum step and
-reltol = 1e-5, which the carrier figure needs (see doc/design-notes.md).
-The VCO runs go four at a time, so the bench takes less wall time than CPU
-time. signoff runs the three corners side by side with the other benches,
-and .ci/run runs the three unjudged benches on one core beside it, so the
-whole of CI takes about as long as the fast loop corner plus the build and
-the tests: over 60 minutes on 8 cores. `.ci/run` in a fresh clone of b09f5fe
-with an empty HOME and a read-only copy of the shared lock beside it took
-84 minutes (5022 s) on 8 cores and ended in SIGNOFF OPEN (11 of 23
-specification items passed, main_tt among them), with every failure on
-signoff/pending. In that run the loop bench took 77.11, 65.78 and 88.75 CPU
-minutes at tt, slow and fast (its cpu_min). .ci/run does not yet print a
-table of each bench's CPU minutes at each corner, and CI over 60 minutes is
-on signoff/pending (ci_time, ci_cpu_table).
+`.ci/run` of 6f39539 in a fresh clone with an empty HOME and a read-only copy
+of the shared lock beside it took 90 minutes (5410 s) on 8 cores. The whole
+macro's sign-off ended in SIGNOFF OPEN (13 of 27 specification items passed,
+every failure on signoff/pending), cp in OPEN (its LVS on pending) and lbuf
+in PASS. The run exited 1 only because the gating bench, at a lower
+priority beside the loop, hit its 30-minute time-out; its time-out is now 90
+minutes, and a separate `signoff sim signoff/aucuba.toml gating --corner
+tt,slow,fast` of the same cells printed +9.47, -40.44 and +45.14 kHz. CI
+over 60 minutes is on signoff/pending (ci_time, doc/attempts/ci_time-1.md).
+The CPU table that run printed (ngspice CPU minutes; gating's killed runs
+recorded no time):
+
+| Bench | tt | slow | fast | total |
+|---|---|---|---|---|
+| loop | 82.88 | 72.12 | 91.57 | 246.57 |
+| cp/pump (extracted cp, 30 samples) | 31.17 | 32.30 | 32.28 | 95.74 |
+| pump | 5.92 | 5.92 | 4.88 | 16.72 |
+| hold | 0.06 | 0.07 | 3.99 | 4.12 |
+| pushing | 1.63 | 1.34 | 1.56 | 4.53 |
+| offset | 1.39 | 1.33 | 1.40 | 4.12 |
+| startup | 1.33 | 1.26 | 1.30 | 3.90 |
+| rails | 0.15 | 0.15 | 0.14 | 0.43 |
+| presc | 0.02 | 0.03 | 0.02 | 0.08 |
+| lbuf | 0.02 | 0.02 | 0.02 | 0.05 |
 
 ## Commands
 

@@ -13,7 +13,9 @@ cycles, from one build of the RTL.
 
 ## Figure
 
-CI_FIGURES
+The CI run of 6f39539 (`.ci/run` in a fresh clone, loop bench, schematic,
+5 ps maximum step): carrier_offset_khz = +48.66 at tt, +198.08 at slow and
++155.51 at fast. main_tt is met; main is missed at slow and fast.
 
 ## Why it falls short
 

@@ -336,3 +336,17 @@ come from schematic runs unless a note says otherwise.
   went on with the logic absent and failed only at its measures. The bench
   now stops on ngspice's "Unable to open".
 
+- With LOCK at 77 cycles the loop has not settled in frequency when it
+  opens: the CI run of 6f39539 read +48.66, +198.08 and +155.51 kHz at tt,
+  slow and fast. A run at tt with LOCK 104 (4 ps, cells before the VDDV and
+  pump changes) read +0.86 kHz, and its opening steps moved the carrier by
+  at most +62 kHz for about 80 ns. Most of the rise through the opening
+  that attempt 2 saw was the unfinished settling. LOCK stays at 77 until
+  the bench can carry the longer run (doc/attempts/main-3.md).
+- A maximum step of 8 ps saved no CPU in the loop run: beside it, a 4 ps run
+  finished first, since the truncation error at reltol = 1e-5 sets the step.
+  The LOCK 104 runs at 8 ps passed the bench's 120-minute time-out on a
+  shared machine and gave no figure.
+- In CI the gating bench ran at a lower priority beside the loop and hit its
+  30-minute time-out at every corner (about 20 CPU minutes a corner). Its
+  time-out is now 90 minutes, and it starts first of the unjudged benches.

@@ -135,6 +135,21 @@ unity-gain frequency from 25.8 to 11.4 MHz. The hold bench in the same copy
 reads a droop of 2.13 mV at tt against 1 mV (0.81 mV on the schematics), so
 the drawn cp is not yet fit for the loop.
 
+### Planted faults
+
+Besides signoff's general faults, two slips of this project are planted in a
+copy by the faults check, each a one-line patch under tests/faults/. The
+figures are from f5b7272: `signoff run signoff/lbuf.toml` for the layout
+fault (SIGNOFF PASS), and for the circuit fault `signoff sim
+signoff/aucuba.toml lbuf --corner tt,slow,fast` on a copy with the patch
+applied (schematic), since `--only faults` on the whole macro also runs every
+clean row, the loop bench included.
+
+| Fault | Slip | Caught by | Figure with the fault |
+|---|---|---|---|
+| lbuf_mirror_length (signoff/aucuba.toml) | lbuf's mirror diode m3 10 um long instead of 1 um | lbuf_stability | phase margin 39.7, 40.7 and 38.9 degrees at tt, slow and fast (79.8, 80.5 and 79.4 without) |
+| lbuf_pair_drain (signoff/lbuf.toml) | input unit m2b drawn with its drains on the mirror track instead of core | LVS of lbuf | three sg13_hv_nmos in the layout against two in the schematic (parallel ones merged), mirror and tail unmatched |
+
 `.ci/run` of 6f39539 in a fresh clone with an empty HOME and a read-only copy
 of the shared lock beside it took 90 minutes (5410 s) on 8 cores. The whole
 macro's sign-off ended in SIGNOFF OPEN (13 of 27 specification items passed,

@@ -199,26 +199,27 @@ proc free {x lo hi} {
 }
 
 # a net in several channels gets one metal4 link, placed where its tracks come out
-# shortest; every track is drawn over its stubs, and a port's track runs to the
-# left edge and takes its pin there
+# shortest; every track is drawn over its stubs, and a port's track runs to the left
+# edge and takes its pin there. A track named NET~k is one more track of NET in the
+# same channel (used for shields).
 proc wire_up {left ports local} {
     global chan span
     set nets {}
     foreach key [lsort [array names span]] {
-        lassign [split $key ,] c net
-        dict lappend nets $net $c
+        lassign [split $key ,] c name
+        dict lappend nets [lindex [split $name ~] 0] $c,$name
     }
-    dict for {net cs} $nets {
+    dict for {net keys} $nets {
         set ys {}
         set ends {}
-        foreach c $cs {
-            lappend ys $chan($c,$net)
-            lappend ends [tcl::mathfunc::min {*}$span($c,$net)] [tcl::mathfunc::max {*}$span($c,$net)]
+        foreach key $keys {
+            lappend ys $chan($key)
+            lappend ends [tcl::mathfunc::min {*}$span($key)] [tcl::mathfunc::max {*}$span($key)]
         }
         set lo [tcl::mathfunc::min {*}$ys]
         set hi [tcl::mathfunc::max {*}$ys]
         set best {}
-        if {[llength $cs] > 1} {
+        if {[llength $keys] > 1} {
             set cost 1e9
             foreach x0 $ends {
                 foreach step {0.8 -0.8} {
@@ -226,9 +227,9 @@ proc wire_up {left ports local} {
                     for {set k 0} {$k < 60 && ![free $x $lo $hi]} {incr k} { set x [expr {$x + $step}] }
                     if {![free $x $lo $hi]} continue
                     set length 0
-                    foreach c $cs {
-                        set a [tcl::mathfunc::min $x {*}$span($c,$net)]
-                        set b [tcl::mathfunc::max $x {*}$span($c,$net)]
+                    foreach key $keys {
+                        set a [tcl::mathfunc::min $x {*}$span($key)]
+                        set b [tcl::mathfunc::max $x {*}$span($key)]
                         set length [expr {$length + $b - $a}]
                     }
                     if {$length < $cost} { set cost $length; set best $x }
@@ -237,21 +238,27 @@ proc wire_up {left ports local} {
             link $best $ys
             lappend ::taken [list [expr {$best - 0.15}] [expr {$lo - 0.2}] [expr {$best + 0.15}] [expr {$hi + 0.2}]]
         }
-        foreach c $cs {
-            set a [expr {[tcl::mathfunc::min {*}$best {*}$span($c,$net)] - 0.3}]
-            set b [expr {[tcl::mathfunc::max {*}$best {*}$span($c,$net)] + 0.3}]
+        foreach key $keys {
+            set a [expr {[tcl::mathfunc::min {*}$best {*}$span($key)] - 0.3}]
+            set b [expr {[tcl::mathfunc::max {*}$best {*}$span($key)] + 0.3}]
             if {$net in $ports && $net ni $local} { set a $left }
-            track $chan($c,$net) $a $b
+            track $chan($key) $a $b
         }
     }
     foreach net $ports {
-        set c [lindex [dict get $nets $net] 0]
+        set key [lindex [dict get $nets $net] 0]
         if {$net in $local} {
-            pin $net $chan($c,$net) [expr {[tcl::mathfunc::min {*}$span($c,$net)] - 0.3}]
+            pin $net $chan($key) [expr {[tcl::mathfunc::min {*}$span($key)] - 0.3}]
         } else {
-            pin $net $chan($c,$net) $left
+            pin $net $chan($key) $left
         }
     }
+}
+
+# a grounded track over x1 to x2, tied in by the net's link
+proc shield {c name x1 x2} {
+    at $c $name $x1
+    at $c $name $x2
 }
 
 # lbuf
@@ -386,7 +393,9 @@ flush
 set centre [expr {[stripe_x m3b 18]}]
 
 # switches, loop switch, VMID and dump follower
-set y [channel gc [expr {$y + 0.5}] {IBIAS PRESET preset_slow LOOP_EN pen DN DNB fin vdump ngate pgate_sw UP UPB fd vgate}]
+# LOOP_EN low in the gate channel between grounded tracks, pen kept off fin, and the
+# loop switch's gates on top, nearest their devices
+set y [channel gc [expr {$y + 0.5}] {IBIAS PRESET LOOP_EN VSS~1 preset_slow DN DNB UP UPB vgate fd pen VSS~2 fin vdump ngate pgate_sw}]
 set s 0.13
 lassign [row [expr {$y + 1.5}] 0 1.5 gc sc [list \
     [list m24 sg13_lv_nmos 8 1 2 IBIAS IBIAS bgate] \
@@ -394,6 +403,7 @@ lassign [row [expr {$y + 1.5}] 0 1.5 gc sc [list \
     [list m16 sg13_lv_nmos 5 $s 4 PRESET vgate vcas] \
     [list m20 sg13_lv_nmos 5 $s 4 preset_slow vbot VSS] \
     [list m14 sg13_lv_nmos 4 $s 1 LOOP_EN LOOP_ENB VSS] \
+    [list m13 sg13_lv_pmos 4 $s 2 LOOP_EN LOOP_ENB VDD] \
     [list m9 sg13_lv_nmos 4 $s 1 pen pgate leg] \
     [list m6 sg13_lv_nmos 5 $s 4 pen dnsw dnsrc] \
     [list m5 sg13_lv_nmos 5 $s 2 DN CP dnsw] \
@@ -408,29 +418,36 @@ lassign [row [expr {$y + 1.5}] 0 1.5 gc sc [list \
     [list m4 sg13_lv_pmos 5 $s 11 UPB CP upsrc] \
     [list m4d sg13_lv_pmos 5 $s 11 UP vdump upsrc] \
     [list m10 sg13_lv_pmos 0.5 $s 1 pen pgate VDD] \
-    [list m13 sg13_lv_pmos 4 $s 2 LOOP_EN LOOP_ENB VDD] \
     [list m19 sg13_lv_pmos 4 $s 2 PRESET vgate VDD] \
     [list mf3 sg13_lv_pmos 5 0.5 2 fd fd VDD] \
     [list mf4 sg13_lv_pmos 5 0.5 2 fd vdump VDD] \
     [list m17 sg13_lv_pmos 4 4 4 vgate vgate VDD] \
     [list m18 sg13_lv_pmos 4 4 40 vgate CP VDD] \
     ]] xc high
-# VCTRL on the top track, under VDD's, so no other stub crosses it
-set y [channel sc [expr {$high + 0.5}] {LOOP_ENB VSS IBIAS bgate vcas vleg vgate vbot pgate leg dnsw dnsrc ftail fsw fd vdump upsrc CP VDD VCTRL}]
-flush
+set gc_end $xc
+shield gc VSS~1 0 $gc_end
+shield gc VSS~2 0 $gc_end
 
-# resistors laid flat, ends up into their channel
+# VCTRL on the bottom track, with ground above it, so its own stubs are short and cross
+# nothing; only the loop switch's CP stubs cross it
+set y [channel sc [expr {$high + 0.5}] {VCTRL VSS LOOP_ENB IBIAS bgate vcas vleg vgate vbot pgate leg dnsw dnsrc ftail fsw fd vdump upsrc CP VDD}]
+flush
+set vctrl_lo [expr {[tcl::mathfunc::min {*}$span(sc,VCTRL)] - 2.5}]
+set vctrl_hi [expr {[tcl::mathfunc::max {*}$span(sc,VCTRL)] + 2.5}]
+shield sc VSS $vctrl_lo $vctrl_hi
+
+# resistors laid flat, ends up into their channel; those on LOOP_EN first, next to its pin
 set yr [expr {$y + 2.0}]
 set x 0
 set rtop $yr
 foreach {name model w l a b} {
     r3 rppd 0.5 20 LOOP_EN ngate
-    r4 rppd 0.5 24 LOOP_ENB pgate_sw
-    r6 rppd 0.5 140 PRESET preset_slow
-    r1 rppd 1 15.35 CP vbot
-    r2 rppd 0.5 5 bgate NBIAS
-    rf rhigh 0.5 68 CP fin
     rpen rhigh 0.5 34 LOOP_EN pen
+    r4 rppd 0.5 24 LOOP_ENB pgate_sw
+    r2 rppd 0.5 5 bgate NBIAS
+    r1 rppd 1 15.35 CP vbot
+    rf rhigh 0.5 68 CP fin
+    r6 rppd 0.5 140 PRESET preset_slow
 } {
     box $x $yr $x $yr
     magic::gencell sg13g2::$model $name w $w l $l bar 0
@@ -444,12 +461,13 @@ foreach {name model w l a b} {
     set x [expr {$x2 + 2.0}]
 }
 set xd $x
-set y [channel sr [expr {$rtop + 0.5}] {LOOP_EN ngate LOOP_ENB pgate_sw PRESET preset_slow CP vbot bgate NBIAS fin pen}]
+set y [channel sr [expr {$rtop + 0.5}] {LOOP_EN LOOP_ENB PRESET VSS~1 ngate pgate_sw preset_slow VSS~2 pen VSS~3 CP vbot bgate NBIAS fin}]
 foreach name [array names res] {
     lassign $res($name) xa xb yc a b
     stub $xa $yc [at sr $a $xa]
     stub $xb $yc [at sr $b $xb]
 }
+foreach name {VSS~1 VSS~2 VSS~3} { shield sr $name 0 $xd }
 
 # MIM capacitors over a channel of their own; each plate reaches its track through a tab
 set y [channel cm [expr {$y + 0.5}] {VSS vdump pen}]
@@ -494,9 +512,8 @@ lappend taken [list [expr {$centre - 2}] $chan(sb,VDD) [expr {$centre + 2}] $cha
 # the up mirror's source track widened over the tops of its devices, where metal3 is free
 rect metal3 [expr {[stripe_x dpa 0] - 0.3}] [expr {$chan(sb,VDD) - 3.2}] [expr {[stripe_x dpb 2] + 0.3}] [expr {$chan(sb,VDD) + 0.2}]
 
-# no link crosses VCTRL
-lappend taken [list [expr {[tcl::mathfunc::min {*}$span(sc,VCTRL)] - 1}] [expr {$chan(sc,VCTRL) - 0.2}] \
-    [expr {[tcl::mathfunc::max {*}$span(sc,VCTRL)] + 1}] [expr {$chan(sc,VCTRL) + 0.2}]]
+# no link crosses VCTRL or passes near it
+lappend taken [list $vctrl_lo [expr {$chan(sc,VCTRL) - 0.2}] $vctrl_hi [expr {$chan(sc,VCTRL) + 0.2}]]
 
 wire_up -2 {UP UPB DN DNB LOOP_EN PRESET IBIAS NBIAS CP VCTRL VDD VSS} {VCTRL}
 

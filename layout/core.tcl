@@ -436,18 +436,20 @@ set vctrl_lo [expr {[tcl::mathfunc::min {*}$span(sc,VCTRL)] - 2.5}]
 set vctrl_hi [expr {[tcl::mathfunc::max {*}$span(sc,VCTRL)] + 2.5}]
 shield sc VSS $vctrl_lo $vctrl_hi
 
-# resistors laid flat, ends up into their channel; those on LOOP_EN first, next to its pin
+# resistors laid flat, ends up into their channel. r6 comes first with its slow end at
+# the left, next to m20, because wiring on preset_slow slows m20's release and lets
+# VCTRL sag after PRESET falls; r3 follows rpen so that no ngate stub crosses LOOP_EN.
 set yr [expr {$y + 2.0}]
 set x 0
 set rtop $yr
 foreach {name model w l a b} {
-    r3 rppd 0.5 20 LOOP_EN ngate
+    r6 rppd 0.5 140 preset_slow PRESET
     rpen rhigh 0.5 34 LOOP_EN pen
+    r3 rppd 0.5 20 LOOP_EN ngate
     r4 rppd 0.5 24 LOOP_ENB pgate_sw
     r2 rppd 0.5 5 bgate NBIAS
     r1 rppd 1 15.35 CP vbot
     rf rhigh 0.5 68 CP fin
-    r6 rppd 0.5 140 PRESET preset_slow
 } {
     box $x $yr $x $yr
     magic::gencell sg13g2::$model $name w $w l $l bar 0

@@ -122,18 +122,64 @@ row does; the 10-sample figures above are from the run at 401b6b6.
 
 The pump mirrors are common-centroid rows of whole units between dummies, and
 the up mirror's source is fed from a 4 um strap at its centre. VCTRL lies on
-the outermost track of its channel next to VDD, so no other stub crosses it.
-Its extracted coupling to the switching nets is 0.72 fF to ngate and 0.64 fF to
-pgate_sw, all of it between the loop switch's own gate fingers and its VCTRL
-stripes, and under 0.2 fF to every other switching net.
+the lowest track of the channel above the loop switch, under a grounded track,
+and no metal4 link passes within 2.5 um of it. LOOP_EN and pen run between
+grounded tracks, LOOP_EN's inverter sits beside m14, and r6 beside m20, so
+that preset_slow's wiring stays short. At aa70a76 (`signoff extract signoff/cp.toml cp`, extracted layout, DRC
+clean, cp 46573 um2) the extracted couplings are:
 
-With both drawn cells switched in at tt (a copy of aucuba.toml with the layout
-keys, outside the project), the pump's nominal mismatch is +2.15, +0.90 and
--0.64 % at 0.7, 0.8 and 0.9 V, and lbuf's phase margin is 83.6 degrees, since
-the extracted CP node (268 fF of wiring against the 20 fF estimate) lowers the
-unity-gain frequency from 25.8 to 11.4 MHz. The hold bench in the same copy
-reads a droop of 2.13 mV at tt against 1 mV (0.81 mV on the schematics), so
-the drawn cp is not yet fit for the loop.
+| Pair | Before the redraw (401b6b6, fF) | aa70a76 (fF) |
+|---|---|---|
+| VCTRL to ngate | 0.72 | 0.65 |
+| VCTRL to pgate_sw | 0.64 | 0.68 |
+| VCTRL to any other switching net | 0.18 | 0.01 |
+| VCTRL to CP | 50.0 | 26.1 |
+| pen to fin | 17.4 | 0.16 |
+| LOOP_EN to ngate | 4.33 | 0.00 |
+| LOOP_EN to CP | 1.67 | 0.06 |
+
+What is left between VCTRL and the switch's gates lies inside the loop switch,
+where each gate finger has a VCTRL stripe beside it. The two swing in
+opposite directions, and removing both from the netlist moves the hold figure
+by 0.007 mV at tt.
+
+The figures below come from a copy of signoff/aucuba.toml, outside the
+project, whose two layout keys make every short bench simulate the extracted
+cp and lbuf (`signoff sim COPY hold pump lbuf offset -j 2 --corner
+tt,slow,fast --samples 0`, pump with `--at vcp=0.7,0.8,0.9`, at aa70a76).
+The schematic column is the same copy with `--schematic`, or the figure
+quoted above for offset.
+
+| Figure | Limit | tt | slow | fast | Schematic (tt, slow, fast) |
+|---|---|---|---|---|---|
+| hold.droop_mv at the pump's own VMID | at most 1 | 1.178 | 1.191 | 1.188 | 0.808, 0.881, 0.839 |
+| hold.droop_mv, VCTRL locked at 0.7 V | at most 1 | 1.382 | 1.258 | 1.657 | 0.775, 0.789, 0.946 |
+| hold.droop_mv, VCTRL locked at 0.9 V | at most 1 | 0.967 | 1.090 | 0.940 | 0.937, 0.945, 1.353 |
+| pump.mismatch_pct, nominal, 0.7 / 0.8 / 0.9 V | within 8 | +2.14 / +0.89 / -0.65 | +1.36 / -0.21 / -2.41 | +3.12 / +1.75 / +0.46 | |
+| lbuf.pm_deg | at least 60 | 83.4 | 83.8 | 83.2 | |
+| offset.offset_ps at 0.8 V | 25 (plan) | 37.6 | 36.7 | 9.2 | 4.6, 7.5, 3.4 |
+
+With 20 mismatch samples at fast the drawn core reads 1.048 to 1.237 mV at
+VMID, 1.594 to 1.697 mV locked at 0.7 V and 0.902 to 0.971 mV locked at
+0.9 V (`signoff sim COPY hold -j 2 --corner fast`).
+
+Before the redraw the same copy read 2.13 mV at tt, and most of the excess
+came from LOOP_EN's own wiring: its fast edge reached ngate (4.3 fF) and CP
+(1.7 fF) past r3 while the switch was still closed. Those couplings are gone.
+The remaining excess over the schematic comes from the devices. signoff
+simulates extracted transistors with the kit's pre_layout = 0, which shortens
+the gate overlap (lov) by about 9 nm and changes the charge length (dlq), so
+the loop switch's N overlap charge no longer cancels its P channel charge at
+the same VCTRL. With pre_layout = 1 on every extracted device and no wiring
+capacitance, the hold bench reads 0.832 mV at tt, and with pre_layout = 1 on
+the switch alone 0.976 mV (hand-edited netlists of the tt run). The
+cancellation now falls near 0.9 V instead of VMID, so the drawn core needs
+the hold fix of the architecture's revision (a cancellation that tracks
+VCTRL, or more capacitance on VCTRL) before the whole macro moves to the
+layouts. The static phase offset grows for both reasons too: at tt it reads
+27.2 ps without CP's wiring, 28.4 ps without that of upsrc, dnsrc and dnsw,
+and 15.3 ps without any wiring capacitance (hand-edited netlists of the tt
+run).
 
 `.ci/run` of 6f39539 in a fresh clone with an empty HOME and a read-only copy
 of the shared lock beside it took 90 minutes (5410 s) on 8 cores. The whole

@@ -191,11 +191,12 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             ".model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)\n"
             + "".join(f"rsrc_{c} {c} {c}_pin 1k\n" for c in ANALOG_CONTROLS)
             + f".ic v(xana.vctrl)={VMID} v(la_p)=0.9 v(la_n)=0.3\n"
-            # the varactors carry milliamps of tank current into VCTRL, and at the default
-            # reltol the Newton tolerance alone drifted the held VCTRL by about 2 mV/us;
-            # the 1 Tohm shunts (0.8 pA on VCTRL) let the slow operating point converge at 1e-5
-            # XSPICE devices cut trtol to 1, which with reltol=1e-5 tripled the timepoints
-            ".option reltol=1e-5 rshunt=1e12 xtrtol=7\n"
+            # the varactors carry milliamps of tank current into VCTRL, so reltol sets a numerical
+            # slope on the held VCTRL: against 1e-5, 3e-5 adds 0.024 mV/us and 1e-4 adds 0.069 at tt,
+            # and 3e-5 is the loosest under 0.05 (doc/design-notes.md, loop bench)
+            # the 1 Tohm shunts (0.8 pA on VCTRL) let the slow operating point converge
+            # XSPICE devices cut trtol to 1, which with a tight reltol tripled the timepoints
+            ".option reltol=3e-5 rshunt=1e12 xtrtol=7\n"
             f".tran {MAX_STEP} {t_stop} 0 {MAX_STEP}\n"
             ".save v(la_p) v(la_n) v(xana.ref_buf) v(xana.div_out) v(xana.vctrl) v(xana.cp_en_buf) v(tx_ready) "
             "v(xana.loop_en_buf) v(fsk) v(cal_fail) i(v.xsupply.vsup) v(vdd) v(vddv) v(xana.cp)\n"

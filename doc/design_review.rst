@@ -130,13 +130,12 @@ the pending list (signoff/pending).
        while the product's defaults were 77 and 154, and at slow the loop
        opened while still settling.
      - high
-     - One set of timers, aucuba_cal's defaults: SETTLE 24 and LOCK 77 REF
-       cycles (0.31 and 1.01 us), with the reasons beside them in the RTL.
+     - One set of timers, aucuba_cal's defaults: SETTLE 24 and LOCK 104 REF
+       cycles (0.31 and 1.36 us), with the reasons beside them in the RTL.
        The loop bench and tests/test_cal_cosim.py read the counts from the
-       RTL (tools/cal_timers.py) and run the one build. LOCK has no margin
-       over slow's lock time plus ten cycles yet: with LOCK 104 the loop
-       bench ran past its 120-minute time-out on a shared machine, and at tt
-       (4 ps) it read a carrier of +0.86 kHz (doc/attempts/main-3.md).
+       RTL (tools/cal_timers.py) and run the one build. LOCK is slow's lock
+       time plus ten cycles with a third in hand; at 77 the loop opened
+       before its frequency had settled (doc/attempts/main-4.md).
      - The loop bench at every corner; tests/test_cal_cosim.py and
        tests/test_cal_timers.py. Later: model_ready with the same timers.
    * - 12
@@ -190,7 +189,8 @@ the pending list (signoff/pending).
        9 %, lock_time 12 %.
      - medium
      - Each row's margin at its worst corner is given in the README's
-       table. The FSK varactor is not recentred yet.
+       table. The FSK varactor is 0.70 x 0.3 um, down from 0.77, which
+       centres the step on about 600 kHz over the corners.
      - The README's results tables.
    * - R1
      - Correcting the open record by its own steps adds a false slowing back

@@ -3,10 +3,10 @@
 module aucuba_cal #(
     // SETTLE covers the VCO's start and PRESET pulling VCTRL back to VMID as the
     // swing grows; LOCK covers the slowest lock (0.88 us at slow, 67 cycles) plus
-    // ten cycles, with no margin yet, because each further cycle costs the whole-loop
-    // bench about 0.4 CPU minutes a corner
+    // ten cycles with a third in hand, since at 77 the loop opened before its
+    // frequency had settled (+48.7 kHz at tt against -3.7 at 104)
     parameter int SETTLE_CYCLES = 24,
-    parameter int LOCK_CYCLES = 77,
+    parameter int LOCK_CYCLES = 104,
     parameter int STEP_CYCLES = 4,
     // pending the VCO measurement of the FSK varactor sign
     parameter bit FSK_HIGH_TONE_LEVEL = 1'b0

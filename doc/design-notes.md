@@ -179,6 +179,40 @@ come from schematic runs unless a note says otherwise.
 - In the resistor channel, pen's track runs beside the follower's input and
   couples 17.4 fF into it. Those tracks are to be split apart.
 
+- With both drawn cells switched in, the hold bench read 2.13 mV at tt, and
+  most of the excess came from LOOP_EN's own wiring. Its track ran 40 um
+  beside ngate's in the resistor channel (4.3 fF) and coupled 1.7 fF to CP, so
+  its fast edge reached the switch gate and CP past r3 while the switch was
+  still closed (1.06 mV without that wiring). LOOP_EN and pen now run between
+  grounded tracks and VCTRL lies on the lowest track of its channel under
+  ground. pen to fin fell from 17.4 to 0.16 fF, and the hold bench reads
+  1.18 mV at tt on the drawn core.
+- The first redraw put r6 at the far end of the resistor row, so preset_slow
+  carried 56 fF of wiring. m20 then released late after PRESET fell, and VCTRL
+  sagged by 15 mV before the loop opened. With r6 beside m20 it carries 12 fF
+  and the sag is gone.
+- What remains on the drawn core (1.18 mV against 0.81 mV on the schematics)
+  comes from the kit's post-layout device mode. Extracted transistors run with
+  pre_layout = 0, which shortens lov by about 9 nm and changes dlq, so the
+  loop switch's N overlap charge no longer cancels its P channel charge at
+  VMID. With pre_layout = 1 on every device and no wiring the drawn core reads
+  0.832 mV (hand-edited netlists of the tt run). The cancellation moved toward
+  0.9 V: at fast it reads 1.66 mV locked at 0.7 V and 0.94 mV at 0.9 V. The
+  whole macro stays on the schematics until the switch's cancellation is
+  redone for the extracted devices.
+- The drawn pump's static phase offset is 37.6 ps at tt against 4.6 ps on the
+  schematic: 27.2 ps without CP's wiring, 28.4 ps without that of upsrc, dnsrc
+  and dnsw, and 15.3 ps without any wiring capacitance.
+- lbuf's phase margin depends on its mirror pole, not on the input pair's
+  fingers. The mirror diode m3 at l = 10 um drops the margin from about 80 to
+  39 to 41 degrees at every corner, while m3 or m4 alone at 10 um wide never
+  fails the row, since the mirror ratio then lowers the unity-gain frequency
+  with the pole. The planted circuit fault is that length.
+- `signoff run --only faults` on the whole macro also reruns every clean row,
+  the loop bench included, to show it passes without the fault. A new fault
+  is checked by hand on a patched copy with `signoff sim ... BENCH`. A whole
+  run judges the faults against the rows it has just run.
+
 ## vco and presc
 
 - The first cross-coupled pair (6 um NMOS, 12 um PMOS) did not start and drew
@@ -350,3 +384,29 @@ come from schematic runs unless a note says otherwise.
 - In CI the gating bench ran at a lower priority beside the loop and hit its
   30-minute time-out at every corner (about 20 CPU minutes a corner). Its
   time-out is now 90 minutes, and it starts first of the unjudged benches.
+- The loop deck was run at tt with reltol 1e-5, 3e-5 and 1e-4 side by side
+  (LOCK 77, cells of ebc4fc6, 5 ps maximum). The loop run alone took about
+  62, 49.8 and 42.0 CPU minutes. Its accepted and rejected points came to
+  254, 222 and 204 thousand per microsecond, against the 200 thousand of the
+  5 ps maximum, so the maximum sets most of the step and a looser reltol
+  saves mostly Newton iterations. The held VCTRL's slope over the bit-0
+  window read 0.051, 0.075 and 0.120 mV/us, so against 1e-5 the numerical
+  part is 0.024 mV/us at 3e-5 and 0.069 at 1e-4. The carrier read +48.66,
+  +55.02 and +48.64 kHz. The bench now runs at 3e-5, the loosest of the
+  three under 0.05 mV/us.
+- With LOCK at 104 cycles the same deck read a carrier of -3.74 kHz at
+  1e-4 and +0.63 kHz at 3e-5 (the latter with the recentred FSK varactor),
+  against +48.64 and +55.02 kHz at LOCK 77. Its locked record read -11.4
+  and -11.2 kHz, and the bit-0 record's four quarters stay within 5 kHz of
+  each other. LOCK is now 104, a third over the slowest lock plus ten
+  cycles.
+- Taking the bit-1 tone from a run of the VCO and its hold path alone
+  (presc gated, cp with the switch open, lbuf on, lpf), started from the
+  loop's held VCTRL, did not work. With VCTRL set by .ic, or forced for the
+  first 30 ns and then released, the tank's start moved VCTRL by 5 to 20 mV
+  through the varactors during the record, and the FSK step read 748 kHz
+  against the whole loop's 652. The bit-1 tone stays in the loop run.
+- The FSK varactor was 0.77 x 0.3 um, which gave 662, 569 and 752 kHz at tt,
+  slow and fast, centred on about 660. At 0.70 x 0.3 um the step scales to
+  about 600 at tt; the loop deck at tt with LOCK 104 and reltol 3e-5 read
+  594.0 kHz.

@@ -144,10 +144,11 @@ the pending list (signoff/pending).
      - high
      - The loop bench's band runs are 150 ns, and the benches that no row
        judges and the drawn cells' configurations run beside the whole
-       macro's sign-off. A maximum step of 8 ps saved nothing: beside a
-       4 ps run that finished, it was still running at the bench's time-out,
-       since the truncation error, not the maximum, sets the step at
-       reltol = 1e-5. The step stays at 5 ps.
+       macro's sign-off. The loop runs at reltol 3e-5, the loosest whose
+       numerical slope on the held VCTRL stays under 0.05 mV/us, which
+       saves about a fifth of the loop run; LOCK 104 spends most of it
+       again. Neither 6 nor 8 ps of maximum step saved CPU, so the step stays
+       at 5 ps. CI took 82 minutes for e36fd4e (doc/attempts/ci_time-2.md).
      - .ci/run prints each bench's CPU minutes at each corner
        (tools/cpu/ngspice records each ngspice run's time); the half-step
        pair in doc/design-notes.md and the README; ci_time on

@@ -34,8 +34,9 @@ with the kit's models at each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). The real-number
 model is not built yet, so no figure here comes from it.
 
-The whole loop, from the CI run of 6f39539 (`.ci/run` in a fresh clone,
-schematic, 5 ps maximum step, aucuba_cal's own timers SETTLE 24 and LOCK 77).
+The whole loop, from the CI run of e36fd4e (`.ci/run` in a fresh clone,
+schematic, 5 ps maximum step, reltol 3e-5, aucuba_cal's own timers SETTLE 24
+and LOCK 104).
 The band is the one nearest 2450 MHz from the bench's own VCO runs at VMID,
 standing in for the band search, which is not built yet. The carrier is the
 raw zero-crossing frequency of the bit-0 record less 2450 MHz:
@@ -43,24 +44,26 @@ raw zero-crossing frequency of the bit-0 record less 2450 MHz:
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Band taken (nearest 2450 MHz at VMID) |  | 7 | 7 | 5 |
-| KVCO at VMID (MHz/V) |  | -263.70 | -229.24 | -288.82 |
-| Phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 5.57 | 22.29 | 11.91 |
-| Lock time (t_lock_us, us) | at most 1.0 | 0.6465 | 0.8816 | 0.5420 |
-| Locked VCTRL (vctrl_v, V) | 0.7 to 0.9 (model row) | 0.80151 | 0.80788 | 0.83116 |
-| Open-loop carrier at bit 0 from 2450 MHz (carrier_offset_khz, kHz) | within 150 | +48.66 | +198.08 | +155.51 |
-| FSK step, bit 1 minus bit 0 (fsk_khz, kHz) | 400 to 800 | 662.26 | 569.22 | 752.02 |
-| Transmit current, IBIAS included once (itx_ma, mA) | at most 2.6 at tt | 2.0361 | 1.4597 | 2.7729 |
+| KVCO at VMID (MHz/V) |  | -263.74 | -229.27 | -288.87 |
+| Phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 2.71 | 9.19 | 11.53 |
+| Lock time (t_lock_us, us) | at most 1.0 | 0.6465 | 0.8685 | 0.5420 |
+| Locked VCTRL (vctrl_v, V) | 0.7 to 0.9 (model row) | 0.80157 | 0.80771 | 0.83098 |
+| Carrier of the locked record from 2450 MHz (locked_offset_khz, kHz) |  | -11.24 | -64.47 | -1.29 |
+| Open-loop carrier at bit 0 from 2450 MHz (carrier_offset_khz, kHz) | within 150 | +0.63 | -58.97 | +203.57 |
+| FSK step, bit 1 minus bit 0 (fsk_khz, kHz) | 400 to 800 | 594.00 | 511.08 | 678.26 |
+| Transmit current, IBIAS included once (itx_ma, mA) | at most 2.6 at tt | 2.0361 | 1.4598 | 2.7728 |
 | IDLE supply current, IBIAS included (idle_ua, uA) |  | 21.641 | 19.378 | 24.096 |
-| VCTRL from lock to the end of bit 1 (vctrl_drift_mv, mV) |  | -0.281 | -1.888 | +0.045 |
-| CPU time of the bench (cpu_min, min) |  | 82.88 | 72.13 | 91.58 |
+| VCTRL from lock to the end of bit 1 (vctrl_drift_mv, mV) |  | +0.074 | -0.209 | +0.132 |
+| CPU time of the bench (cpu_min, min) |  | 77.49 | 67.99 | 83.07 |
 
 main_tt (tt alone), lock_phase, lock_time, fsk_step and tx_current are met
-at every corner where they apply; the margins at the worst corner are 55 %
-for lock_phase (slow), 12 % for lock_time (slow), 6 % for fsk_step (fast)
-and 22 % for tx_current (tt). main is not met at slow and fast: the loop has
-not settled in frequency when LOCK ends. A run with LOCK 104 read +0.86 kHz
-at tt (doc/attempts/main-3.md), but it costs the bench more than CI's time
-allows yet. The row stays on signoff/pending.
+at every corner where they apply; the margins at the worst corner are 77 %
+for lock_phase (fast), 13 % for lock_time (slow), 15 % for fsk_step (fast,
+and 28 % above 400 at slow) and 22 % for tx_current (tt). The FSK varactor
+is now 0.70 x 0.3 um, which centres the step on about 595 kHz. With LOCK 104
+the loop settles before it opens, and main is met at tt and slow. At fast
+the carrier steps by about +215 kHz as LOOP_EN falls, with VCTRL nearly
+still, so main stays on signoff/pending (doc/attempts/main-4.md).
 
 The same bench at half the step (`make loop-halfstep`, 2.5 ps, tt, 93.4 CPU
 minutes, at 684c823) read a carrier of +56.00 kHz against +52.84 kHz, a
@@ -75,7 +78,8 @@ tt,slow,fast` (30 pump samples at each corner, 20 hold samples at fast,
 `--samples 0` for startup). The pump figures are at 99c6f0e, where the pump
 mirrors became whole units of one finger each for the layout. The presc
 figures are at 684c823, and the startup figures are the same at f4abc73.
-The rails, hold range, pushing and gating figures are at 8eca090. The others
+The rails and hold range figures are at 8eca090, and the pushing, presc,
+offset and gating figures are from the CI run of e36fd4e. The others
 are at 74cc92b, and the hold bench read the same at 1c940d5. The offset,
 presc, gating and pushing benches carry no row, and .ci/run runs them at the
 three corners:
@@ -92,11 +96,11 @@ three corners:
 | Leakage buffer phase margin (pm_deg, deg) | at least 60 | 79.8 | 80.5 | 79.4 |
 | VCO start-up (vco_ns, ns) | at most 300 | 3.1 | 14.3 | 2.0 |
 | Prescaler start-up (presc_ns, ns) | at most 100 | 3.9 | 4.9 | 3.9 |
-| Static phase offset of pfd and cp alone, DIV lagging (offset_ps, ps) | 25 (plan) | 4.6 | 7.5 | 3.4 |
+| Static phase offset of pfd and cp alone, DIV lagging (offset_ps, ps) | 25 (plan) | 7.3 | 13.6 | 3.7 |
 | VMID (vmid in the hold bench, mV) | 800 +- 10 (plan) | 800.2 | 788.1 | 812.9 |
 | Prescaler tank-side change when gated (presc_dcin_af, aF, small signal) | 69 (plan) | +212.6 | +117.2 | +151.1 |
-| Carrier shift when the prescaler is gated, own band (7, 7, 5), div8 load, VCTRL held at 0.8 V (gate_khz, kHz) | 60 (plan) | +9.47 | -40.44 | +45.14 |
-| VCO supply pushing, band 7, VCTRL held at 0.8 V (pushing_khz_mv, kHz/mV) |  | -309.7 | -255.5 | -320.7 |
+| Carrier shift when the prescaler is gated, own band (7, 7, 5), div8 load, VCTRL held at 0.8 V (gate_khz, kHz) | 60 (plan) | +10.72 | -40.45 | +41.27 |
+| VCO supply pushing, band 7, VCTRL held at 0.8 V (pushing_khz_mv, kHz/mV) |  | -309.6 | -255.5 | -320.7 |
 
 The prescaler's cancelling capacitors are sized on the gating bench, under
 the full tank swing, where the plan's 69 aF stands for 60 kHz. The
@@ -109,16 +113,13 @@ lbuf and cp are drawn by layout/core.tcl (`make layout`, pictures in
 doc/layout_lbuf.png and doc/layout_cp.png), each judged by a configuration of
 its own on the extracted layout: signoff/lbuf.toml and signoff/cp.toml. The
 rest of the loop still simulates the schematics. The figures below are from
-`signoff run signoff/lbuf.toml` and `signoff run signoff/cp.toml` at 401b6b6
-(extracted layout, capacitance only).
+the CI run of e36fd4e (`signoff run signoff/lbuf.toml` and `signoff run
+signoff/cp.toml`, extracted layout, capacitance only).
 
 | Cell | Area (um2) | DRC | LVS | Row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|
 | lbuf | 1150.9 | clean | matched | phase margin loaded by cp's schematic (deg, at least 60) | 75.4 | 76.2 | 75.0 |
-| cp | 44861 | clean | matched but for the three estimated wire capacitors | pump mismatch, 3 sigma of 10 samples over 0.7 to 0.9 V (%, within 8) | +3.74 (0.7 V) | -4.47 (0.9 V) | +4.51 (0.7 V) |
-
-signoff/cp.toml now runs 30 samples at each corner, as the whole macro's
-row does; the 10-sample figures above are from the run at 401b6b6.
+| cp | 46573 | clean | matched but for the three estimated wire capacitors | pump mismatch, systematic plus 3 sigma of 30 samples over 0.7 to 0.9 V (%, within 8) | +4.16 (0.7 V) | -4.59 (0.9 V) | +4.85 (0.7 V) |
 
 The pump mirrors are common-centroid rows of whole units between dummies, and
 the up mirror's source is fed from a 4 um strap at its centre. VCTRL lies on
@@ -157,7 +158,7 @@ quoted above for offset.
 | hold.droop_mv, VCTRL locked at 0.9 V | at most 1 | 0.967 | 1.090 | 0.940 | 0.937, 0.945, 1.353 |
 | pump.mismatch_pct, nominal, 0.7 / 0.8 / 0.9 V | within 8 | +2.14 / +0.89 / -0.65 | +1.36 / -0.21 / -2.41 | +3.12 / +1.75 / +0.46 | |
 | lbuf.pm_deg | at least 60 | 83.4 | 83.8 | 83.2 | |
-| offset.offset_ps at 0.8 V | 25 (plan) | 37.6 | 36.7 | 9.2 | 4.6, 7.5, 3.4 |
+| offset.offset_ps at 0.8 V | 25 (plan) | 37.6 | 36.7 | 9.2 | 7.3, 13.6, 3.7 (CI run of e36fd4e) |
 
 With 20 mismatch samples at fast the drawn core reads 1.048 to 1.237 mV at
 VMID, 1.594 to 1.697 mV locked at 0.7 V and 0.902 to 0.971 mV locked at
@@ -184,42 +185,41 @@ run).
 ### Planted faults
 
 Besides signoff's general faults, two slips of this project are planted in a
-copy by the faults check, each a one-line patch under tests/faults/. The
-figures are from f5b7272: `signoff run signoff/lbuf.toml` for the layout
-fault (SIGNOFF PASS), and for the circuit fault `signoff sim
-signoff/aucuba.toml lbuf --corner tt,slow,fast` on a copy with the patch
-applied (schematic), since `--only faults` on the whole macro also runs every
-clean row, the loop bench included.
+copy by the faults check, each a one-line patch under tests/faults/. In the
+CI run of e36fd4e both were caught (faults check passed in the whole macro's
+and in lbuf's configuration). The figures with the fault are from f5b7272:
+`signoff sim signoff/aucuba.toml lbuf --corner tt,slow,fast` on a copy with
+the patch applied (schematic), and `signoff extract signoff/lbuf.toml lbuf`
+on a copy with the layout patch.
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
 | lbuf_mirror_length (signoff/aucuba.toml) | lbuf's mirror diode m3 10 um long instead of 1 um | lbuf_stability | phase margin 39.7, 40.7 and 38.9 degrees at tt, slow and fast (79.8, 80.5 and 79.4 without) |
 | lbuf_pair_drain (signoff/lbuf.toml) | input unit m2b drawn with its drains on the mirror track instead of core | LVS of lbuf | three sg13_hv_nmos in the layout against two in the schematic (parallel ones merged), mirror and tail unmatched |
 
-`.ci/run` of 6f39539 in a fresh clone with an empty HOME and a read-only copy
-of the shared lock beside it took 90 minutes (5410 s) on 8 cores. The whole
-macro's sign-off ended in SIGNOFF OPEN (13 of 27 specification items passed,
-every failure on signoff/pending), cp in OPEN (its LVS on pending) and lbuf
-in PASS. The run exited 1 only because the gating bench, at a lower
-priority beside the loop, hit its 30-minute time-out; its time-out is now 90
-minutes, and a separate `signoff sim signoff/aucuba.toml gating --corner
-tt,slow,fast` of the same cells printed +9.47, -40.44 and +45.14 kHz. CI
-over 60 minutes is on signoff/pending (ci_time, doc/attempts/ci_time-1.md).
-The CPU table that run printed (ngspice CPU minutes; gating's killed runs
-recorded no time):
+`.ci/run` of e36fd4e in a fresh clone with an empty HOME and a read-only copy
+of the shared lock beside it took 82 minutes (4906 s) on 8 cores and passed.
+The whole macro's sign-off ended in SIGNOFF OPEN (13 of 27 specification
+items passed, every failure on signoff/pending), cp in OPEN (its LVS on
+pending) and lbuf in PASS, and make test gave 46 passed. CI over 60 minutes
+is on signoff/pending (ci_time, doc/attempts/ci_time-2.md). The CPU table
+that run printed (ngspice CPU minutes, with eight cores busy for most of the
+run):
 
 | Bench | tt | slow | fast | total |
 |---|---|---|---|---|
-| loop | 82.88 | 72.12 | 91.57 | 246.57 |
-| cp/pump (extracted cp, 30 samples) | 31.17 | 32.30 | 32.28 | 95.74 |
-| pump | 5.92 | 5.92 | 4.88 | 16.72 |
-| hold | 0.06 | 0.07 | 3.99 | 4.12 |
-| pushing | 1.63 | 1.34 | 1.56 | 4.53 |
-| offset | 1.39 | 1.33 | 1.40 | 4.12 |
-| startup | 1.33 | 1.26 | 1.30 | 3.90 |
-| rails | 0.15 | 0.15 | 0.14 | 0.43 |
-| presc | 0.02 | 0.03 | 0.02 | 0.08 |
+| loop | 77.48 | 67.99 | 83.06 | 228.53 |
+| cp/pump (extracted cp, 30 samples) | 27.87 | 30.20 | 33.03 | 91.10 |
+| gating | 18.20 | 15.89 | 20.26 | 54.35 |
+| pump | 5.13 | 5.21 | 5.62 | 15.95 |
+| pushing | 1.72 | 1.46 | 1.76 | 4.94 |
+| hold | 0.07 | 0.07 | 4.11 | 4.24 |
+| startup | 1.31 | 1.32 | 1.30 | 3.93 |
+| offset | 1.29 | 1.20 | 1.23 | 3.72 |
+| rails | 0.14 | 0.14 | 0.13 | 0.40 |
+| presc | 0.02 | 0.02 | 0.02 | 0.06 |
 | lbuf | 0.02 | 0.02 | 0.02 | 0.05 |
+| run/lbuf (lbuf's fault check) | 0.01 | 0.01 | 0.01 | 0.03 |
 
 ## Commands
 

@@ -200,7 +200,7 @@ come from schematic runs unless a note says otherwise.
   0.9 V: at fast it reads 1.66 mV locked at 0.7 V and 0.94 mV at 0.9 V. The
   whole macro stays on the schematics until the switch's cancellation is
   redone for the extracted devices.
-- The drawn pump's static phase offset is 37.6 ps at tt against 4.6 ps on the
+- The drawn pump's static phase offset is 37.6 ps at tt against 7.3 ps on the
   schematic: 27.2 ps without CP's wiring, 28.4 ps without that of upsrc, dnsrc
   and dnsw, and 15.3 ps without any wiring capacitance.
 - lbuf's phase margin depends on its mirror pole, not on the input pair's
@@ -410,3 +410,13 @@ come from schematic runs unless a note says otherwise.
   slow and fast, centred on about 660. At 0.70 x 0.3 um the step scales to
   about 600 at tt; the loop deck at tt with LOCK 104 and reltol 3e-5 read
   594.0 kHz.
+- A 6 ps maximum step saved no CPU at reltol 3e-5 either: the loop deck at
+  tt with LOCK 104 took 56.5 CPU minutes against 56.1 at 5 ps, with 12 %
+  fewer points but more Newton iterations at each. Its carrier read
+  -0.75 kHz against +0.63. The step stays at 5 ps.
+- With LOCK 104 the loop settles before it opens at every corner (locked
+  records of -11.2, -64.5 and -1.3 kHz at tt, slow and fast), and the carrier
+  then moves in two steps: about +60, +45 and +215 kHz as LOOP_EN falls, and
+  about -55, -95 and 0 kHz as DIV_EN gates the prescaler. At fast VCTRL moves
+  by only 0.1 to 0.3 mV through the opening, so the switch's step does not
+  come through VCTRL's DC level (doc/attempts/main-4.md).

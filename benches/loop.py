@@ -4,8 +4,8 @@
 The VCO and prescaler run at VMID on each of the 16 bands, the band nearest
 2450 MHz is taken (standing in for the model's search, which is not built
 yet), and then the transistor loop with aucuba_cal co-simulated in Icarus
-settles, locks for 1 us, opens and transmits 1000 cycles at bit 0 and 1000
-at bit 1.
+settles, locks for aucuba_cal's LOCK cycles, opens and transmits 1000 cycles
+at bit 0 and 1000 at bit 1.
 
 LOOP_MAX_STEP (s) overrides the maximum time step, for the half-step run.
 """

@@ -59,7 +59,7 @@ C {lab_pin.sym} 1840 30 0 0 {name=l29 sig_type=std_logic lab=FSK}
 C {lab_pin.sym} 1800 0 0 1 {name=l30 sig_type=std_logic lab=LA_P}
 C {lab_pin.sym} 1840 -30 0 0 {name=l31 sig_type=std_logic lab=FSK}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=FSK}
-T {0.70 x 0.3 um centres the FSK step on 600 kHz over the corners} 1780 50 0 0 0.2 0.2 {}
+T {0.70 x 0.3 um centres the FSK step on about 600 kHz over the corners} 1780 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MF2 l=0.3u w=0.70u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l33 sig_type=std_logic lab=FSK}
 C {lab_pin.sym} -20 260 0 1 {name=l34 sig_type=std_logic lab=LA_N}

@@ -4,7 +4,7 @@ module aucuba_cal #(
     // SETTLE covers the VCO's start and PRESET pulling VCTRL back to VMID as the
     // swing grows; LOCK covers the slowest lock (0.88 us at slow, 67 cycles) plus
     // ten cycles with a third in hand, since at 77 the loop opened before its
-    // frequency had settled (+48.7 kHz at tt against -3.7 at 104)
+    // frequency had settled (carrier +48.7 kHz at tt against +0.6 at 104)
     parameter int SETTLE_CYCLES = 24,
     parameter int LOCK_CYCLES = 104,
     parameter int STEP_CYCLES = 4,

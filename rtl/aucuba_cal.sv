@@ -8,6 +8,9 @@ module aucuba_cal #(
     parameter int SETTLE_CYCLES = 24,
     parameter int LOCK_CYCLES = 104,
     parameter int STEP_CYCLES = 4,
+    // the loop switch's gates ramp through high-value resistors when LOOP_EN
+    // falls, so the buffer waits until both halves have let go of VCTRL
+    parameter int RELEASE_CYCLES = 16,
     // pending the VCO measurement of the FSK varactor sign
     parameter bit FSK_HIGH_TONE_LEVEL = 1'b0
 ) (
@@ -42,7 +45,7 @@ module aucuba_cal #(
     FAIL
   } state_t;
 
-  localparam int OPEN_CYCLES = 4 * STEP_CYCLES;
+  localparam int OPEN_CYCLES = 3 * STEP_CYCLES + RELEASE_CYCLES;
   localparam int COUNT_MAX = (SETTLE_CYCLES > LOCK_CYCLES) ? SETTLE_CYCLES : LOCK_CYCLES;
   localparam int COUNT_WIDTH = $clog2(COUNT_MAX > OPEN_CYCLES ? COUNT_MAX : OPEN_CYCLES) + 1;
   localparam logic [3:0] FIRST_TRIAL = 4'b1000;
@@ -109,8 +112,8 @@ module aucuba_cal #(
       OPEN: begin
         vco_en  = 1'b1;
         loop_en = count < COUNT_WIDTH'(STEP_CYCLES);
-        lbuf_en = count >= COUNT_WIDTH'(2 * STEP_CYCLES);
-        div_en  = count < COUNT_WIDTH'(3 * STEP_CYCLES);
+        lbuf_en = count >= COUNT_WIDTH'(STEP_CYCLES + RELEASE_CYCLES);
+        div_en  = count < COUNT_WIDTH'(2 * STEP_CYCLES + RELEASE_CYCLES);
         div_run = div_en;
       end
       TX: {vco_en, lbuf_en, tx_ready} = '1;

@@ -16,6 +16,7 @@ TIMERS = cal_timers()
 SETTLE_CYCLES = TIMERS["SETTLE_CYCLES"]
 LOCK_CYCLES = TIMERS["LOCK_CYCLES"]
 STEP_CYCLES = TIMERS["STEP_CYCLES"]
+RELEASE_CYCLES = TIMERS["RELEASE_CYCLES"]
 BAND_OVR = 0b1010
 BIT0_LEVEL = 1
 RESTART = 3.8e-6
@@ -86,7 +87,8 @@ def test_state_order_and_open_steps(record):
     assert abs((cp_off - cp_on) / PERIOD - LOCK_CYCLES) < 0.05
 
     steps = np.diff([cp_off, loop_off, lbuf_on, div_off, ready]) / PERIOD
-    assert np.all(np.abs(steps - STEP_CYCLES) < 0.05), steps
+    expected = [STEP_CYCLES, RELEASE_CYCLES, STEP_CYCLES, STEP_CYCLES]
+    assert np.all(np.abs(steps - expected) < 0.05), steps
     assert abs(run_off - div_off) < 1e-12
 
     band = sum(level(record, f"b{k}", (cp_on + cp_off) / 2) << k for k in range(4))

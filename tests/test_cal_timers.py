@@ -5,7 +5,8 @@ from cal_timers import cal_timers
 TEXT = """module aucuba_cal #(
     parameter int SETTLE_CYCLES = 24,
     parameter int LOCK_CYCLES = 104,
-    parameter int STEP_CYCLES = 4
+    parameter int STEP_CYCLES = 4,
+    parameter int RELEASE_CYCLES = 16
 ) ();
 """
 
@@ -13,12 +14,14 @@ TEXT = """module aucuba_cal #(
 def test_defaults_read(tmp_path):
     path = tmp_path / "cal.sv"
     path.write_text(TEXT)
-    assert cal_timers(str(path)) == {"SETTLE_CYCLES": 24, "LOCK_CYCLES": 104, "STEP_CYCLES": 4}
+    assert cal_timers(str(path)) == {"SETTLE_CYCLES": 24, "LOCK_CYCLES": 104, "STEP_CYCLES": 4,
+                                         "RELEASE_CYCLES": 16}
 
 
 def test_product_rtl_has_every_timer():
     timers = cal_timers()
     assert timers["SETTLE_CYCLES"] > 0 and timers["LOCK_CYCLES"] > 0 and timers["STEP_CYCLES"] > 0
+    assert timers["RELEASE_CYCLES"] > 0
 
 
 @pytest.mark.parametrize("broken", [

@@ -9,8 +9,10 @@ held control voltage over 500 us with the loop open
 .include build/netlist/cp.spice
 .include build/netlist/lbuf.spice
 .include build/netlist/lpf.spice
+.include cells/aucuba_analog.spice
 
 .param tstep=52.2n
+.param trelease=209n
 .param tpreset=1.5u
 .param topen=2u
 .param thold=500u
@@ -21,6 +23,7 @@ held control voltage over 500 us with the loop open
 .param force_level={vlock > 0 ? vdd : 0}
 
 xsupply vdd 0 supply
+xdecap vdd 0 vdd_decap
 xbias ibias vdd ibias_source
 xantenna la_p la_n 0 antenna_dc
 
@@ -28,7 +31,8 @@ xantenna la_p la_n 0 antenna_dc
 * enables the pfd, which this bench leaves out (UP and DN held low), so its step is not here
 vpreset preset_in 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+100p} 0)
 vloop_en loop_en_in 0 pwl(0 {vdd} {topen+tstep} {vdd} {topen+tstep+100p} 0)
-vlbuf_en lbuf_en_in 0 pwl(0 0 {topen+2*tstep} 0 {topen+2*tstep+100p} {vdd})
+vpump_en pump_en_in 0 pwl(0 {vdd} {topen+2*tstep+trelease} {vdd} {topen+2*tstep+trelease+100p} 0)
+vlbuf_en lbuf_en_in 0 pwl(0 0 {topen+tstep+trelease} 0 {topen+tstep+trelease+100p} {vdd})
 vlow low_in 0 dc 0
 vforce_on force_on 0 pwl(0 {force_level} {tpreset} {force_level} {tpreset+100p} 0)
 vhigh high_in 0 dc {vdd}
@@ -36,6 +40,7 @@ vhigh high_in 0 dc {vdd}
 * band 1000 and FSK at its bit-0 level
 xbuf_preset preset preset_in vdd 0 sg13g2_buf_2
 xbuf_loop_en loop_en loop_en_in vdd 0 sg13g2_buf_2
+xbuf_pump_en pump_en pump_en_in vdd 0 sg13g2_buf_2
 xbuf_lbuf_en lbuf_en lbuf_en_in vdd 0 sg13g2_buf_2
 xbuf_vco_en vco_en high_in vdd 0 sg13g2_buf_2
 xbuf_b0 b0 low_in vdd 0 sg13g2_buf_2
@@ -49,7 +54,7 @@ xbuf_dn dn low_in vdd 0 sg13g2_buf_2
 xbuf_dnb dnb high_in vdd 0 sg13g2_buf_2
 
 xvco la_p la_n vctrl b0 b1 b2 b3 fsk vco_en vdd 0 vco
-xcp up upb dn dnb loop_en preset ibias nbias cp vctrl vdd 0 cp
+xcp up upb dn dnb pump_en loop_en preset ibias nbias cp vctrl vdd 0 cp
 xlbuf vctrl cp cp lbuf_en nbias vdd 0 lbuf
 xlpf vctrl 0 lpf
 

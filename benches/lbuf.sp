@@ -22,7 +22,7 @@ xbuf6 loop_en low_in vdd 0 sg13g2_buf_2
 xbuf7 preset low_in vdd 0 sg13g2_buf_2
 xbuf8 lbuf_en high_in vdd 0 sg13g2_buf_2
 
-xcp up upb dn dnb loop_en preset ibias nbias cp vctrl vdd 0 cp
+xcp up upb dn dnb loop_en loop_en preset ibias nbias cp vctrl vdd 0 cp
 xdut vctrl inn cp lbuf_en nbias vdd 0 lbuf
 
 * loop broken between OUT and INN: closed at DC, driven at AC

@@ -36,7 +36,7 @@ xo1 loop_en1 en_src vdd1 0 sg13g2_buf_2
 xp1 preset1 preset_src vdd1 0 sg13g2_buf_2
 * KVCO is negative: the pfd output that REF leading raises drives the sink
 xpfd1 ref1 div1 cp_en1 up1 upb1 dn1 dnb1 vdd1 0 pfd
-xcp1 dn1 dnb1 up1 upb1 loop_en1 preset1 ibias1 nbias1 cp1 vctrl1 vdd1 0 cp
+xcp1 dn1 dnb1 up1 upb1 loop_en1 loop_en1 preset1 ibias1 nbias1 cp1 vctrl1 vdd1 0 cp
 cnb1 nbias1 0 100f
 
 * DIV EARLY, on its own supply
@@ -50,7 +50,7 @@ xe2 cp_en2 en_src vdd2 0 sg13g2_buf_2
 xo2 loop_en2 en_src vdd2 0 sg13g2_buf_2
 xp2 preset2 preset_src vdd2 0 sg13g2_buf_2
 xpfd2 ref2 div2 cp_en2 up2 upb2 dn2 dnb2 vdd2 0 pfd
-xcp2 dn2 dnb2 up2 upb2 loop_en2 preset2 ibias2 nbias2 cp2 vctrl2 vdd2 0 cp
+xcp2 dn2 dnb2 up2 upb2 loop_en2 loop_en2 preset2 ibias2 nbias2 cp2 vctrl2 vdd2 0 cp
 cnb2 nbias2 0 100f
 
 * the 1 Tohm shunts let the operating point converge at slow with reltol 1e-5

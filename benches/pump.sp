@@ -24,7 +24,7 @@ xbuf4 dnb dnb_in vdd 0 sg13g2_buf_2
 xbuf6 loop_en en_in vdd 0 sg13g2_buf_2
 xbuf7 preset preset_in vdd 0 sg13g2_buf_2
 
-xdut up upb dn dnb loop_en preset ibias nbias cp vctrl vdd 0 cp
+xdut up upb dn dnb loop_en loop_en preset ibias nbias cp vctrl vdd 0 cp
 cnbias nbias 0 100f
 
 .control

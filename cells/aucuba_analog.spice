@@ -27,7 +27,8 @@ xbuf_div DIV div_out VDD VSS sg13g2_buf_2
 
 * KVCO is negative, so the PFD output that REF leading raises drives the pump's sink
 xpfd ref_buf div_out cp_en_buf up upb dn dnb VDD VSS pfd
-xcp dn dnb up upb loop_en_buf preset_buf IBIAS nbias cp vctrl VDD VSS cp
+* the pump stops with the divider, after lbuf has taken CP over from the released switch
+xcp dn dnb up upb div_en_buf loop_en_buf preset_buf IBIAS nbias cp vctrl VDD VSS cp
 
 * hold path
 xlbuf vctrl cp cp lbuf_en_buf nbias VDD VSS lbuf

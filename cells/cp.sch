@@ -8,6 +8,7 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=UP}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=UPB}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=DN}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=DNB}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=PUMP_EN}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=LOOP_EN}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=PRESET}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=IBIAS}
@@ -87,7 +88,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=CP}
 C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 20 630 0 0 {name=l51 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {as wide as m12: its overlap charge cancels the p channel charge at 0.8 V} -60 660 0 0 0.2 0.2 {}
+T {as wide as m12, so the two halves carry the pump current alike over 0.7 to 0.9 V} -60 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M12 l=0.13u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l53 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 280 600 0 0 {name=l54 sig_type=std_logic lab=pgate_sw}
@@ -104,14 +105,14 @@ C {lab_pin.sym} 920 570 0 0 {name=l61 sig_type=std_logic lab=LOOP_ENB}
 C {lab_pin.sym} 880 600 0 0 {name=l62 sig_type=std_logic lab=LOOP_EN}
 C {lab_pin.sym} 920 630 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 600 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R3 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=R3 w=0.5u l=700u model=rhigh body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
 C {lab_pin.sym} 1200 570 0 0 {name=l65 sig_type=std_logic lab=LOOP_EN}
 C {lab_pin.sym} 1200 630 0 0 {name=l66 sig_type=std_logic lab=ngate}
-T {10 kohm, about 0.3 ns edge on the n gate} 1140 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=R4 w=0.5u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+T {2 Mohm: the n gate ramps over about 100 ns, so the switch's charge reaches C1 through r1 as it lets go} 1140 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 600 0 0 {name=R4 w=0.5u l=700u model=rhigh body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
 C {lab_pin.sym} 1500 570 0 0 {name=l67 sig_type=std_logic lab=LOOP_ENB}
 C {lab_pin.sym} 1500 630 0 0 {name=l68 sig_type=std_logic lab=pgate_sw}
-T {12 kohm, p edge matched to the n edge so their charges cancel in time} 1440 660 0 0 0.2 0.2 {}
+T {2 Mohm, as r3} 1440 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M15 l=2.8u w=17u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l69 sig_type=std_logic lab=vleg}
 C {lab_pin.sym} -20 900 0 0 {name=l70 sig_type=std_logic lab=bgate}
@@ -177,18 +178,6 @@ C {sg13g2_pr/rppd.sym} 1500 1200 0 0 {name=R2 w=0.5u l=5u model=rppd body=VSS sp
 C {lab_pin.sym} 1500 1170 0 0 {name=l109 sig_type=std_logic lab=bgate}
 C {lab_pin.sym} 1500 1230 0 0 {name=l110 sig_type=std_logic lab=NBIAS}
 T {keeps pump gate kicks off the lbuf tail} 1440 1260 0 0 0.2 0.2 {}
-C {capa.sym} 0 1500 0 0 {name=Cwire_CP m=1 value=20f}
-C {lab_pin.sym} 0 1470 0 0 {name=l111 sig_type=std_logic lab=CP}
-C {lab_pin.sym} 0 1530 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {wire load estimate} -60 1560 0 0 0.2 0.2 {}
-C {capa.sym} 300 1500 0 0 {name=Cwire_VCTRL m=1 value=10f}
-C {lab_pin.sym} 300 1470 0 0 {name=l113 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 300 1530 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {wire load estimate} 240 1560 0 0 0.2 0.2 {}
-C {capa.sym} 600 1500 0 0 {name=Cwire_LOOP_ENB m=1 value=5f}
-C {lab_pin.sym} 600 1470 0 0 {name=l115 sig_type=std_logic lab=LOOP_ENB}
-C {lab_pin.sym} 600 1530 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {wire load estimate} 540 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M4d l=0.13u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l1001 sig_type=std_logic lab=vdump}
 C {lab_pin.sym} -20 1800 0 0 {name=l1002 sig_type=std_logic lab=UP}
@@ -246,10 +235,10 @@ C {lab_pin.sym} 900 2070 0 0 {name=l1100 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 900 2130 0 0 {name=l1101 sig_type=std_logic lab=fin}
 T {200 kohm: with the mf1 gate, 14 ns, slows the follower's kick onto CP when vdump moves} 840 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 2100 0 0 {name=Rpen w=0.5u l=34u model=rhigh body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) + 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )"}
-C {lab_pin.sym} 1200 2070 0 0 {name=l1102 sig_type=std_logic lab=LOOP_EN}
+C {lab_pin.sym} 1200 2070 0 0 {name=l1102 sig_type=std_logic lab=PUMP_EN}
 C {lab_pin.sym} 1200 2130 0 0 {name=l1103 sig_type=std_logic lab=pen}
-T {100 kohm into the enable gates, so their load no longer slows the LOOP_EN edge that times the loop switch} 1140 2160 0 0 0.2 0.2 {}
+T {100 kohm into the enable gates} 1140 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 2100 0 0 {name=Cpen model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 2070 0 0 {name=l1104 sig_type=std_logic lab=pen}
 C {lab_pin.sym} 1500 2130 0 0 {name=l1105 sig_type=std_logic lab=VSS}
-T {1 pF with rpen, 100 ns: the pump and follower stop 100 to 300 ns after LOOP_EN falls, when lbuf holds CP, so their kick on CP is apart from the switch's own} 1440 2160 0 0 0.2 0.2 {}
+T {1 pF with rpen, 100 ns: PUMP_EN falls with DIV_EN, after the switch has let go and lbuf holds CP, so the pump's stop never reaches VCTRL} 1440 2160 0 0 0.2 0.2 {}

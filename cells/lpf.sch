@@ -14,10 +14,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=148.3u l=148.3u m
 C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {33 pF, holds VCTRL with c2 for 500 us} 240 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=40.8u l=40.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
-T {2.5 pF ripple pole} 540 60 0 0 0.2 0.2 {}
+T {0.5 pF, with the vco's 2 pF return the 2.5 pF ripple pole} 540 60 0 0 0.2 0.2 {}
 C {capa.sym} 900 0 0 0 {name=Cwire_VCTRL m=1 value=20f}
 C {lab_pin.sym} 900 -30 0 0 {name=l7 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 900 30 0 0 {name=l8 sig_type=std_logic lab=VSS}

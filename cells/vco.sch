@@ -44,16 +44,16 @@ C {lab_pin.sym} 1060 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {wide, so it drops under 20 mV at full current} 1000 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MV1 l=1u w=112u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1280 0 0 1 {name=l22 sig_type=std_logic lab=LA_P}
-C {lab_pin.sym} 1320 -30 0 0 {name=l23 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 1320 -30 0 0 {name=l23 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vvar}
 T {thick oxide, 112 um2 a side for 250 MHz/V, no gate tunnelling on vctrl} 1260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 0 0 0 {name=MV2 l=1u w=112u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 30 0 0 {name=l25 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 1580 30 0 0 {name=l25 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1540 0 0 1 {name=l26 sig_type=std_logic lab=LA_N}
-C {lab_pin.sym} 1580 -30 0 0 {name=l27 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 1580 -30 0 0 {name=l27 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=vvar}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MF1 l=0.3u w=0.70u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 30 0 0 {name=l29 sig_type=std_logic lab=FSK}
 C {lab_pin.sym} 1800 0 0 1 {name=l30 sig_type=std_logic lab=LA_P}
@@ -158,3 +158,11 @@ C {capa.sym} 520 1040 0 0 {name=Cwire_VCTRL m=1 value=5f}
 C {lab_pin.sym} 520 1010 0 0 {name=l95 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 520 1070 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {wire load estimate} 480 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 1040 0 0 {name=RRET w=1u l=3.6u model=rppd body=VSS spiceprefix=X b=0 m=1 value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+C {lab_pin.sym} 780 1010 0 0 {name=l97 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 780 1070 0 0 {name=l98 sig_type=std_logic lab=vvar}
+T {1 kohm: the varactors' twice-carrier current returns through cret, so what hangs on the VCTRL pin moves the carrier 60 times less} 720 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1040 0 0 {name=CRET model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1010 0 0 {name=l99 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 1040 1070 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {2 pF, 16 ohm at 4.9 GHz; taken out of the filter's C2, so the loop sees the same ripple pole below 80 MHz} 980 1090 0 0 0.2 0.2 {}

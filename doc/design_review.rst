@@ -4,8 +4,9 @@ Design review
 The plan of aucuba-loop was reviewed before design work by reviewers who had no
 part in it. They worked concrete cases through the plan by hand and with short
 behavioural calculations, without circuit simulation. A second reading of the
-plan and the specification added three cases (R1 to R3). Findings 9 and up
-come from the review of the first cut. Each case that held is
+plan and the specification added three cases (R1 to R3). Findings 9 to 16
+come from the review of the first cut, and 17 to 21 from the review of the
+drawn core. Each case that held is
 kept here with its fix and the test or run that covers it. "Later" names the
 part of the project that will carry the test once it is built; such parts are on
 the pending list (signoff/pending).
@@ -193,6 +194,54 @@ the pending list (signoff/pending).
        table. The FSK varactor is 0.70 x 0.3 um, down from 0.77, which
        centres the step on about 600 kHz over the corners.
      - The README's results tables.
+   * - 17
+     - The hold figure was a sub-nanosecond doublet of the loop switch's n
+       and p halves on the 3.3 pF directly on VCTRL, cancelled by width at
+       one VCTRL and one device model only: 1.353 mV at 0.9 V at fast on the
+       schematic, 1.18 to 1.66 mV on the extracted cp and lbuf.
+     - high
+     - R3 and R4 are 2 Mohm of rhigh, so both gates ramp over about 100 ns;
+       lbuf takes CP over RELEASE_CYCLES (209 ns) after LOOP_EN falls, and
+       the pump stops with DIV_EN through a port of its own (PUMP_EN). LOOP_EN,
+       LOOP_ENB and PUMP_EN are drawn away from CP and VCTRL. No dummy is
+       left on VCTRL.
+     - hold, hold_mismatch, hold_range and hold_range_mismatch, with end_mv
+       printed beside droop_mv, on the extracted cp and lbuf.
+   * - 18
+     - At fast the carrier stepped by +215 kHz as LOOP_EN fell, with VCTRL's
+       DC level nearly still: the varactors return their twice-carrier
+       current into VCTRL, and the closed switch hung CP on that node.
+     - high
+     - Inside vco the varactors sit on a node of their own with a 2 pF MIM
+       to ground, behind 1 kohm of rppd at the VCTRL pin (16 ohm against
+       1 kohm at 4.9 GHz). The 2 pF came out of C2, so the loop's phase
+       margin falls only from 56.4 to 54.1 degrees by hand.
+     - The opening bench and the loop bench print VCTRL's 4.9 GHz ripple
+       before and after the opening; main at every corner.
+   * - 19
+     - main passed at tt and slow because the switch's step and the
+       prescaler's gating step cancelled near VMID, and the loop had locked
+       only at 0.80 to 0.83 V.
+     - high
+     - Each step at opening is measured on its own at 0.7, 0.8 and 0.9 V.
+     - The opening bench's rows (open_step at 0.7 and 0.9 V at fast in CI,
+       all nine cases by make opening, doc/opening.md).
+   * - 20
+     - The block benches held VCTRL with an ideal source, which shorted the
+       varactors' return and pinned VCTRL.
+     - medium
+     - The gating, pushing and startup benches drive VCTRL through an lpf
+       instance from the source behind a large resistor.
+     - The gating bench at three corners against the opening bench's DIV_EN
+       share.
+   * - 21
+     - The drawn pump's static phase offset was 37.6, 36.7 and 9.2 ps at tt,
+       slow and fast, against 7.3, 13.6 and 3.7 on the schematic.
+     - medium
+     - The capacitance of the up and down paths' switched nodes is matched
+       in layout/core.tcl.
+     - The offset bench on the extracted cp at three corners; lock_phase on
+       the extracted core.
    * - R1
      - Correcting the open record by its own steps adds a false slowing back
        after the loop has already pulled the simulated tank to 2450 MHz, so a

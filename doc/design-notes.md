@@ -84,6 +84,34 @@ come from schematic runs unless a note says otherwise.
   the loop switch. The locked corners pair ss with wcs passives, so they did
   not show it. It is not mended yet.
 
+- The hold figure was a sub-nanosecond doublet of the loop switch's two
+  halves on the 3.3 pF directly on VCTRL, before R1 lets C1 share it. R3 and
+  R4 are now 2 Mohm of rhigh, so each gate ramps over about 100 ns and the
+  switch's charge reaches the whole filter as it is released. In the first
+  trial the pump's enable (LOOP_EN through a 100 ns RC) stopped the pump while
+  the p half still conducted, and its kick through CP gave a peak of 1.04 mV
+  at 0.9 V at fast. The pump now stops on a port of its own, PUMP_EN, which
+  the macro drives from DIV_EN, so it stops only after lbuf holds CP.
+  aucuba_cal waits RELEASE_CYCLES (16 REF cycles, 209 ns) between LOOP_EN
+  falling and LBUF_EN rising. A -0.4 mV glitch 0.3 ns after LOOP_EN fell was
+  the VDD bond wire ringing through the p switch's junctions, since the hold
+  deck had no decoupling; it now carries the macro's vdd_decap. Schematic,
+  hold bench at f057f18 (`signoff sim signoff/aucuba.toml hold --at
+  vlock=0,0.7,0.9`): droop_mv 0.32, 0.30 and 0.38 mV at tt, 0.23, 0.19 and
+  0.29 at slow, 0.46, 0.59 and 0.48 at fast, at most 0.606 mV over 20
+  samples at fast. At 0.7 V at fast the figure is the settled error
+  (end_mv 0.59 mV), a leakage into VCTRL of about 40 pA at 70 C that the
+  switch no longer hides. The plan's 0.3 mV budget for the settled error is
+  missed there.
+- The varactors return their common-mode current at twice the carrier
+  through a 2 pF MIM on their own node (vvar) inside vco, behind 1 kohm of
+  rppd at the VCTRL pin. Whatever hangs on the VCTRL pin (C2, the closed
+  switch and CP) then changes what the varactors see about 60 times less.
+  The 2 pF was taken out of C2 (now 0.5 pF), so the loop's ripple pole stays
+  where it was below 80 MHz. By hand (Icp 400 uA, N 32, KVCO 260 MHz/V, R1
+  6 kohm, C1 33 pF, varactors 0.8 pF), the phase margin goes from 56.4 to
+  54.1 degrees at about 2.8 MHz.
+
 ## pfd, div8 and aucuba_cal
 
 - The first PFD had an 890 ps reset pulse, because the reset gate's pull-up

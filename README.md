@@ -107,6 +107,19 @@ the full tank swing, where the plan's 69 aF stands for 60 kHz. The
 small-signal presc figure is over that budget at every corner, and it no
 longer stands for the gating shift.
 
+### Ramped loop switch and varactors' return (f057f18, schematic)
+
+The loop switch's gates now ramp through 2 Mohm, the pump stops on PUMP_EN
+(DIV_EN) after lbuf holds CP, and the varactors return their twice-carrier
+current through 2 pF behind 1 kohm inside vco. `signoff sim
+signoff/aucuba.toml loop --corner tt,slow,fast` at f057f18 (schematic) read a
+carrier of -99.04, -125.93 and -48.89 kHz (main met at every corner), phase
+error 2.52, 3.62 and 1.81 ps, lock time 0.594, 0.790 and 0.411 us, FSK step
+596.3, 514.2 and 697.2 kHz, and 2.044 mA at tt. The hold bench reads at most
+0.59 mV at fast over 0.7 to 0.9 V, and at most 0.606 mV over 20 samples. The
+tables below are from before this change. The drawn cp is not yet redrawn to
+this schematic, so its LVS and its own pump row are on signoff/pending.
+
 ### Layout
 
 lbuf and cp are drawn by layout/core.tcl (`make layout`, pictures in

@@ -17,6 +17,8 @@ SETTLE_CYCLES = TIMERS["SETTLE_CYCLES"]
 LOCK_CYCLES = TIMERS["LOCK_CYCLES"]
 STEP_CYCLES = TIMERS["STEP_CYCLES"]
 RELEASE_CYCLES = TIMERS["RELEASE_CYCLES"]
+# windows of 64, 64, 64, 128, 256 and 256 REF cycles, each with 16 of setup and read
+SEARCH_CYCLES = 928
 BAND_OVR = 0b1010
 BIT0_LEVEL = 1
 RESTART = 3.8e-6
@@ -131,12 +133,22 @@ def test_ready_until_reset(record):
     assert ready < RESTART - 0.25e-6
 
 
-def test_cal_fail_without_override(record):
+def test_cal_fail_after_search_without_presc(record):
     fail = first(crossings(record, "cal_fail", True), RESTART)
     settle = first(crossings(record, "vco_en", True), RESTART)
     off = first(crossings(record, "vco_en", False), settle)
-    assert abs((fail - settle) / PERIOD - (SETTLE_CYCLES + 1)) < 0.05
+    assert abs((fail - settle) / PERIOD - (SETTLE_CYCLES + SEARCH_CYCLES)) < 0.05
     assert abs(off - fail) < 1e-12
     assert level(record, "cp_en", record["time"][-1]) == 0
     assert level(record, "tx_ready", record["time"][-1]) == 0
     assert level(record, "cal_fail", record["time"][-1]) == 1
+
+
+def test_silent_presc_clears_every_bit_then_brackets_bands_0_and_1(record):
+    settle = first(crossings(record, "vco_en", True), RESTART)
+    fail = first(crossings(record, "cal_fail", True), RESTART)
+    time = record["time"]
+    window = (time > settle) & (time < fail - 0.2e-9)
+    code = sum((record[f"b{k}"][window] > VDD / 2).astype(int) << k for k in range(4))
+    steps = [int(code[0])] + [int(value) for previous, value in zip(code[:-1], code[1:]) if value != previous]
+    assert steps == [0b1000, 0b0100, 0b0010, 0b0001, 0b0000, 0b0001]

@@ -1,4 +1,4 @@
-aucuba_cal in ngspice d_cosim: band override, open sequence, FSK and CAL_FAIL
+aucuba_cal in ngspice d_cosim: band override, open sequence, FSK, and CAL_FAIL after a search with PRESC silent
 
 .param vdd=1.2 tref={1/76.5625e6}
 
@@ -35,7 +35,7 @@ adrive [d_vco_en d_b3 d_b2 d_b1 d_b0 d_preset d_cp_en d_loop_en d_lbuf_en d_div_
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 5.2u
+tran 50p 16.6u
 wrdata build/rtl/cal_cosim.txt v(ref) v(rst_n) v(ovr_en) v(txd) v(vco_en) v(b3) v(b2) v(b1) v(b0)
 + v(preset) v(cp_en) v(loop_en) v(lbuf_en) v(div_en) v(div_run) v(fsk) v(tx_ready) v(cal_fail)
 + v(band3) v(band2) v(band1) v(band0)

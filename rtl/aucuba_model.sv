@@ -16,7 +16,7 @@
 //   pfd_reset_s       time both pump halves are on before the PFD resets
 //   r1_ohm, c1_f      series branch of the filter
 //   c2_f              shunt capacitor on VCTRL
-//   leak_a            current into VCTRL with the loop open (negative drains it)
+//   leak_a            leakage into VCTRL (negative drains it), all that moves it in TX
 //
 // The file is named by +params=FILE; +vco_phase=X starts the VCO X of a PRESC
 // period into its cycle (0 if absent).
@@ -288,6 +288,7 @@ module aucuba_model (
     band = B;
     fsk_level = FSK === 1'b1;
     loop_on = LOOP_EN === 1'b1;
+    // PRESET holds VCTRL at VMID through the closed switch, taken as settled
     preset_on = loop_on && PRESET === 1'b1;
     if (preset_on) begin
       charge = (c1_f + c2_f) * vmid_v;

@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop loop-halfstep crossings layout pictures clean
+.PHONY: all netlists rtl test loop loop-halfstep crossings layout pictures clean flow
 
 all: netlists rtl layout
 
@@ -61,6 +61,18 @@ CROSSINGS := slow,ss_cold_1v26,ff_hot_1v14,ss_cold_rc_bcs,ff_hot_rc_wcs
 crossings: netlists
 	signoff sim crossings/aucuba-crossings.toml startup presc pump lbuf hold \
 	    -j 1 --samples 0 --corner $(CROSSINGS) --out build/signoff/crossings
+
+# the kit's stock OpenROAD flow for aucuba_cal, run in place with its work
+# folders under build/flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/aucuba_cal/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/aucuba_cal.sv $(wildcard flow/*)
+	rm -rf $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) finish
 
 clean:
 	rm -rf build

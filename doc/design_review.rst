@@ -27,8 +27,10 @@ the pending list (signoff/pending).
      - high
      - Count VCO/4 periods over 64, 64, 64 and 128 REF cycles for B3 to B0,
        then 256 cycles on each of the two bracketing bands, keeping the nearer.
-     - Later: logic bench cases with the target on every band boundary and
-       model_vctrl at every corner. The band search is not built yet.
+     - The logic bench (benches/logic.py) on the real-number model: the
+       target on each band, midway between neighbours, each at four VCO
+       start phases. Later: model_vctrl at every corner, once the model
+       bench's block runs are built.
    * - 2
      - VMID taken as 2/3 VDD moves with the supply, so the lock lands at 0.65
        to 0.69 V at slow and 0.91 to 0.94 V at fast.

@@ -81,7 +81,7 @@ only at the locked corners, with its 30 samples.
 
 ## Failures
 
-The hold row is missed at ss_cold_rc_bcs. The droop figure is set by a dip of
+Before the ramped loop switch (see below), the hold row was missed at ss_cold_rc_bcs. The droop figure is set by a dip of
 1.23 mV about 0.25 ns after the loop switch opens, followed by a peak of
 0.18 mV about 2 ns later. From 2.1 us to the end of the 500 us, LBUF_EN's
 rise at 2.104 us included, VCTRL stays between -0.02 and +0.13 mV of its
@@ -109,6 +109,20 @@ plan's 800 +- 10 mV, as it already is at the locked slow and fast corners.
 VMID carries no row.
 
 Every other row holds at every crossing, and every bench ran to its end.
+
+## Hold after the ramped loop switch
+
+At f057f18 the loop switch's gates ramp through 2 Mohm, the pump stops with
+DIV_EN, and the hold deck carries the macro's VDD decoupling. The hold bench
+alone was run again at the crossings (`signoff sim
+crossings/aucuba-crossings.toml hold -j 2 --samples 0 --corner
+slow,ss_cold_1v26,ff_hot_1v14,ss_cold_rc_bcs,ff_hot_rc_wcs`, schematic). The
+miss at ss_cold_rc_bcs is gone. The other benches were not run again.
+
+| Figure | Limit | slow | ss_cold_1v26 | ff_hot_1v14 | ss_cold_rc_bcs | ff_hot_rc_wcs |
+|---|---|---|---|---|---|---|
+| droop_mv (mV) | at most 1 | 0.220 | 0.259 | 0.401 | 0.265 | 0.369 |
+| end_mv (mV) | | +0.054 | +0.047 | +0.114 | +0.066 | +0.226 |
 
 ## Not covered
 

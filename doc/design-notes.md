@@ -186,6 +186,17 @@ come from schematic runs unless a note says otherwise.
   the pulse shapes change with the skew (`signoff sim signoff/aucuba.toml
   offset --corner tt,slow,fast`, schematic).
 
+- The band search takes N + 16 REF cycles a window: the band is applied and
+  the VCO/4 counter cleared for 8 cycles, the window is open for N, and the
+  count is read 8 cycles after it closes, once the ripple counter has
+  settled. SEARCH is then 928 cycles, as the plan's budget. Stages 1 to 11
+  of the ripple counter have no defined clock, so the flow's timing does not
+  cover them; the 8-cycle read delay does.
+- Without BAND_OVR_EN, CAL_FAIL used to rise one cycle after SETTLE. It now
+  rises only after the whole search, when the kept band is further from the
+  target than the two bracketing bands are apart, so the co-simulation test
+  runs to 16.6 us and checks the band's steps down from 1000.
+
 ## Layout
 
 - The kit's Magic MOS generator breaks DRC in two ways. With the gate contact

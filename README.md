@@ -32,7 +32,8 @@ Figures come from schematic netlists in ngspice unless they are marked as
 extracted (the drawn cells' own configurations),
 with the kit's models at each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). The real-number
-model is not built yet, so no figure here comes from it.
+model runs only in the logic bench, on band tables of its own, so no analog
+figure here comes from it yet.
 
 The whole loop, from the CI run of e36fd4e (`.ci/run` in a fresh clone,
 schematic, 5 ps maximum step, reltol 3e-5, aucuba_cal's own timers SETTLE 24
@@ -255,6 +256,14 @@ Run each block's shortest bench at five crossings of the locked corners
 
     make crossings
 
+Run aucuba_cal through the kit's stock OpenROAD flow (build/flow):
+
+    make flow
+
+Run the logic bench on the real-number model, and the flow's figures:
+
+    signoff sim signoff/aucuba.toml logic flow
+
 Run the unit tests (measurement code and the logic's co-simulation):
 
     make test
@@ -268,6 +277,7 @@ The project needs the sign-off command `signoff`, which judges every row of the
 specification at every corner. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items, signoff/pending. The project also needs ngspice with XSPICE and
-d_cosim, xschem, Icarus Verilog, Yosys, the IHP SG13G2 PDK under $PDK_ROOT,
+d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD-flow-scripts under
+$FLOW_HOME (/opt/orfs/flow by default), the IHP SG13G2 PDK under $PDK_ROOT,
 Magic, and Python 3 with pytest and numpy ($PYTHON_EXE with the klayout
 module for the layout's marks and pictures).

@@ -13,6 +13,7 @@
 //   fsk_step_hz       carrier change when FSK leaves that level
 //   source_a          pump current into CP while DIV leads
 //   sink_a            pump current out of CP while REF leads
+//   cp_min_v, cp_max_v  range of CP over which the pump drives its current
 //   pfd_reset_s       time both pump halves are on before the PFD resets
 //   r1_ohm, c1_f      series branch of the filter
 //   c2_f              shunt capacitor on VCTRL
@@ -39,7 +40,7 @@ module aucuba_model (
 
   // parameters
   real ref_hz, presc_ratio, div_ratio, vmid_v, fsk_step_hz;
-  real source_a, sink_a, pfd_reset_s, r1_ohm, c1_f, c2_f, leak_a, vco_phase;
+  real source_a, sink_a, cp_min_v, cp_max_v, pfd_reset_s, r1_ohm, c1_f, c2_f, leak_a, vco_phase;
   real band_hz[BANDS], kvco_hz_v[BANDS], curvature_hz_v2[BANDS];
   logic fsk_table_level;
   bit loaded = 0;
@@ -63,10 +64,10 @@ module aucuba_model (
     read_parameters();
   end
 
-  localparam int NAMES = 13;
+  localparam int NAMES = 15;
   string names[NAMES] = '{"ref_hz", "presc_ratio", "div_ratio", "vmid_v", "fsk_table_level",
-                          "fsk_step_hz", "source_a", "sink_a", "pfd_reset_s", "r1_ohm", "c1_f",
-                          "c2_f", "leak_a"};
+                          "fsk_step_hz", "source_a", "sink_a", "cp_min_v", "cp_max_v", "pfd_reset_s",
+                          "r1_ohm", "c1_f", "c2_f", "leak_a"};
   real values[NAMES];
 
   function automatic int name_index(string name);
@@ -123,6 +124,8 @@ module aucuba_model (
     fsk_step_hz = value_of("fsk_step_hz");
     source_a = value_of("source_a");
     sink_a = value_of("sink_a");
+    cp_min_v = value_of("cp_min_v");
+    cp_max_v = value_of("cp_max_v");
     pfd_reset_s = value_of("pfd_reset_s");
     r1_ohm = value_of("r1_ohm");
     c1_f = value_of("c1_f");
@@ -154,10 +157,14 @@ module aucuba_model (
     return (charge + current * dt + c1_f * split_after(current, dt)) / (c1_f + c2_f);
   endfunction
 
-  // pump: REF leading drives the sink, since KVCO is negative
+  // pump: REF leading drives the sink, since KVCO is negative. Its current
+  // stops at either end of its range, which is checked once an interval, so
+  // VCTRL can pass the limit by the charge of one interval on C2.
   function automatic real current_now();
-    real pump;
+    real pump, v;
     pump = (pfd_div ? source_a : 0) - (pfd_ref ? sink_a : 0);
+    v = (charge + c1_f * split) / (c1_f + c2_f);
+    if ((pump > 0 && v >= cp_max_v) || (pump < 0 && v <= cp_min_v)) pump = 0;
     return leak_a + (loop_on ? pump : 0);
   endfunction
 

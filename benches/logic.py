@@ -35,8 +35,15 @@ SEARCH_CYCLES = 928
 EDGE_TOLERANCE = 0.01
 BIT0_LEVEL = "1"
 OVERRIDE_BAND = 5
-RESET_AT_US = 6.0
 RESET_NS = 200.0
+# into the search's third window, and a third of the way into LOCK
+RESET_IN_SEARCH_US = 6.0
+RESET_IN_LOCK_US = 13.0
+IDLE = {"vco_en": "0", "b": "1000", "preset": "0", "cp_en": "0", "loop_en": "0", "lbuf_en": "0",
+        "div_en": "0", "div_run": "0", "tx_ready": "0", "cal_fail": "0"}
+# what the sequencer leaves on CAL_FAIL: everything off, the band still shown
+FAILED = {"vco_en": "0", "preset": "0", "cp_en": "0", "loop_en": "0", "lbuf_en": "0", "div_en": "0",
+          "div_run": "0", "tx_ready": "0", "cal_fail": "1"}
 
 TIMERS = cal_timers()
 OPEN_CYCLES = 3 * TIMERS["STEP_CYCLES"] + TIMERS["RELEASE_CYCLES"]
@@ -126,6 +133,57 @@ def calibration(bench, case, result, period_ns, expected, released_ns=RELEASE_NS
     bench.check(case, "band driven in LOCK", int(value_at(log, "b", lock), 2) == int(band))
 
 
+def reset_during(bench, case, reset_at_us, busy, period_ns, expected, nominal_ready):
+    """A second reset while the output busy is high, then a whole calibration."""
+    result = bench.simulate(case, BASE, reset_at_us=reset_at_us, reset_ns=RESET_NS)
+    if result is None:
+        return
+    released = reset_at_us * 1e3 + RESET_NS
+    calibration(bench, case, result, period_ns, expected, released_ns=released)
+    figures, log = result
+    during = reset_at_us * 1e3 + RESET_NS / 2
+    held = {field: value_at(log, field, during) for field in IDLE}
+    bench.check(case, "idle outputs in reset", held == IDLE, str(held))
+    bench.check(case, f"reset falls with {busy.upper()} high", value_at(log, busy, reset_at_us * 1e3 - 1) == "1")
+    if nominal_ready is not None and "t_ready_us" in figures:
+        bench.check(case, "full calibration after reset",
+                    abs(figures["t_ready_us"] - nominal_ready) * 1e3 < period_ns * 1.01,
+                    f"{figures['t_ready_us']:.4f} us against {nominal_ready:.4f}")
+    else:
+        bench.check(case, "full calibration after reset", False, "no ready time")
+
+
+def never_locks(bench, case, params, period_ns, expected):
+    """A loop that cannot lock: CAL_FAIL after the time-out, with the VCO off and the band shown."""
+    result = bench.simulate(case, params)
+    if result is None:
+        return
+    figures, log = result
+    bench.check(case, "CAL_FAIL", "cal_fail" in figures)
+    bench.check(case, "never ready", first(log, "tx_ready", "1") is None)
+    vco_on = first(log, "vco_en", "1", RELEASE_NS)
+    lock = first(log, "preset", "0", vco_on or RELEASE_NS)
+    fail = first(log, "cal_fail", "1", RELEASE_NS)
+    if None in (vco_on, lock, fail):
+        bench.check(case, "fails at the lock time-out", False, "an edge is missing")
+        return
+    cycles = (lock - vco_on) / period_ns
+    searched = TIMERS["SETTLE_CYCLES"] + SEARCH_CYCLES
+    bench.check(case, "search completes", abs(cycles - searched) < EDGE_TOLERANCE, f"{cycles:.3f}")
+    bench.check(case, "band driven in LOCK", int(value_at(log, "b", lock), 2) in expected,
+                f"{int(value_at(log, 'b', lock), 2)} against {sorted(expected)}")
+    bench.check(case, "pump on through LOCK", value_at(log, "cp_en", fail - period_ns) == "1")
+    cycles = (fail - lock) / period_ns
+    bench.check(case, "fails at the lock time-out", abs(cycles - TIMERS["LOCK_TIMEOUT_CYCLES"]) < EDGE_TOLERANCE,
+                f"{cycles:.3f} REF cycles against {TIMERS['LOCK_TIMEOUT_CYCLES']}")
+    after = [outputs for time, outputs in log if time >= fail]
+    held = {field: {outputs[field] for outputs in after} for field in FAILED}
+    bench.check(case, "outputs held off after CAL_FAIL",
+                all(values == {FAILED[field]} for field, values in held.items()), str(held))
+    bench.check(case, "band shown after CAL_FAIL",
+                {outputs["band"] for outputs in after} == {value_at(log, "b", lock)})
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
     try:
@@ -167,24 +225,9 @@ def main():
     # a band table whose edge band reaches the target
     calibration(bench, "edge_band", bench.simulate("edge_band", EDGE), period_ns, {0})
 
-    # reset in the middle of the search
-    case = "reset_in_search"
-    result = bench.simulate(case, BASE, reset_at_us=RESET_AT_US, reset_ns=RESET_NS)
-    if result is not None:
-        released = RESET_AT_US * 1e3 + RESET_NS
-        calibration(bench, case, result, period_ns, {nearest}, released_ns=released)
-        figures, log = result
-        during = RESET_AT_US * 1e3 + RESET_NS / 2
-        idle = {"vco_en": "0", "b": "1000", "preset": "0", "cp_en": "0", "loop_en": "0", "lbuf_en": "0",
-                "div_en": "0", "div_run": "0", "tx_ready": "0", "cal_fail": "0"}
-        held = {field: value_at(log, field, during) for field in idle}
-        bench.check(case, "idle outputs in reset", held == idle, str(held))
-        searching = value_at(log, "preset", RESET_AT_US * 1e3 - 1) == "1"
-        bench.check(case, "reset falls in the search", searching)
-        if nominal_ready is not None and "t_ready_us" in figures:
-            bench.check(case, "full calibration after reset",
-                        abs(figures["t_ready_us"] - nominal_ready) * 1e3 < period_ns * 1.01,
-                        f"{figures['t_ready_us']:.4f} us against {nominal_ready:.4f}")
+    # reset in the middle of the search, and during LOCK
+    reset_during(bench, "reset_in_search", RESET_IN_SEARCH_US, "preset", period_ns, {nearest}, nominal_ready)
+    reset_during(bench, "reset_in_lock", RESET_IN_LOCK_US, "cp_en", period_ns, {nearest}, nominal_ready)
 
     # band override: no search, the given band
     case = "band_override"
@@ -224,6 +267,12 @@ def main():
         bench.check(case, "fails after the search", abs(cycles - searched) < EDGE_TOLERANCE,
                     f"{cycles:.3f} REF cycles against {searched}")
         bench.check(case, "VCO off on failure", value_at(log, "vco_en", fail) == "0")
+
+    # a pump wired for the other sign of KVCO runs VCTRL to the end of its range
+    case = "pump_swapped"
+    params = os.path.join(folder, case + ".par")
+    write_params(params, {**scalars, "source_a": -scalars["source_a"], "sink_a": -scalars["sink_a"]}, bands)
+    never_locks(bench, case, params, period_ns, {nearest})
 
     # TXD high through calibration
     case = "txd_high"

@@ -28,7 +28,7 @@ def main():
         vvp = build(options.work)
         figures, _ = run(vvp, os.path.abspath(options.params), RELEASE_NS, PACKET_US, STOP_US)
         if "cal_fail" in figures:
-            raise ModelError("CAL_FAIL: no band brought the count within range")
+            raise ModelError("CAL_FAIL: no band reached the target, or the loop did not lock")
         values = require(figures, NAMES)
     except (ModelError, OSError) as error:
         sys.exit(f"model_run: {error}")

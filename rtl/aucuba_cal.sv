@@ -11,6 +11,10 @@ module aucuba_cal #(
     // the loop switch's gates ramp through high-value resistors when LOOP_EN
     // falls, so the buffer waits until both halves have let go of VCTRL
     parameter int RELEASE_CYCLES = 16,
+    // a loop that has not agreed with the target by then is taken as broken:
+    // the slowest transistor lock is 67 cycles, and a loop that opens at the
+    // time-out still reaches TX_READY 16.2 us after reset, inside the 25 us row
+    parameter int LOCK_TIMEOUT_CYCLES = 256,
     // pending the VCO measurement of the FSK varactor sign
     parameter bit FSK_HIGH_TONE_LEVEL = 1'b0
 ) (
@@ -46,7 +50,7 @@ module aucuba_cal #(
   } state_t;
 
   localparam int OPEN_CYCLES = 3 * STEP_CYCLES + RELEASE_CYCLES;
-  localparam int COUNT_MAX = (SETTLE_CYCLES > LOCK_CYCLES) ? SETTLE_CYCLES : LOCK_CYCLES;
+  localparam int COUNT_MAX = (SETTLE_CYCLES > LOCK_TIMEOUT_CYCLES) ? SETTLE_CYCLES : LOCK_TIMEOUT_CYCLES;
   localparam int COUNT_WIDTH = $clog2(COUNT_MAX > OPEN_CYCLES ? COUNT_MAX : OPEN_CYCLES) + 1;
   localparam logic [3:0] FIRST_TRIAL = 4'b1000;
 
@@ -61,6 +65,15 @@ module aucuba_cal #(
   localparam int WINDOW_WIDTH = 9;
   localparam logic [2:0] LAST_BIT_STAGE = 3'd3;
   localparam logic [2:0] LOWER_STAGE = 3'd4;
+
+  // lock windows run in slots of 32 cycles from the start of LOCK, so the two
+  // read before LOCK_CYCLES span cycles 40 to 56 and 72 to 88. A locked loop
+  // puts a PRESC edge on every REF edge, and the synchroniser may take either
+  // side of it at each end of a window, so a count within one of the target
+  // agrees.
+  localparam int LOCK_WINDOW_CYCLES = 16;
+  localparam int LOCK_TOLERANCE = 1;
+  localparam logic [1:0] AGREED = 2'd2;
 
   function automatic int window_cycles(logic [2:0] stage);
     case (stage)
@@ -80,6 +93,7 @@ module aucuba_cal #(
   logic [WINDOW_WIDTH-1:0] window_count;
   logic window_open, counter_clear;
   logic [COUNT_BITS-1:0] presc_count, lower_count;
+  logic [1:0] agreeing_windows;
 
   // reset synchroniser
   always_ff @(posedge REF or negedge RST_N)
@@ -93,7 +107,7 @@ module aucuba_cal #(
   logic [COUNT_BITS-1:0] target;
   logic window_last, above_target;
   logic [COUNT_BITS:0] lower_distance, upper_distance, band_distance;
-  logic upper_nearer, out_of_range;
+  logic upper_nearer, out_of_range, window_agrees;
   logic [3:0] trial_bit, decided_band, lower_band;
 
   function automatic logic [COUNT_BITS:0] distance(logic [COUNT_BITS-1:0] a, logic [COUNT_BITS-1:0] b);
@@ -101,8 +115,8 @@ module aucuba_cal #(
   endfunction
 
   always_comb begin
-    window_length = WINDOW_WIDTH'(window_cycles(stage));
-    target = COUNT_BITS'(PRESC_PER_REF * window_cycles(stage));
+    window_length = WINDOW_WIDTH'(state == LOCK ? LOCK_WINDOW_CYCLES : window_cycles(stage));
+    target = COUNT_BITS'(PRESC_PER_REF * (state == LOCK ? LOCK_WINDOW_CYCLES : window_cycles(stage)));
     window_last = window_count == window_length + WINDOW_WIDTH'(SETUP_CYCLES + READ_CYCLES - 1);
 
     // a count above target means the VCO is fast, and a higher band adds
@@ -120,6 +134,8 @@ module aucuba_cal #(
     // a band further from the target than the two bands are apart is past
     // the end of the bank
     out_of_range = (upper_nearer ? upper_distance : lower_distance) > band_distance;
+
+    window_agrees = distance(presc_count, target) <= (COUNT_BITS + 1)'(LOCK_TOLERANCE);
   end
 
   // sequencer
@@ -131,6 +147,7 @@ module aucuba_cal #(
       stage <= '0;
       window_count <= '0;
       lower_count <= '0;
+      agreeing_windows <= '0;
     end else begin
       count <= count + 1'b1;
       case (state)
@@ -151,6 +168,7 @@ module aucuba_cal #(
           if (BAND_OVR_EN && stage == '0 && window_count == '0) begin
             band  <= BAND_OVR;
             state <= LOCK;
+            window_count <= '0;
           end else if (window_last) begin
             window_count <= '0;
             stage <= stage + 1'b1;
@@ -168,10 +186,21 @@ module aucuba_cal #(
             end
           end
         end
-        LOCK:
-        if (count == COUNT_WIDTH'(LOCK_CYCLES - 1)) begin
-          state <= OPEN;
-          count <= '0;
+        LOCK: begin
+          window_count <= window_count + 1'b1;
+          if (window_last) begin
+            window_count <= '0;
+            if (!window_agrees) agreeing_windows <= '0;
+            else if (agreeing_windows != AGREED) agreeing_windows <= agreeing_windows + 1'b1;
+          end
+
+          // the loop opens at LOCK_CYCLES at the earliest
+          if (agreeing_windows == AGREED && count >= COUNT_WIDTH'(LOCK_CYCLES - 1)) begin
+            state <= OPEN;
+            count <= '0;
+          end else if (count == COUNT_WIDTH'(LOCK_TIMEOUT_CYCLES - 1)) begin
+            state <= FAIL;
+          end
         end
         OPEN: if (count == COUNT_WIDTH'(OPEN_CYCLES - 1)) state <= TX;
         default: count <= count;
@@ -186,9 +215,9 @@ module aucuba_cal #(
       window_open <= 1'b0;
       counter_clear <= 1'b1;
     end else begin
-      window_open <= state == SEARCH && window_count >= WINDOW_WIDTH'(SETUP_CYCLES - 1)
+      window_open <= (state == SEARCH || state == LOCK) && window_count >= WINDOW_WIDTH'(SETUP_CYCLES - 1)
           && window_count < window_length + WINDOW_WIDTH'(SETUP_CYCLES - 1);
-      counter_clear <= state != SEARCH || window_count < WINDOW_WIDTH'(CLEAR_CYCLES - 1)
+      counter_clear <= !(state == SEARCH || state == LOCK) || window_count < WINDOW_WIDTH'(CLEAR_CYCLES - 1)
           || window_last;
     end
   end

@@ -57,6 +57,7 @@ def edited(tmp_path, change):
 
 BROKEN = {
     "missing_name": lambda lines: [line for line in lines if not line.startswith("c2_f")],
+    "missing_range": lambda lines: [line for line in lines if not line.startswith("cp_max_v")],
     "truncated": lambda lines: lines[:-1],
     "garbled_value": lambda lines: [line.replace("leak_a -3e-12", "leak_a pA") for line in lines],
     "unknown_name": lambda lines: lines + ["r2_ohm 1000"],
@@ -129,6 +130,18 @@ def test_lock_follows_the_table_both_ways(tmp_path, vvp, shift_hz, band):
     assert expected_band == band
     assert int(figures["band"]) == band
     assert abs(figures["vctrl_v"] - vctrl) < 1e-3
+
+
+@pytest.mark.parametrize("cp_max_v", [1.0, 0.95])
+def test_swapped_pump_ends_at_its_range_and_fails(tmp_path, vvp, cp_max_v):
+    scalars, bands = read_params(EXAMPLE)
+    swapped = {**scalars, "source_a": -scalars["source_a"], "sink_a": -scalars["sink_a"], "cp_max_v": cp_max_v}
+    path = str(tmp_path / "swapped.par")
+    write_params(path, swapped, bands)
+    figures, _ = run(vvp, path, 100, 1, 40)
+    assert "cal_fail" in figures and "t_ready_us" not in figures
+    # at most one interval's charge past the end of the range
+    assert cp_max_v <= figures["vctrl_v"] < cp_max_v + 0.03
 
 
 def test_driver_fails_on_cal_fail():

@@ -5,7 +5,7 @@ import os
 import re
 
 RTL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "aucuba_cal.sv")
-NAMES = ("SETTLE_CYCLES", "LOCK_CYCLES", "STEP_CYCLES", "RELEASE_CYCLES")
+NAMES = ("SETTLE_CYCLES", "LOCK_CYCLES", "STEP_CYCLES", "RELEASE_CYCLES", "LOCK_TIMEOUT_CYCLES")
 
 
 def cal_timers(path=RTL):

@@ -1,10 +1,12 @@
-aucuba_cal in ngspice d_cosim: band override, open sequence, FSK, and CAL_FAIL after a search with PRESC silent
+aucuba_cal in ngspice d_cosim: band override with PRESC locked to REF, open sequence, FSK, and CAL_FAIL after a search with PRESC silent
 
 .param vdd=1.2 tref={1/76.5625e6}
 
 * stimulus
 vref ref 0 pulse(0 {vdd} 2n 100p 100p {tref/2-100p} {tref})
-vpresc presc 0 0
+* PRESC at eight times REF, its edges midway between REF's, until the second reset
+vclock clock 0 pulse(0 {vdd} {2n+tref/16} 50p 50p {tref/16-50p} {tref/8})
+bpresc presc 0 v = v(clock) * u(3.6e-6 - time)
 vdiv div 0 0
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd} 3.6u {vdd} 3.6001u 0 3.8u 0 3.8001u {vdd})
 vovr_en ovr_en 0 pwl(0 {vdd} 3.7u {vdd} 3.7001u 0)

@@ -28,6 +28,21 @@ level from reset until TX_READY, whatever TXD does.
 | LOCK | 1 | 1 | 1 | 0 | 1 | 1 | 0 |
 | TX | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
 
+During LOCK, aucuba_cal counts VCO/4 periods over windows of 16 REF cycles,
+one window in every 32 cycles from the start of LOCK, and compares each count
+with its target of 128. A count within one of the target agrees, because a
+locked loop puts a PRESC edge on every REF edge and the window synchroniser can
+take it on either side. The loop opens once two successive windows agree, but
+never before LOCK_CYCLES (104 REF cycles), so a loop that locks opens exactly
+104 cycles after LOCK began. When no two successive windows agree within
+LOCK_TIMEOUT_CYCLES (256 REF cycles), CAL_FAIL is asserted and the sequencer
+stays in its failed state until RST_N falls. The VCO, pump, loop switch,
+leakage buffer and dividers are then off, TX_READY stays low, and BAND shows
+the band on which the loop failed. One count in a window is 0.8 % of the
+carrier, so the detector catches a loop held at the end of the pump's range or
+a VCO or prescaler that does not run. A weak pump, or a dead one on a band
+close to the target, is not detected.
+
 ## Ports
 
 | Port | Direction | Description |

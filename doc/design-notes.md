@@ -196,6 +196,14 @@ come from schematic runs unless a note says otherwise.
   rises only after the whole search, when the kept band is further from the
   target than the two bracketing bands are apart, so the co-simulation test
   runs to 16.6 us and checks the band's steps down from 1000.
+- The lock detector compares 16-cycle windows with their target within one
+  count, so it sees the frequency only to about 19 MHz. In the real-number
+  model (hand runs of model_example.par with both pump currents changed),
+  pumps of 40, 20 and 10 uA agreed in every window, and the loop opened at
+  LOCK_CYCLES while still 1.68, 0.97 and 0.68 MHz off the target. Only a loop
+  held far from the target fails it, such as the swapped pump of the logic
+  bench, which runs VCTRL to the end of the pump's range. The model had no
+  such end, so its pump now stops driving outside cp_min_v to cp_max_v.
 
 ## Layout
 

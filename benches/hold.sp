@@ -11,6 +11,8 @@ held control voltage over 500 us with the loop open
 .include build/netlist/lpf.spice
 
 .param tstep=52.2n
+* LOOP_EN to LBUF_EN, RELEASE_CYCLES of aucuba_cal (16 REF cycles)
+.param trelease=209n
 .param tpreset=1.5u
 .param topen=2u
 .param thold=500u
@@ -28,7 +30,7 @@ xantenna la_p la_n 0 antenna_dc
 * enables the pfd, which this bench leaves out (UP and DN held low), so its step is not here
 vpreset preset_in 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+100p} 0)
 vloop_en loop_en_in 0 pwl(0 {vdd} {topen+tstep} {vdd} {topen+tstep+100p} 0)
-vlbuf_en lbuf_en_in 0 pwl(0 0 {topen+2*tstep} 0 {topen+2*tstep+100p} {vdd})
+vlbuf_en lbuf_en_in 0 pwl(0 0 {topen+tstep+trelease} 0 {topen+tstep+trelease+100p} {vdd})
 vlow low_in 0 dc 0
 vforce_on force_on 0 pwl(0 {force_level} {tpreset} {force_level} {tpreset+100p} 0)
 vhigh high_in 0 dc {vdd}
@@ -68,4 +70,10 @@ sforce vctrl force force_on 0 force_switch
 .meas tran vend find v(vctrl) at={tend}
 .meas tran droop_mv param='1e3*max(vhigh - vlocked, vlocked - vlow)'
 .meas tran end_mv param='1e3*(vend - vlocked)'
+
+* VCTRL when the switch opens, against vlock (or the pump's own VMID at vlock = 0).
+* More than 10 mV off fails the run: ngspice prints an error and vlock_ok fails. The VMID
+* path's release with PRESET alone moves VCTRL by up to 8 mV (ss, 0 C, bcs passives).
+.meas tran vlock_err_mv param='1e3*(vlocked - (vlock > 0 ? vlock : vmid))'
+.meas tran vlock_ok param='abs(vlock_err_mv) <= 10 ? 1 : 1/0'
 .end

@@ -18,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from freq import RecordError, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
 from phase import lock_figures, phase_errors  # noqa: E402
+from ripple import ripple  # noqa: E402
 from cal_timers import cal_timers  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -52,6 +53,7 @@ LOCK_CYCLES = TIMERS["LOCK_CYCLES"]
 OPEN_CYCLES = 3 * TIMERS["STEP_CYCLES"] + TIMERS["RELEASE_CYCLES"]
 WINDOW = 420e-9
 GUARD = 30e-9
+RIPPLE_WINDOW = 40e-9
 
 def fail(message):
     print(f"{os.path.basename(sys.argv[0])}: {message}", file=sys.stderr)
@@ -291,6 +293,11 @@ def main():
         itx_ma = average(record("supply.txt"), t_txd_high - WINDOW, t_txd_high) * 1e3
         fsk_bit0 = average(record("fsk.txt"), t_txd_high - WINDOW, t_txd_high)
         fsk_settle = read_record(record("fsk.txt"), t_close, t_ready - 1e-9)[1]
+
+        # VCTRL's ripple at twice the carrier, just before the switch opens and just after TX_READY
+        t_loop_off = crossing(record("loop_en.txt"), level, rising=False, after=t_close)
+        ripple_before = ripple(record("vctrl.txt"), 2 * locked["raw_freq_hz"], t_loop_off - RIPPLE_WINDOW, t_loop_off)
+        ripple_after = ripple(record("vctrl.txt"), 2 * bit0["raw_freq_hz"], t_ready, t_ready + RIPPLE_WINDOW)
     except RecordError as error:
         fail(str(error))
 
@@ -311,6 +318,8 @@ def main():
         print(f"t_lock_us = {lock_time * 1e6:.4f}")
     print(f"vctrl_v = {vctrl_lock:.5f}")
     print(f"vctrl_drift_mv = {(vctrl_open - vctrl_lock) * 1e3:.3f}")
+    print(f"vctrl_ripple_before_mv = {ripple_before * 1e3:.3f}")
+    print(f"vctrl_ripple_after_mv = {ripple_after * 1e3:.3f}")
     print(f"locked_offset_khz = {(locked['raw_freq_hz'] - F_TARGET) / 1e3:.2f}")
     print(f"step_shift_khz = {step_shift / 1e3:.2f}")
     print(f"carrier_offset_khz = {offset / 1e3:.2f}")

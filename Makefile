@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop loop-halfstep crossings layout pictures clean
+.PHONY: all netlists rtl test loop loop-halfstep opening crossings layout pictures clean
 
 all: netlists rtl layout
 
@@ -53,6 +53,12 @@ loop: all
 # the same at half the maximum step, to show the numerical error
 loop-halfstep: all
 	signoff sim signoff/aucuba.toml loop_halfstep --corner tt --out build/signoff/halfstep
+
+# the carrier through the opening order, locked at both ends and the middle of the
+# lock range at every corner (doc/opening.md)
+opening: netlists
+	signoff sim signoff/aucuba.toml opening --corner tt,slow,fast --at vlock=0.7,0.8,0.9 \
+	    -j 3 --out build/signoff/opening
 
 # each block's shortest bench once at each crossing of the locked corners,
 # on one core and without mismatch

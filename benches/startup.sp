@@ -9,10 +9,15 @@ aucuba-loop vco and prescaler start-up
 .include benches/fixtures.spice
 .include build/netlist/vco.spice
 .include build/netlist/presc.spice
+.include build/netlist/lpf.spice
 
 xsup vdd 0 supply
 xant la_p la_n 0 loop_antenna
-vctrl vctrl 0 dc 0.8
+* VCTRL floats on the filter as in TX: 1 Gohm against 36 pF is far longer than the run
+vctrl vctrl_src 0 dc 0.8
+rctrl vctrl_src vctrl 1g
+xlpf vctrl 0 lpf
+.ic v(vctrl)=0.8 v(xlpf.zero)=0.8
 
 * band 7, fsk at its bit-0 level
 xvco la_p la_n vctrl vdd vdd vdd 0 0 vco_en vdd 0 vco

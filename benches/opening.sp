@@ -20,19 +20,22 @@ xdecap vdd 0 vdd_decap
 xdecapv vddv 0 vddv_decap
 
 * controls; CP_EN stays low, so the pfd is left out and UP and DN idle
+* every block starts off as in IDLE and is enabled 1 ns in, because at slow with
+* reltol 3e-5 the operating point converges only with the blocks off
 vhigh high 0 dc {vdd}
 vlow low 0 dc 0
-vpreset preset_in 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+100p} 0)
-vloop_en loop_en_in 0 pwl(0 {vdd} {tloop} {vdd} {tloop+100p} 0)
+vstart start_in 0 pwl(0 0 1n 0 1.1n {vdd})
+vpreset preset_in 0 pwl(0 0 1n 0 1.1n {vdd} {tpreset} {vdd} {tpreset+100p} 0)
+vloop_en loop_en_in 0 pwl(0 0 1n 0 1.1n {vdd} {tloop} {vdd} {tloop+100p} 0)
 vlbuf_en lbuf_en_in 0 pwl(0 0 {tlbuf} 0 {tlbuf+100p} {vdd})
-vdiv_en div_en_in 0 pwl(0 {vdd} {tdiv} {vdd} {tdiv+100p} 0)
+vdiv_en div_en_in 0 pwl(0 0 1n 0 1.1n {vdd} {tdiv} {vdd} {tdiv+100p} 0)
 vb0 b0_in 0 dc {bit0*vdd}
 vb1 b1_in 0 dc {bit1*vdd}
 vb2 b2_in 0 dc {bit2*vdd}
 vb3 b3_in 0 dc {bit3*vdd}
 
 * control buffers as in aucuba_analog, those of the vco on VDDV
-xbuf_vco_en vco_en high vddv 0 sg13g2_buf_2
+xbuf_vco_en vco_en start_in vddv 0 sg13g2_buf_2
 xbuf_b0 b0 b0_in vddv 0 sg13g2_buf_2
 xbuf_b1 b1 b1_in vddv 0 sg13g2_buf_2
 xbuf_b2 b2 b2_in vddv 0 sg13g2_buf_2

@@ -26,6 +26,8 @@ MAX_STEP = 5e-12
 
 START = 40e-9
 GUARD = 30e-9
+# the force lets go of VCTRL this long after PRESET falls, so that it takes the preset switch's charge
+FORCE_HOLD = 100e-9
 WINDOW = 420e-9
 # left out after each control edge, while the steps recover from the breakpoint
 EDGE = 2e-9
@@ -44,13 +46,14 @@ def ref_fall(after):
 
 def schedule():
     t_preset = ref_fall(START)
-    t_loop = ref_fall(t_preset + GUARD + WINDOW + 5e-9)
+    t_force = t_preset + FORCE_HOLD
+    t_loop = ref_fall(t_force + GUARD + WINDOW + 5e-9)
     t_lbuf = t_loop + TIMERS["RELEASE_CYCLES"] * T_REF
     t_div = t_lbuf + TIMERS["STEP_CYCLES"] * T_REF
     t_ready = t_div + TIMERS["STEP_CYCLES"] * T_REF
     t_stop = t_ready + GUARD + WINDOW + 5e-9
-    return {"tpreset": t_preset, "tloop": t_loop, "tlbuf": t_lbuf, "tdiv": t_div, "tready": t_ready,
-            "tstop": t_stop}
+    return {"tpreset": t_preset, "tforce": t_force, "tloop": t_loop, "tlbuf": t_lbuf, "tdiv": t_div,
+            "tready": t_ready, "tstop": t_stop}
 
 
 def deck(parameters):
@@ -86,7 +89,7 @@ def main():
     t_preset, t_loop, t_lbuf = times["tpreset"], times["tloop"], times["tlbuf"]
     t_div, t_ready, t_stop = times["tdiv"], times["tready"], times["tstop"]
     try:
-        before = measure(tank, t_preset + GUARD, t_loop - 5e-9)
+        before = measure(tank, times["tforce"] + GUARD, t_loop - 5e-9)
         after = measure(tank, t_ready + GUARD, t_stop)
 
         # windows between the steps, each edge's first EDGE left out: with RELEASE_CYCLES 16 and

@@ -7,6 +7,7 @@ aucuba-loop carrier through the opening order, VCTRL held by the real hold path
 .param bit2=1
 .param bit3=0
 .param tpreset=40n
+.param tforce=140n
 .param tloop=500n
 .param tlbuf=709n
 .param tdiv=761n
@@ -59,13 +60,13 @@ xbuf_presc presc_pin presc_out vdd 0 sg13g2_buf_2
 xbuf_div div_pin div_out vdd 0 sg13g2_buf_2
 
 * hold path, joined as in benches/hold.sp
-xcp up upb dn dnb loop_en preset ibias nbias cp vctrl vdd 0 cp
+xcp up upb dn dnb div_en loop_en preset ibias nbias cp vctrl vdd 0 cp
 xlbuf vctrl cp cp lbuf_en nbias vdd 0 lbuf
 xlpf vctrl 0 lpf
 
-* locked level, forced beside the pump's preset switch and released with it
+* locked level, forced beside the pump's preset switch and released after it
 vforce force 0 dc {vlock}
-vforce_on force_on 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+100p} 0)
+vforce_on force_on 0 pwl(0 {vdd} {tforce} {vdd} {tforce+100p} 0)
 sforce vctrl force force_on 0 force_switch
 .model force_switch sw vt={vdd/2} vh=0 ron=10 roff=1e15
 

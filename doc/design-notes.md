@@ -459,3 +459,15 @@ come from schematic runs unless a note says otherwise.
   about -55, -95 and 0 kHz as DIV_EN gates the prescaler. At fast VCTRL moves
   by only 0.1 to 0.3 mV through the opening, so the switch's step does not
   come through VCTRL's DC level (doc/attempts/main-4.md).
+
+## Opening bench
+
+- The first opening runs on the cells of f057f18 read 323 and 507 kHz at
+  fast for vlock 0.7 and 0.9 V, and VCTRL stood 7.6 and 10.1 mV below vlock
+  when LOOP_EN fell. The force on VCTRL let go together with PRESET, so the
+  preset switch's charge kicked VCTRL down by about 25 mV and the filter was
+  still sharing it out over the record before the opening. With a KVCO of
+  about -290 MHz/V, that drift alone accounted for the step. The force now
+  lets go 100 ns after PRESET falls and the first record starts 30 ns later.
+  The same runs then read 35.09 and 41.09 kHz, with VCTRL 0.5 and 0.6 mV
+  from vlock at the opening.

@@ -12,6 +12,7 @@ held control voltage over 500 us with the loop open
 .include cells/aucuba_analog.spice
 
 .param tstep=52.2n
+* LOOP_EN to LBUF_EN, RELEASE_CYCLES of aucuba_cal (16 REF cycles)
 .param trelease=209n
 .param tpreset=1.5u
 .param topen=2u
@@ -73,4 +74,10 @@ sforce vctrl force force_on 0 force_switch
 .meas tran vend find v(vctrl) at={tend}
 .meas tran droop_mv param='1e3*max(vhigh - vlocked, vlocked - vlow)'
 .meas tran end_mv param='1e3*(vend - vlocked)'
+
+* VCTRL when the switch opens, against vlock (or the pump's own VMID at vlock = 0).
+* More than 10 mV off fails the run: ngspice prints an error and vlock_ok fails. The VMID
+* path's release with PRESET alone moves VCTRL by up to 8 mV (ss, 0 C, bcs passives).
+.meas tran vlock_err_mv param='1e3*(vlocked - (vlock > 0 ? vlock : vmid))'
+.meas tran vlock_ok param='abs(vlock_err_mv) <= 10 ? 1 : 1/0'
 .end

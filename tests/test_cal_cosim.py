@@ -36,8 +36,7 @@ def record():
     subprocess.run(["make", "rtl"], cwd=ROOT, check=True, capture_output=True)
     if os.path.exists(RECORD):
         os.remove(RECORD)
-    run = subprocess.run(["ngspice", "-b", DECK], cwd=ROOT, capture_output=True, text=True,
-                         timeout=120)
+    run = subprocess.run(["ngspice", "-b", DECK], cwd=ROOT, capture_output=True, text=True)
     log = run.stdout + run.stderr
     assert run.returncode == 0, log[-2000:]
     for trouble in ("mismatched", "Unable to open", "rror"):

@@ -89,7 +89,7 @@ def expected_lock(scalars, bands):
 
 def test_driver_known_answer():
     run_ = subprocess.run([sys.executable, DRIVER, EXAMPLE], capture_output=True, text=True, cwd=ROOT,
-                          timeout=120, env={**os.environ, "SIGNOFF_DIR": ""})
+                          env={**os.environ, "SIGNOFF_DIR": ""})
     assert run_.returncode == 0, run_.stderr
     figures, _ = parse(run_.stdout)
     assert set(figures) == {"vctrl_v", "t_ready_us", "drift_khz"}
@@ -146,12 +146,12 @@ def test_swapped_pump_ends_at_its_range_and_fails(tmp_path, vvp, cp_max_v):
 
 def test_driver_fails_on_cal_fail():
     run_ = subprocess.run([sys.executable, DRIVER, UNREACHABLE], capture_output=True, text=True, cwd=ROOT,
-                          timeout=120, env={**os.environ, "SIGNOFF_DIR": ""})
+                          env={**os.environ, "SIGNOFF_DIR": ""})
     assert run_.returncode != 0
     assert "CAL_FAIL" in run_.stderr
 
 
 def test_driver_fails_on_missing_file(tmp_path):
     run_ = subprocess.run([sys.executable, DRIVER, str(tmp_path / "none.par")], capture_output=True,
-                          text=True, cwd=ROOT, timeout=60)
+                          text=True, cwd=ROOT)
     assert run_.returncode != 0

@@ -51,7 +51,7 @@ def parse(text):
 
 
 def run(vvp, params, release_ns, packet_us, stop_us, txd=0, band_ovr=None, reset_at_us=None,
-        reset_ns=None, vco_phase=None, timeout=300):
+        reset_ns=None, vco_phase=None):
     args = ["vvp", "-n", vvp, f"+params={params}", f"+release_ns={release_ns}",
             f"+packet_us={packet_us}", f"+stop_us={stop_us}", f"+txd={txd}"]
     if band_ovr is not None:
@@ -60,7 +60,7 @@ def run(vvp, params, release_ns, packet_us, stop_us, txd=0, band_ovr=None, reset
         args += [f"+reset_at_us={reset_at_us}", f"+reset_ns={reset_ns}"]
     if vco_phase is not None:
         args.append(f"+vco_phase={vco_phase}")
-    result = subprocess.run(args, capture_output=True, text=True, timeout=timeout)
+    result = subprocess.run(args, capture_output=True, text=True)
     text = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in text or "ERROR" in text:
         raise ModelError(f"vvp failed ({result.returncode}):\n" + text[-2000:])

@@ -24,8 +24,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/lbuf.gds
 
-build/layout/lbuf.gds: layout/core.tcl
-	@mkdir -p build/layout
+# cp's 2 Mohm gate resistors are folded by the kit's KLayout PCell into 22 legs. LVS
+# measures the outline, 22 l + 21 (2 w + ps), and the model takes 22 l + 21 (1.081 weff
+# + ps), 10.6 um less; legs of 30.93 um put the two at 705.2 and 694.7 um, each within
+# 0.8 % of the schematic's 700 um
+build/layout/lbuf.gds: layout/core.tcl layout/marks.py layout/bent.py
+	@mkdir -p build/layout/parts
+	$(PYTHON_EXE) layout/bent.py build/layout/parts/rhigh_700.gds build/layout/parts/bent.tcl \
+	    rhigh_700 rhigh 0.5 30.93 21
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl build/layout > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/marks.py build/layout/*.gds

@@ -348,6 +348,11 @@ finish lbuf {INP INN OUT EN NBIAS VDD VSS}
 
 # cp
 
+source $out/parts/bent.tcl
+gds readonly true
+gds read $out/parts/rhigh_700.gds
+gds readonly false
+
 new_cell cp
 array unset chan
 array unset span
@@ -393,9 +398,9 @@ flush
 set centre [expr {[stripe_x m3b 18]}]
 
 # switches, loop switch, VMID and dump follower
-# LOOP_EN low in the gate channel between grounded tracks, pen kept off fin, and the
-# loop switch's gates on top, nearest their devices
-set y [channel gc [expr {$y + 0.5}] {IBIAS PRESET LOOP_EN VSS~1 preset_slow DN DNB UP UPB vgate fd pen VSS~2 fin vdump ngate pgate_sw}]
+# LOOP_EN and PUMP_EN low in the gate channel, away from UP and DN; the loop switch's
+# slow gates apart from LOOP_EN, LOOP_ENB and each other by grounded tracks
+set y [channel gc [expr {$y + 0.5}] {IBIAS PRESET VSS~1 PUMP_EN pen LOOP_EN LOOP_ENB VSS~2 ngate VSS~3 pgate_sw preset_slow DN DNB UP UPB vgate fd fin vdump}]
 set s 0.13
 lassign [row [expr {$y + 1.5}] 0 1.5 gc sc [list \
     [list m24 sg13_lv_nmos 8 1 2 IBIAS IBIAS bgate] \
@@ -425,8 +430,11 @@ lassign [row [expr {$y + 1.5}] 0 1.5 gc sc [list \
     [list m18 sg13_lv_pmos 4 4 40 vgate CP VDD] \
     ]] xc high
 set gc_end $xc
-shield gc VSS~1 0 $gc_end
-shield gc VSS~2 0 $gc_end
+foreach name {VSS~1 VSS~2 VSS~3} { shield gc $name 0 $gc_end }
+
+# LOOP_ENB comes down to the gate channel beside its inverter; left to itself its link
+# would go to r4 and take the track above the switches, across every CP stub
+at gc LOOP_ENB [stripe_x m13 2]
 
 # VCTRL on the bottom track, with ground above it, so its own stubs are short and cross
 # nothing; only the loop switch's CP stubs cross it
@@ -436,72 +444,112 @@ set vctrl_lo [expr {[tcl::mathfunc::min {*}$span(sc,VCTRL)] - 2.5}]
 set vctrl_hi [expr {[tcl::mathfunc::max {*}$span(sc,VCTRL)] + 2.5}]
 shield sc VSS $vctrl_lo $vctrl_hi
 
-# resistors laid flat, ends up into their channel. r6 comes first with its slow end at
-# the left, next to m20, because wiring on preset_slow slows m20's release and lets
-# VCTRL sag after PRESET falls; r3 follows rpen so that no ngate stub crosses LOOP_EN.
+proc box_of {layer xa ya xb yb} {
+    rect $layer [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+}
+
+# a resistor laid flat with its lower left at x y; returns its ends' x, their y and its
+# upper right corner
+proc resistor {name model w l x y} {
+    box $x $y $x $y
+    magic::gencell sg13g2::$model $name w $w l $l bar 0
+    select cell $name
+    rotate 90
+    move to $x $y
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    return [list [expr {$x1 + 1.17}] [expr {$x2 - 1.17}] [expr {($y1 + $y2) / 2.0}] $x2 $y2]
+}
+
+# a folded resistor that bent.py drew, its origin placed at x y; returns its ends' x,
+# their y and its right edge. Magic's bounding box leaves out the marker layers, so the
+# ends are taken from the origin.
+proc folded {name part x y} {
+    box $x $y $x $y
+    getcell $part child 0 0 parent $x $y
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    lassign $::bent($part) xl xr ye
+    return [list [expr {$x + $xl}] [expr {$x + $xr}] [expr {$y + $ye}] $x2]
+}
+
+# a MIM capacitor whose plates reach tracks of channel c through tabs on its lower
+# (or upper) edge: the bottom plate to ground, the top plate through TopVia1 to a
+# metal5 island
+proc mim {name side x y c ground plate {up 0}} {
+    box $x $y $x $y
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    if {$up} { set s 1; set e $y2 } else { set s -1; set e $y1 }
+
+    box_of metal5 [expr {$x1 + 2}] [expr {$e + $s * 1.6}] [expr {$x1 + 4}] $e
+    box_of via4 [expr {$x1 + 2.5}] [expr {$e + $s * 1.3}] [expr {$x1 + 3.5}] [expr {$e + $s * 0.3}]
+    set yt [at $c $ground [expr {$x1 + 3}]]
+    box_of metal4 [expr {$x1 + 2.5}] [expr {$yt + $s * 0.2}] [expr {$x1 + 3.5}] [expr {$e + $s * 0.3}]
+    lappend ::taken [list [expr {$x1 + 2.5}] [expr {min($yt - 0.2, $e)}] [expr {$x1 + 3.5}] [expr {max($yt + 0.2, $e)}]]
+    via via3 [expr {$x1 + 3}] $yt
+
+    set xc [expr {($x1 + $x2) / 2.0}]
+    box_of metal6 [expr {$xc - 1}] [expr {$e + $s * 4.2}] [expr {$xc + 1}] [expr {$e - $s * 1.5}]
+    box_of metal5 [expr {$xc - 0.4}] [expr {$e + $s * 4.8}] [expr {$xc + 0.4}] [expr {$e + $s * 2.8}]
+    box_of via5 [expr {$xc - 0.4}] [expr {$e + $s * 3.6}] [expr {$xc + 0.4}] [expr {$e + $s * 2.8}]
+    box_of via4 [expr {$xc - 0.3}] [expr {$e + $s * 4.7}] [expr {$xc + 0.3}] [expr {$e + $s * 4.1}]
+    set yt [at $c $plate $xc]
+    box_of metal4 [expr {$xc - 0.3}] [expr {$yt + $s * 0.2}] [expr {$xc + 0.3}] [expr {$e + $s * 4.1}]
+    lappend ::taken [list [expr {$xc - 0.3}] [expr {min($yt - 0.2, $e)}] [expr {$xc + 0.3}] [expr {max($yt + 0.2, $e)}]]
+    via via3 $xc $yt
+    return $x2
+}
+
+# the loop switch's gate resistors, rpen and cpen beside the mirrors, under the gate
+# channel, so that LOOP_EN, LOOP_ENB, PUMP_EN and pen never come near CP or VCTRL
+set x [expr {$xa + 1.0}]
+foreach {name a b} {r3 LOOP_EN ngate r4 LOOP_ENB pgate_sw} {
+    lassign [folded $name rhigh_700 $x -2] xl xr ye x2
+    stub $xl $ye [at gc $a $xl]
+    stub $xr $ye [at gc $b $xr]
+    set x [expr {$x2 + 2.0}]
+}
+lassign [resistor rpen rhigh 0.5 34 $x -2] xl xr yc x2 y2
+stub $xl $yc [at gc PUMP_EN $xl]
+stub $xr $yc [at gc pen $xr]
+mim cpen 25.8 [expr {$x + 5}] [expr {$y2 + 1.5}] gc VSS~1 pen 1
+
+# r6 comes first with its slow end at the left, next to m20, because wiring on
+# preset_slow slows m20's release and lets VCTRL sag after PRESET falls
 set yr [expr {$y + 2.0}]
 set x 0
 set rtop $yr
 foreach {name model w l a b} {
     r6 rppd 0.5 140 preset_slow PRESET
-    rpen rhigh 0.5 34 LOOP_EN pen
-    r3 rppd 0.5 20 LOOP_EN ngate
-    r4 rppd 0.5 24 LOOP_ENB pgate_sw
     r2 rppd 0.5 5 bgate NBIAS
     r1 rppd 1 15.35 CP vbot
     rf rhigh 0.5 68 CP fin
 } {
-    box $x $yr $x $yr
-    magic::gencell sg13g2::$model $name w $w l $l bar 0
-    select cell $name
-    rotate 90
-    move to $x $yr
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    set res($name) [list [expr {$x1 + 1.17}] [expr {$x2 - 1.17}] [expr {($y1 + $y2) / 2.0}] $a $b]
+    lassign [resistor $name $model $w $l $x $yr] xl xr yc x2 y2
+    set res($name) [list $xl $xr $yc $a $b]
     set rtop [expr {max($rtop, $y2)}]
     set x [expr {$x2 + 2.0}]
 }
 set xd $x
-set y [channel sr [expr {$rtop + 0.5}] {LOOP_EN LOOP_ENB PRESET VSS~1 ngate pgate_sw preset_slow VSS~2 pen VSS~3 CP vbot bgate NBIAS fin}]
+set y [channel sr [expr {$rtop + 0.5}] {PRESET preset_slow VSS~1 CP vbot bgate NBIAS fin}]
 foreach name [array names res] {
-    lassign $res($name) xa xb yc a b
-    stub $xa $yc [at sr $a $xa]
-    stub $xb $yc [at sr $b $xb]
+    lassign $res($name) xl xr yc a b
+    stub $xl $yc [at sr $a $xl]
+    stub $xr $yc [at sr $b $xr]
 }
-foreach name {VSS~1 VSS~2 VSS~3} { shield sr $name 0 $xd }
+shield sr VSS~1 0 $xd
 
-# MIM capacitors over a channel of their own; each plate reaches its track through a tab
-set y [channel cm [expr {$y + 0.5}] {VSS vdump pen}]
-set ym [expr {$y + 6.0}]
+# MIM capacitors over a channel of their own
+set y [channel cm [expr {$y + 0.5}] {VSS vdump}]
 set x 0
-foreach {name plate} {cd1 vdump cd2 vdump cd3 vdump cd4 vdump cpen pen} {
-    set side [expr {$name eq "cpen" ? 25.8 : 26}]
-    box $x $ym $x $ym
-    magic::gencell sg13g2::cap_cmim $name w $side l $side
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    # bottom plate to VSS
-    rect metal5 [expr {$x1 + 2}] [expr {$y1 - 1.6}] [expr {$x1 + 4}] $y1
-    rect via4 [expr {$x1 + 2.5}] [expr {$y1 - 1.3}] [expr {$x1 + 3.5}] [expr {$y1 - 0.3}]
-    set yt [at cm VSS [expr {$x1 + 3}]]
-    rect metal4 [expr {$x1 + 2.5}] [expr {$yt - 0.2}] [expr {$x1 + 3.5}] [expr {$y1 - 0.3}]
-    lappend taken [list [expr {$x1 + 2.5}] [expr {$yt - 0.2}] [expr {$x1 + 3.5}] $y1]
-    via via3 [expr {$x1 + 3}] $yt
-    # top plate down through TopVia1 to a metal5 island
-    set xc [expr {($x1 + $x2) / 2.0}]
-    rect metal6 [expr {$xc - 1}] [expr {$y1 - 4.2}] [expr {$xc + 1}] [expr {$y1 + 1.5}]
-    rect metal5 [expr {$xc - 0.4}] [expr {$y1 - 4.8}] [expr {$xc + 0.4}] [expr {$y1 - 2.8}]
-    rect via5 [expr {$xc - 0.4}] [expr {$y1 - 3.6}] [expr {$xc + 0.4}] [expr {$y1 - 2.8}]
-    rect via4 [expr {$xc - 0.3}] [expr {$y1 - 4.7}] [expr {$xc + 0.3}] [expr {$y1 - 4.1}]
-    set yt [at cm $plate $xc]
-    rect metal4 [expr {$xc - 0.3}] [expr {$yt - 0.2}] [expr {$xc + 0.3}] [expr {$y1 - 4.1}]
-    lappend taken [list [expr {$xc - 0.3}] [expr {$yt - 0.2}] [expr {$xc + 0.3}] $y1]
-    via via3 $xc $yt
-    set x [expr {$x2 + 3.0}]
+foreach name {cd1 cd2 cd3 cd4} {
+    set x [expr {[mim $name 26 $x [expr {$y + 6.0}] cm VSS vdump] + 3.0}]
 }
-set xm $x
 
 # wide strap at the up mirror's centre, from its source track to the supply above
 rect metal4 [expr {$centre - 2}] [expr {$chan(sb,VDD) - 0.2}] [expr {$centre + 2}] [expr {$chan(sc,VDD) + 0.2}]
@@ -517,8 +565,10 @@ rect metal3 [expr {[stripe_x dpa 0] - 0.3}] [expr {$chan(sb,VDD) - 3.2}] [expr {
 # no link crosses VCTRL or passes near it
 lappend taken [list $vctrl_lo [expr {$chan(sc,VCTRL) - 0.2}] $vctrl_hi [expr {$chan(sc,VCTRL) + 0.2}]]
 
-wire_up -2 {UP UPB DN DNB LOOP_EN PRESET IBIAS NBIAS CP VCTRL VDD VSS} {VCTRL}
+# CP takes its pin where its track starts, so that it runs no further than its devices
+set ports {UP UPB DN DNB PUMP_EN LOOP_EN PRESET IBIAS NBIAS CP VCTRL VDD VSS}
+wire_up -2 $ports {VCTRL CP}
 
-finish cp {UP UPB DN DNB LOOP_EN PRESET IBIAS NBIAS CP VCTRL VDD VSS}
+finish cp $ports
 
 quit -noprompt

@@ -2,13 +2,15 @@
 
 Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0),
 so the kit's decks see no resistor there. Each mark covers the resistor's poly,
-heads included, as the kit's PCells draw it.
+heads and every leg of a folded one included, as the kit's PCells draw it. Cells
+that the kit's KLayout PCells drew have their marks already.
 """
 import sys
 
 import klayout.db as db
 
 GATPOLY = (5, 0)
+POLYRES = (128, 0)
 SALBLOCK = (28, 0)
 NSD = (7, 0)
 EXTBLOCK = (111, 0)
@@ -18,6 +20,7 @@ def mark(path):
     layout = db.Layout()
     layout.read(path)
     poly = layout.layer(*GATPOLY)
+    polyres = layout.layer(*POLYRES)
     salblock = layout.layer(*SALBLOCK)
     nsd = layout.layer(*NSD)
     extblock = layout.layer(*EXTBLOCK)
@@ -26,7 +29,9 @@ def mark(path):
         name = cell.name.lower()
         if not (name.startswith("rppd") or name.startswith("rhigh")):
             continue
-        body = db.Region(cell.shapes(poly)).bbox()
+        if not cell.shapes(extblock).is_empty():
+            continue
+        body = (db.Region(cell.shapes(poly)) + db.Region(cell.shapes(polyres))).bbox()
         if body.empty():
             continue
         cell.shapes(extblock).insert(body.enlarged(grow, grow))

@@ -287,15 +287,16 @@ foreach {name model w l nf} {
     m4 sg13_lv_pmos 2 1 1
     m6 sg13_lv_pmos 2 0.13 1
 } {
-    set x [expr {[place $name $model $w $l $nf $x 18 bottom] + 2.0}]
+    set x [expr {[place $name $model $w $l $nf $x 20.4 bottom] + 2.0}]
 }
 
-# tracks
+# tracks; EN and enb run between grounded tracks, because their edge as LBUF_EN rises
+# reached the mirror, NBIAS and OUT, and through them CP and VCTRL
 array set bot {tail -1.2 mirror -2.0 core -2.8 VSS -3.6 enb -4.4}
-array set mid {INP 12.6 INN 13.4 NBIAS 14.2 EN 15.0 mirror 15.8 enb 16.6}
-array set top {VDD 22.6 mirror 23.4 core 24.2 OUT 25.0 enb 25.8}
+array set mid {INP 12.6 INN 13.4 NBIAS 14.2 shield1 15.0 EN 15.8 shield2 16.6 mirror 17.4 shield3 18.2 enb 19.0}
+array set top {VDD 25.0 mirror 25.8 core 26.6 OUT 27.4 shield4 28.2 enb 29.0}
 set left -1.5
-set end [expr {$right + 3.5}]
+set end [expr {$right + 4.5}]
 foreach t {bot mid top} {
     foreach {net y} [array get $t] { track $y $left $end }
 }
@@ -334,6 +335,7 @@ foreach name {m7 m3 m4 m6} { ring $name $top(VDD) }
 link [expr {$right + 0.5}] [list $bot(mirror) $mid(mirror) $top(mirror)]
 link [expr {$right + 1.5}] [list $bot(core) $top(core)]
 link [expr {$right + 2.5}] [list $bot(enb) $mid(enb) $top(enb)]
+link [expr {$right + 3.5}] [list $bot(VSS) $mid(shield1) $mid(shield2) $mid(shield3) $top(shield4)]
 
 # ports
 pin INP $mid(INP) $left

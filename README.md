@@ -32,7 +32,8 @@ Figures come from schematic netlists in ngspice unless they are marked as
 extracted (the drawn cells' own configurations),
 with the kit's models at each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V,
 0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). The real-number
-model is not built yet, so no figure here comes from it.
+model runs only in the logic bench, on band tables of its own, so no analog
+figure here comes from it yet.
 
 The whole loop, from the CI run of e36fd4e (`.ci/run` in a fresh clone,
 schematic, 5 ps maximum step, reltol 3e-5, aucuba_cal's own timers SETTLE 24
@@ -106,6 +107,19 @@ The prescaler's cancelling capacitors are sized on the gating bench, under
 the full tank swing, where the plan's 69 aF stands for 60 kHz. The
 small-signal presc figure is over that budget at every corner, and it no
 longer stands for the gating shift.
+
+### Ramped loop switch and varactors' return (f057f18, schematic)
+
+The loop switch's gates now ramp through 2 Mohm, the pump stops on PUMP_EN
+(DIV_EN) after lbuf holds CP, and the varactors return their twice-carrier
+current through 2 pF behind 1 kohm inside vco. `signoff sim
+signoff/aucuba.toml loop --corner tt,slow,fast` at f057f18 (schematic) read a
+carrier of -99.04, -125.93 and -48.89 kHz (main met at every corner), phase
+error 2.52, 3.62 and 1.81 ps, lock time 0.594, 0.790 and 0.411 us, FSK step
+596.3, 514.2 and 697.2 kHz, and 2.044 mA at tt. The hold bench reads at most
+0.59 mV at fast over 0.7 to 0.9 V, and at most 0.606 mV over 20 samples. The
+tables below are from before this change. The drawn cp is not yet redrawn to
+this schematic, so its LVS and its own pump row are on signoff/pending.
 
 ### Layout
 
@@ -242,6 +256,14 @@ Run each block's shortest bench at five crossings of the locked corners
 
     make crossings
 
+Run aucuba_cal through the kit's stock OpenROAD flow (build/flow):
+
+    make flow
+
+Run the logic bench on the real-number model, and the flow's figures:
+
+    signoff sim signoff/aucuba.toml logic flow
+
 Run the unit tests (measurement code and the logic's co-simulation):
 
     make test
@@ -255,6 +277,7 @@ The project needs the sign-off command `signoff`, which judges every row of the
 specification at every corner. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the list of
 open items, signoff/pending. The project also needs ngspice with XSPICE and
-d_cosim, xschem, Icarus Verilog, Yosys, the IHP SG13G2 PDK under $PDK_ROOT,
+d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD-flow-scripts under
+$FLOW_HOME (/opt/orfs/flow by default), the IHP SG13G2 PDK under $PDK_ROOT,
 Magic, and Python 3 with pytest and numpy ($PYTHON_EXE with the klayout
 module for the layout's marks and pictures).

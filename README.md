@@ -118,15 +118,16 @@ carrier of -99.04, -125.93 and -48.89 kHz (main met at every corner), phase
 error 2.52, 3.62 and 1.81 ps, lock time 0.594, 0.790 and 0.411 us, FSK step
 596.3, 514.2 and 697.2 kHz, and 2.044 mA at tt. The hold bench reads at most
 0.59 mV at fast over 0.7 to 0.9 V, and at most 0.606 mV over 20 samples. The
-tables below are from before this change. The drawn cp is not yet redrawn to
-this schematic, so its LVS and its own pump row are on signoff/pending.
+tables below are from before this change. The drawn cp follows this
+schematic (see Layout).
 
 ### Layout
 
 lbuf and cp are drawn by layout/core.tcl (`make layout`, pictures in
 doc/layout_lbuf.png and doc/layout_cp.png), each judged by a configuration of
 its own on the extracted layout: signoff/lbuf.toml and signoff/cp.toml. The
-rest of the loop still simulates the schematics. The figures below are from
+layout keys of signoff/aucuba.toml make every bench that lists cp or lbuf
+simulate the extracted netlists. The figures below are from
 the CI run of e36fd4e (`signoff run signoff/lbuf.toml` and `signoff run
 signoff/cp.toml`, extracted layout, capacitance only).
 
@@ -196,11 +197,33 @@ layouts. The static phase offset grows for both reasons too: at tt it reads
 and 15.3 ps without any wiring capacitance (hand-edited netlists of the tt
 run).
 
+### Drawn cp after the ramped switch
+
+The drawn cp follows the schematic of f057f18 with M21 at 99 um (beb026f). It
+is DRC clean, matches its schematic (41 devices, 13 ports) and covers 42885 um2
+with 2136 fF of extracted wiring. LOOP_EN, LOOP_ENB, PUMP_EN and pen carry no
+extracted capacitance to CP or VCTRL. The rows below come from `signoff run
+signoff/cp.toml` (pump, 30 samples) and `signoff sim signoff/aucuba.toml
+offset hold` with the layout keys, so cp and lbuf are extracted and the
+other cells are schematics.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| pump.mismatch_pct, worst systematic plus 3 sigma over 0.7 to 0.9 V | within 8 | +3.94 (0.7 V) | -4.70 (0.9 V) | +4.65 (0.7 V) |
+| pump.mismatch_pct at 0.8 V, nominal | within 8 | +0.88 | -0.23 | |
+| offset.offset_ps at 0.8 V | 15 (aim) | 5.49 | 8.13 | -4.72 |
+| hold.droop_mv at the pump's own VMID | at most 1 | 0.577 | 0.444 | 0.832 |
+| hold.droop_mv locked at 0.7 and 0.9 V | at most 1 | 0.522 and 0.622 | 0.375 and 0.494 | 0.834 and 0.860 |
+| hold.droop_mv, worst of 20 samples at VMID, 0.7 and 0.9 V | at most 1 | | | 0.863, 0.861 and 0.888 |
+
+On the schematics the hold bench read 0.46, 0.59 and 0.48 mV at fast, so the
+drawn cells take about 0.3 mV of the margin.
+
 ### Planted faults
 
-Besides signoff's general faults, two slips of this project are planted in a
+Besides signoff's general faults, three slips of this project are planted in a
 copy by the faults check, each a one-line patch under tests/faults/. In the
-CI run of e36fd4e both were caught (faults check passed in the whole macro's
+CI run of e36fd4e the two of lbuf were caught (faults check passed in the whole macro's
 and in lbuf's configuration). The figures with the fault are from f5b7272:
 `signoff sim signoff/aucuba.toml lbuf --corner tt,slow,fast` on a copy with
 the patch applied (schematic), and `signoff extract signoff/lbuf.toml lbuf`
@@ -210,6 +233,7 @@ on a copy with the layout patch.
 |---|---|---|---|
 | lbuf_mirror_length (signoff/aucuba.toml) | lbuf's mirror diode m3 10 um long instead of 1 um | lbuf_stability | phase margin 39.7, 40.7 and 38.9 degrees at tt, slow and fast (79.8, 80.5 and 79.4 without) |
 | lbuf_pair_drain (signoff/lbuf.toml) | input unit m2b drawn with its drains on the mirror track instead of core | LVS of lbuf | three sg13_hv_nmos in the layout against two in the schematic (parallel ones merged), mirror and tail unmatched |
+| cp_switch_gate (signoff/cp.toml) | the loop switch's gate resistor r3 fed from LOOP_ENB instead of LOOP_EN | LVS of cp | LOOP_EN lacks an rhigh end, loop_enb unmatched |
 
 `.ci/run` of e36fd4e in a fresh clone with an empty HOME and a read-only copy
 of the shared lock beside it took 82 minutes (4906 s) on 8 cores and passed.

@@ -242,6 +242,13 @@ come from schematic runs unless a note says otherwise.
 - The drawn pump's static phase offset is 37.6 ps at tt against 7.3 ps on the
   schematic: 27.2 ps without CP's wiring, 28.4 ps without that of upsrc, dnsrc
   and dnsw, and 15.3 ps without any wiring capacitance.
+- The redraw for the ramped loop switch still read 36.9, 35.9 and 9.8 ps at
+  tt, slow and fast. The wiring on CP, upsrc, dnsrc and dnsw all adds to the
+  offset, so balancing the two sides' capacitance cannot remove it. M21, the
+  dummy on CP gated by UP, was widened from 27.5 to 99 um (18 fingers), so it
+  returns more charge to CP as UP rises and takes it back as UP falls. The
+  extracted cp then reads 5.5, 8.1 and -4.7 ps (`signoff sim
+  signoff/aucuba.toml offset --corner tt,slow,fast`, extracted cp).
 - lbuf's phase margin depends on its mirror pole, not on the input pair's
   fingers. The mirror diode m3 at l = 10 um drops the margin from about 80 to
   39 to 41 degrees at every corner, while m3 or m4 alone at 10 um wide never

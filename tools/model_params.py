@@ -54,8 +54,8 @@ LPF_STOP = 1e-6
 MODEL_RELEASE_NS = 100
 MODEL_PACKET_US = 500
 MODEL_STOP_US = 600
-# the search ends near 13 us; a run that stops here never reaches LOCK
-SEARCH_STOP_US = 16
+# PRESET falls about 12.6 us after release, at the end of the search
+SEARCH_STOP_US = 13
 
 
 class BlockError(Exception):

@@ -31,9 +31,9 @@ decoupling. The benches feed both pins from one source through a shared
 Figures come from schematic netlists in ngspice unless they are marked as
 extracted (the drawn cells' own configurations),
 with the kit's models at each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V,
-0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). The real-number
-model runs only in the logic bench, on band tables of its own, so no analog
-figure here comes from it yet.
+0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). Figures of the
+real-number model are marked as such, and come from the model bench, whose
+parameters are block runs of the schematics at the same corner.
 
 The whole loop, from the CI run of e36fd4e (`.ci/run` in a fresh clone,
 schematic, 5 ps maximum step, reltol 3e-5, aucuba_cal's own timers SETTLE 24
@@ -107,6 +107,41 @@ The prescaler's cancelling capacitors are sized on the gating bench, under
 the full tank swing, where the plan's 69 aF stands for 60 kHz. The
 small-signal presc figure is over that budget at every corner, and it no
 longer stands for the gating shift.
+
+### Model bench (model, from block runs of the schematics)
+
+The model bench takes its parameters from block runs at the corner and then
+runs aucuba_cal's search, lock and a 500 us packet on the real-number loop in
+Icarus. The block runs are the pump's preset level (VMID) in the search
+state, the VCO and prescaler on every band at VMID and 60 mV either side, the
+FSK step on the band nearest 2450 MHz, cp alone for its source and sink
+currents at VMID, the hold path with the tank at DC for the leakage and
+capacitance on VCTRL, and the lpf's devices as its netlist gives them. The
+parameter file is written to the run folder as model/model.par. The leakage
+is taken again at the model's locked VCTRL before the final model run.
+Figures from `signoff sim signoff/aucuba.toml model --corner tt` (and slow,
+fast) at aab75f3:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Pump preset level (vmid_v, V) |  | 0.80023 | 0.78812 | 0.81296 |
+| Band from the model's search (band) |  | 7 | 7 | 5 |
+| KVCO of that band at VMID (MHz/V) |  | -252.48 | -212.85 | -277.91 |
+| FSK step, FSK high less FSK low (fsk_step_khz, kHz) |  | -606.51 | -536.31 | -696.62 |
+| Pump source and sink at VMID (source_ua, sink_ua, uA) |  | 388.56, 384.95 | 334.48, 334.51 | 449.84, 442.46 |
+| Leakage into VCTRL at lock (leak_pa, pA) |  | -2.962 | -0.716 | -5.262 |
+| R1, C1 and C2 (kohm, pF, pF) |  | 5.964, 33.01, 3.07 | 6.527, 36.31, 3.31 | 5.414, 29.72, 2.83 |
+| Locked VCTRL (model.vctrl_v, V) | 0.7 to 0.9 | 0.80890 | 0.81615 | 0.84087 |
+| Reset to TX_READY (model.t_ready_us, us) | at most 25 | 14.2020 | 14.2020 | 14.2020 |
+| Carrier drift over 500 us (model.drift_khz, kHz) | within 150 (stretch) | 10.4304 | 2.0455 | 22.4722 |
+| CPU time of the bench (cpu_min, min) |  | 12.71 | 10.99 | 11.73 |
+
+The transistor loop, which still takes the band nearest 2450 MHz at 0.8 V,
+locked on band 7 at tt and slow and on band 6 at fast, at 0.806, 0.810 and
+0.765 V. On the same band the model is 2.9, 6.2 and 3.1 mV higher (band 6
+forced at fast: 0.76806 V). At fast the model's search takes band 5, because
+it runs at the pump's preset level of 0.813 V with FSK at its lock level. The
+gaps and their causes are in doc/design-notes.md (model bench).
 
 ### Ramped loop switch and varactors' return (f057f18, schematic)
 
@@ -198,17 +233,23 @@ run).
 
 ### Planted faults
 
-Besides signoff's general faults, two slips of this project are planted in a
-copy by the faults check, each a one-line patch under tests/faults/. In the
-CI run of e36fd4e both were caught (faults check passed in the whole macro's
-and in lbuf's configuration). The figures with the fault are from f5b7272:
-`signoff sim signoff/aucuba.toml lbuf --corner tt,slow,fast` on a copy with
-the patch applied (schematic), and `signoff extract signoff/lbuf.toml lbuf`
-on a copy with the layout patch.
+Besides signoff's general faults, three slips of this project are planted in
+a copy by the faults check, each a one-line patch under tests/faults/. In the
+CI run of e36fd4e the two on lbuf were caught (faults check passed in the
+whole macro's and in lbuf's configuration). The figures with the fault are
+from f5b7272: `signoff sim signoff/aucuba.toml lbuf --corner tt,slow,fast` on
+a copy with the patch applied (schematic), and `signoff extract
+signoff/lbuf.toml lbuf` on a copy with the layout patch. The slip in cp was
+run by `signoff run signoff/aucuba.toml --only faults` at aab75f3: in the
+planted copy model_vctrl failed at tt, slow and fast (0.57618, 0.66681 and
+0.51895 V), while the clean tree meets it at all three. That run was stopped
+before its clean baseline of every row had finished, so the faults check
+itself gave no verdict there.
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
 | lbuf_mirror_length (signoff/aucuba.toml) | lbuf's mirror diode m3 10 um long instead of 1 um | lbuf_stability | phase margin 39.7, 40.7 and 38.9 degrees at tt, slow and fast (79.8, 80.5 and 79.4 without) |
+| cp_preset_resistor (signoff/aucuba.toml) | cp's preset resistor R1 10.35 um long instead of 15.35 um | model_vctrl | VMID 0.552, 0.544 and 0.560 V, bands 9, 8 and 9, locked VCTRL 0.57618, 0.66681 and 0.51895 V at tt, slow and fast |
 | lbuf_pair_drain (signoff/lbuf.toml) | input unit m2b drawn with its drains on the mirror track instead of core | LVS of lbuf | three sg13_hv_nmos in the layout against two in the schematic (parallel ones merged), mirror and tail unmatched |
 
 `.ci/run` of e36fd4e in a fresh clone with an empty HOME and a read-only copy
@@ -263,6 +304,10 @@ Run aucuba_cal through the kit's stock OpenROAD flow (build/flow):
 Run the logic bench on the real-number model, and the flow's figures:
 
     signoff sim signoff/aucuba.toml logic flow
+
+Run the model bench at one corner (block runs, then the model in Icarus):
+
+    signoff sim signoff/aucuba.toml model --corner tt
 
 Run the unit tests (measurement code and the logic's co-simulation):
 

@@ -459,3 +459,43 @@ come from schematic runs unless a note says otherwise.
   about -55, -95 and 0 kHz as DIV_EN gates the prescaler. At fast VCTRL moves
   by only 0.1 to 0.3 mV through the opening, so the switch's step does not
   come through VCTRL's DC level (doc/attempts/main-4.md).
+
+## Model bench
+
+- The band search runs with VCTRL at the pump's preset level, not at 0.8 V.
+  That level (cp, lbuf and lpf in the search state) reads 0.78812 V at slow
+  and 0.81296 V at fast, so the bench takes it first and runs the band table
+  around it. At fast the model's search then takes band 5 (2458.46 MHz at
+  VMID), where the loop bench, which picks the band nearest 2450 MHz at
+  0.8 V, takes band 6. The model locked on band 6 (band override) reads
+  0.76806 V, against 0.765 V for the transistor loop on that band.
+- Each VCO run steps VCTRL through VMID - 60 mV, VMID and VMID + 60 mV and
+  reads each level over 80 ns (about 190 cycles) after 30 ns of settling.
+  At tt on band 7 the frequency was still 90 kHz off 10 ns after a 60 mV
+  step and within 10 kHz after 15 ns. Windows of 40 ns in a 180 ns record
+  read within 5 kHz of the whole record. The specification asks for 1000
+  cycles for a frequency, which at 48 levels would take about 45 CPU minutes
+  a corner, so the band table is read over fewer cycles, as the loop bench's
+  band runs are.
+- The VCO runs use the loop bench's 10 ps step with the trapezoidal
+  correction. At 20 ps the corrected frequency moved by +1.87 MHz. At 5 ps
+  (band 7, tt) the three levels read 0.46 MHz lower, KVCO -252.58 against
+  -252.43 MHz/V and the curvature -193.5 against -190.4 MHz/V^2. The
+  0.46 MHz raises the model's locked VCTRL by about 1.8 mV. The step stays
+  at 10 ps, since 5 ps would double the bench's 11 CPU minutes.
+- The leakage on VCTRL is the current of a source that holds VCTRL with the
+  loop open and the tank at DC (antenna_dc). At tt it read -2.595 pA and the
+  capacitance on VCTRL 36.079 pF with abstol 1e-12 to 1e-14 and reltol 1e-4
+  to 1e-5 alike. With abstol 1e-16 the run stopped on a timestep too small.
+  Everything on VCTRL but the C1 branch is taken as C2 (3.07 pF at tt, of
+  which 0.53 pF is the lpf's own), because the varactors' 2 pF return sits
+  behind 1 kohm, far above the loop's bandwidth.
+- The model locks a little above the transistor loop at every corner
+  (2.9 mV at tt, 6.2 mV at slow, 3.1 mV at fast on band 6). The loop pulls
+  the raw, trapezoid-slowed frequency of its 5 ps run onto 2450 MHz, so its
+  tank truly runs 0.8 to 1.2 MHz high, 3 to 5 mV of VCTRL lower. The band
+  table's residual step error (0.46 MHz above the 5 ps run) adds about
+  1.8 mV in the same direction.
+- Not modelled: the hold leakage with the tank swinging (the model takes the
+  leakage with the tank at DC), and the pfd's reset pulse, which the model
+  takes as 200 ps from the pfd notes instead of a run at the corner.

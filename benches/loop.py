@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Whole-loop bench of aucuba-loop, run by signoff as the command of bench "loop".
 
-The VCO and prescaler run at VMID on each of the 16 bands, the band nearest
-2450 MHz is taken (standing in for the model's search, which is not built
-yet), and then the transistor loop with aucuba_cal co-simulated in Icarus
+The VCO and prescaler run at the pump's VMID on each of the 16 bands,
+aucuba_cal's search on the real-number model of the corner picks the band,
+and then the transistor loop with aucuba_cal co-simulated in Icarus
 settles, locks for aucuba_cal's LOCK cycles and opens. Two copies of that run
 go side by side, alike up to TX_READY: one transmits bit 0 and the other bit 1
 over the same window of 1000 cycles.
@@ -21,6 +21,8 @@ from freq import RecordError, first_crossing, mean_level, measure, read_record, 
 from phase import lock_figures, phase_errors  # noqa: E402
 from ripple import ripple  # noqa: E402
 from cal_timers import cal_timers  # noqa: E402
+from model_params import BlockError, model_lock, vmid_level  # noqa: E402
+from model_sim import ModelError  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 RUN = os.environ["SIGNOFF_DIR"]
@@ -33,7 +35,6 @@ F_REF = 76.5625e6
 T_REF = 1 / F_REF
 F_TARGET = 32 * F_REF
 VMID = 0.8
-KVCO_OFFSET = 0.06
 
 MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "5e-12"))
 WORKERS = 4
@@ -237,27 +238,34 @@ def main():
     if not os.path.exists(vvp):
         fail(f"{vvp} is missing: run make rtl")
 
+    # the search runs at the level that the pump's preset holds
+    try:
+        vmid = vmid_level(os.path.join(RUN, "vmid"))
+    except (BlockError, RecordError) as error:
+        fail(str(error))
+    print(f"vmid_v = {vmid:.5f}")
+
     # the VCO runs and the IDLE run are independent, so up to four run side by side,
     # each in its own folder
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
             idle = pool.submit(idle_current)
-            bands = list(pool.map(lambda band: vco_frequency(band, VMID, f"band{band:02d}"), range(16)))
+            bands = list(pool.map(lambda band: vco_frequency(band, vmid, f"band{band:02d}"), range(16)))
             idle_ua = idle.result() * 1e6
     except RecordError as error:
         fail(str(error))
     for band, freq_hz in enumerate(bands):
         print(f"band{band:02d}_mhz = {freq_hz / 1e6:.3f}")
-    band = min(range(16), key=lambda b: abs(bands[b] - F_TARGET))
-    print(f"band = {band}")
 
+    # aucuba_cal's search on the model of this corner picks the band the transistors lock on
     try:
-        with ThreadPoolExecutor(2) as pool:
-            low, high = pool.map(lambda pair: vco_frequency(band, *pair),
-                                 [(VMID - KVCO_OFFSET, "kvco_low"), (VMID + KVCO_OFFSET, "kvco_high")])
-    except RecordError as error:
+        model = model_lock(os.path.join(RUN, "model"), bands, vco_frequency, vmid)
+    except (BlockError, ModelError, RecordError) as error:
         fail(str(error))
-    print(f"kvco_mhz_v = {(high - low) / (2 * KVCO_OFFSET) / 1e6:.2f}")
+    band = model["band"]
+    print(f"band = {band}")
+    print(f"kvco_mhz_v = {model['kvco_hz_v'] / 1e6:.2f}")
+    print(f"model_vctrl_v = {model['vctrl_v']:.5f}")
 
     # timing of the run, from the logic's fixed cycle counts
     t_open = T_RESET + T_REF * (SYNC_CYCLES + SETTLE_CYCLES + LOCK_CYCLES)
@@ -327,6 +335,7 @@ def main():
     else:
         print(f"t_lock_us = {lock_time * 1e6:.4f}")
     print(f"vctrl_v = {vctrl_lock:.5f}")
+    print(f"agree_mv = {abs(model['vctrl_v'] - vctrl_lock) * 1e3:.2f}")
     print(f"vctrl_drift_mv = {(vctrl_open - vctrl_lock) * 1e3:.3f}")
     print(f"vctrl_ripple_before_mv = {ripple_before * 1e3:.3f}")
     print(f"vctrl_ripple_after_mv = {ripple_after * 1e3:.3f}")

@@ -28,6 +28,10 @@ FSK_LOCK_LEVEL = 1
 # not simulated here: the pfd's reset pulse at tt (doc/design-notes.md, pfd), which only
 # sets how long both pump halves overlap
 PFD_RESET = 200e-12
+# not simulated here either: the range of CP over which the pump's cascoded outputs keep
+# their current, from the cp design; only a loop that runs away reaches it
+CP_MIN = 0.2
+CP_MAX = 1.0
 
 # VCO levels: each one is read over at least LEVEL_CYCLES periods after the tank or the
 # varactors' 1 kohm return has settled
@@ -295,8 +299,8 @@ def filter_values(folder):
 def parameters(vmid, bands, fsk_step_hz, source_a, sink_a, r1_ohm, c1_f, c2_f, leak_a):
     scalars = {"ref_hz": F_REF, "presc_ratio": PRESC_RATIO, "div_ratio": DIV_RATIO, "vmid_v": vmid,
                "fsk_table_level": FSK_TABLE_LEVEL, "fsk_step_hz": fsk_step_hz, "source_a": source_a,
-               "sink_a": sink_a, "pfd_reset_s": PFD_RESET, "r1_ohm": r1_ohm, "c1_f": c1_f, "c2_f": c2_f,
-               "leak_a": leak_a}
+               "sink_a": sink_a, "cp_min_v": CP_MIN, "cp_max_v": CP_MAX, "pfd_reset_s": PFD_RESET,
+               "r1_ohm": r1_ohm, "c1_f": c1_f, "c2_f": c2_f, "leak_a": leak_a}
     if sorted(bands) != list(range(BANDS)):
         raise BlockError(f"bands {sorted(bands)} instead of 0 to {BANDS - 1}")
     return scalars, bands

@@ -226,8 +226,9 @@ the pending list (signoff/pending).
        only at 0.80 to 0.83 V.
      - high
      - Each step at opening is measured on its own at 0.7, 0.8 and 0.9 V.
-     - The opening bench's rows (open_step at 0.7 and 0.9 V at fast in CI,
-       all nine cases by make opening, doc/opening.md).
+     - The opening bench's rows (open_step at 0.7 and 0.9 V at fast in CI:
+       35.09 and 41.09 kHz on the schematic), doc/opening.md. make opening
+       runs all nine cases; the other seven have not been run.
    * - 20
      - The block benches held VCTRL with an ideal source, which shorted the
        varactors' return and pinned VCTRL.
@@ -240,10 +241,13 @@ the pending list (signoff/pending).
      - The drawn pump's static phase offset was 37.6, 36.7 and 9.2 ps at tt,
        slow and fast, against 7.3, 13.6 and 3.7 on the schematic.
      - medium
-     - The capacitance of the up and down paths' switched nodes is matched
-       in layout/core.tcl.
-     - The offset bench on the extracted cp at three corners; lock_phase on
-       the extracted core.
+     - Matching the two sides' wiring could not bring it down, since every
+       part of the wiring adds to it. M21 is 99 um wide instead of 27.5 um
+       (schematic and drawing), so it returns more charge to CP as UP rises
+       and takes it back as UP falls.
+     - The offset bench on the extracted cp: 5.49, 8.13 and -4.72 ps at tt,
+       slow and fast (-9.20, -6.53 and -11.65 ps on the schematic). Later:
+       lock_phase on the extracted core.
    * - R1
      - Correcting the open record by its own steps adds a false slowing back
        after the loop has already pulled the simulated tank to 2450 MHz, so a

@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop loop-halfstep opening crossings layout pictures clean flow
+.PHONY: all netlists rtl test loop loop-halfstep opening crossings layout pictures plots clean flow
 
 all: netlists rtl layout
 
@@ -51,6 +51,17 @@ build/venv/installed:
 
 test: build/venv/installed all
 	$(VENV_PYTHON) -m pytest -q tests
+
+# the datasheet's plots from signoff's run folders (make plots SPEC=.../spec); the
+# held VCTRL is one run of the hold deck at fast on the model bench's cells
+SPEC ?= build/signoff/aucuba/spec
+MODEL_RUNS ?= $(SPEC)/model/tt $(SPEC)/model/slow $(SPEC)/model/fast
+LOOP_RUN ?= $(SPEC)/loop/tt
+HOLD_RUN ?= $(SPEC)/model/fast
+
+plots: build/venv/installed
+	$(VENV_PYTHON) tools/plots.py $(MODEL_RUNS:%=--model %) --loop $(LOOP_RUN) --hold $(HOLD_RUN) \
+	    --work build/plots doc
 
 # one corner of the whole-loop bench, as signoff runs it
 loop: all

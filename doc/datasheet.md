@@ -1,99 +1,352 @@
 # aucuba-loop datasheet
 
-aucuba-loop is a 2.45 GHz BFSK transmitter macro in IHP SG13G2 for a wearable
-sensor patch. It runs from 1.2 V (1.14 to 1.26 V) over 0 to 70 C and sends
-300 kbps by open-loop direct modulation of an LC VCO whose inductor is the
-patch's loop antenna. Every figure below comes from a schematic simulation
-(no block is drawn yet), names the run that made it, and is at typical
-(tt, 1.2 V, 27 C) unless a corner is named.
+aucuba-loop is a 2.45 GHz BFSK transmitter macro in IHP SG13G2 for the radio
+of a wearable sensor patch. It sends 300 kbps from 1.2 V by open-loop direct
+modulation of an LC VCO whose inductor is the patch's loop antenna. At every
+power-up a 4-bit band search and a charge-pump PLL set the carrier to
+32 x 76.5625 MHz = 2450.000 MHz. The loop is then opened, the loop filter
+holds the control voltage VCTRL, and the data input TXD keys a small FSK
+varactor in the free-running VCO. Bit 0 sends the locked carrier and bit 1
+the carrier plus the FSK step. The headline figure is the stability of the
+carrier while the loop is open.
+
+The macro is made of two parts. aucuba_analog (cells/aucuba_analog.spice)
+joins the VCO, prescaler, divide-by-8, PFD, charge pump with its loop switch,
+leakage buffer and loop filter, with a kit buffer (sg13g2_buf_2) on every
+control and damped on-chip decoupling on both supplies. aucuba_cal
+(rtl/aucuba_cal.sv) is the calibration logic, synthesised with sg13g2_stdcell.
+The two are joined in the loop testbench through ngspice's d_cosim. The
+macro's top level (aucuba_tx) has no netlist of its own yet, so the pins below
+are those of the two parts together.
+
+Every figure below names the run that made it and says whether it comes from
+the real-number model, the schematic or the extracted layout. The whole
+macro's sign-off (signoff/aucuba.toml) simulates the schematics of every cell.
+cp and lbuf are drawn, and their extracted figures come from their own
+configurations or from runs with the extracted cells switched in.
 
 ## Operation
 
-After RST_N rises, aucuba_cal starts the VCO with VCTRL preset to VMID
-(10 x IBIAS into a 4 kohm rppd, 0.8 V), takes a band (BAND_OVR in this
-release, since the band search is not built yet), closes the loop with the
-divider released on a REF edge, and after LOCK opens the loop in four steps of
-four REF cycles: the phase detector is disabled, the loop switch opens, the
-leakage buffer takes the pump side of the switch, and the divider chain is
-gated off. The charge pump steers its currents into a node held at CP between
-pulses; it runs while the loop switch is closed and stops 100 to 300 ns after
-the switch opens.
-TX_READY then rises and TXD keys the FSK varactor. FSK is held at its bit-0
+After RST_N rises and two REF cycles of reset synchronisation, aucuba_cal
+steps through the states below. Every control changes on the falling edge of
+REF, half a cycle away from the PFD pulses that follow the rising edge.
+
+| State | VCO_EN | DIV_EN | DIV_RUN | PRESET | CP_EN | LOOP_EN | LBUF_EN | Length (REF cycles) | Leaves when |
+|---|---|---|---|---|---|---|---|---|---|
+| IDLE | 0 | 0 | 0 | 0 | 0 | 0 | 0 | | RST_N rises |
+| SETTLE | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 24 (313 ns) | VCO running, VCTRL back at VMID |
+| SEARCH | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 928 (12.12 us) | band chosen, or at once with BAND_OVR_EN |
+| LOCK | 1 | 1 | 1 | 0 | 1 | 1 | 0 | 104 (1.36 us) | two successive lock windows agree, not before 104 cycles |
+| OPEN | 1 | see below | | 0 | 0 | see below | | 28 (366 ns) | TX_READY rises |
+| TX | 1 | 0 | 0 | 0 | 0 | 0 | 1 | | RST_N falls |
+| FAIL | 0 | 0 | 0 | 0 | 0 | 0 | 0 | | RST_N falls |
+
+In SETTLE and SEARCH the pump's preset path holds VCTRL at VMID
+(10 x IBIAS into a 4 kohm rppd, about 0.8 V) through the closed loop switch.
+The search decides the band bits from B3 down by counting VCO/4 periods over
+windows of 64, 64, 64 and 128 REF cycles, and then counts 256 cycles on each
+of the two bands that bracket the target and keeps the nearer. Each window
+takes 16 REF cycles more than its length, for applying the band, clearing the
+ripple counter and reading it once it has settled. With BAND_OVR_EN high the
+search is skipped and the loop locks on BAND_OVR.
+
+In LOCK, div8 is released on a REF edge, so the loop closes with its first DIV
+edge close to REF. OPEN has a fixed order. CP_EN falls at its start, LOOP_EN
+falls 4 cycles later and ramps the loop switch's gates through 2 Mohm, LBUF_EN
+rises 16 cycles after that, once both halves of the switch have let go of
+VCTRL, and DIV_EN and DIV_RUN fall 4 cycles later. The pump stops on DIV_EN
+(PUMP_EN inside the macro), so it runs until the leakage buffer holds CP.
+TX_READY rises 4 cycles later, and TXD is then live. FSK stays at its bit-0
 level from reset until TX_READY, whatever TXD does.
 
-| State | VCO_EN | DIV_EN | DIV_RUN | PRESET | CP_EN | LOOP_EN | LBUF_EN |
-|---|---|---|---|---|---|---|---|
-| IDLE (RST_N low) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| SETTLE | 1 | 1 | 0 | 1 | 0 | 1 | 0 |
-| LOCK | 1 | 1 | 1 | 0 | 1 | 1 | 0 |
-| TX | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
+From the rising edge of RST_N to TX_READY takes 14.202 us (model bench and
+logic bench, below), against the specification's 25 us.
+
+### Lock detector and CAL_FAIL
 
 During LOCK, aucuba_cal counts VCO/4 periods over windows of 16 REF cycles,
-one window in every 32 cycles from the start of LOCK, and compares each count
-with its target of 128. A count within one of the target agrees, because a
-locked loop puts a PRESC edge on every REF edge and the window synchroniser can
+one in every 32 cycles from the start of LOCK, and compares each count with
+its target of 128. A count within one of the target agrees, because a locked
+loop puts a PRESC edge on every REF edge and the window's synchroniser can
 take it on either side. The loop opens once two successive windows agree, but
-never before LOCK_CYCLES (104 REF cycles), so a loop that locks opens exactly
-104 cycles after LOCK began. When no two successive windows agree within
-LOCK_TIMEOUT_CYCLES (256 REF cycles), CAL_FAIL is asserted and the sequencer
-stays in its failed state until RST_N falls. The VCO, pump, loop switch,
-leakage buffer and dividers are then off, TX_READY stays low, and BAND shows
-the band on which the loop failed. One count in a window is 0.8 % of the
-carrier, so the detector catches a loop held at the end of the pump's range or
-a VCO or prescaler that does not run. A weak pump, or a dead one on a band
-close to the target, is not detected.
+never before 104 cycles, so a loop that locks opens exactly 104 cycles after
+LOCK began.
+
+CAL_FAIL is asserted in two cases:
+
+- after the search, when the kept band is further from the target than the
+  two bracketing bands are apart (no band reaches 2450 MHz at VMID),
+- in LOCK, when no two successive windows agree within 256 REF cycles.
+
+The macro then stays in FAIL until RST_N falls. The VCO, pump, loop switch,
+leakage buffer and dividers are off, TX_READY stays low, and BAND shows the
+band on which it failed. One count in a lock window is 0.8 % of the carrier,
+so the detector sees the frequency only to about 19 MHz. It catches a loop
+held at the end of the pump's range (a swapped pump) or a VCO or prescaler
+that does not run. A weak pump is not caught: in the real-number model, pumps
+of 40, 20 and 10 uA agreed in every window and the loop opened 1.68, 0.97 and
+0.68 MHz off the target (hand runs of the model, recorded in the design
+notes, section "pfd, div8 and aucuba_cal").
 
 ## Ports
 
-| Port | Direction | Description |
+| Pin | Direction | Block | Description |
+|---|---|---|---|
+| VDDV | supply | aucuba_analog | the VCO's own 1.2 V pin, with its control buffers (VCO_EN, B[3:0], FSK), bonded apart from VDD, with 14.7 pF in the VCO and 38 pF of damped decoupling |
+| VDD | supply | both | 1.2 V for every other block and for aucuba_cal, with 29 pF of damped decoupling |
+| VSS | ground | both | |
+| LA_P, LA_N | analog | aucuba_analog | loop antenna terminals (the antenna is the tank inductor) |
+| IBIAS | analog input | aucuba_analog | 20 uA sunk by the macro, of the bandgap-over-rppd kind, with the pin at about 0.66 V at tt and 0.75 V at slow |
+| REF | input | both | 76.5625 MHz reference |
+| RST_N | input | aucuba_cal | low holds the macro idle with the VCO off, and its rising edge starts calibration |
+| TXD | input | aucuba_cal | data bit, live while TX_READY is high (1 sends the higher tone) |
+| BAND_OVR_EN, BAND_OVR[3:0] | input | aucuba_cal | skip the search and lock on BAND_OVR (test, fast re-lock) |
+| TX_READY | output | aucuba_cal | loop open and TXD live |
+| CAL_FAIL | output | aucuba_cal | no band reached the target, or the lock timed out |
+| BAND[3:0] | output | aucuba_cal | band in use |
+
+aucuba_cal drives aucuba_analog through VCO_EN, B[3:0], FSK, PRESET, CP_EN,
+LOOP_EN, LBUF_EN, DIV_EN and DIV_RUN, and takes PRESC (VCO/4, for the search
+and lock counters) and DIV (VCO/32) back from it.
+
+| aucuba_cal parameter | Value | Meaning |
 |---|---|---|
-| VDDV | supply | the VCO's own 1.2 V pin, with its control buffers, bonded apart from VDD so that the other blocks' currents reach the VCO only through the shared board path; the VCO's 14.7 pF and 38 pF of damped decoupling on chip |
-| VDD, VSS | supply | 1.2 V (1.14 to 1.26 V), every other block, with 29 pF of damped decoupling on chip |
-| LA_P, LA_N | analog | loop antenna terminals (6.0 nH, Q of 8 at 2.45 GHz) |
-| IBIAS | analog input | 20 uA sunk, of the bandgap-over-rppd kind; the pin sits at about 0.66 V |
-| REF | input | 76.5625 MHz reference |
-| RST_N | input | low holds the macro idle with the VCO off; its rising edge starts calibration |
-| TXD | input | data bit, live while TX_READY is high; 1 sends the higher tone |
-| BAND_OVR_EN, BAND_OVR[3:0] | input | lock on this band without a search |
-| TX_READY | output | loop open and TXD live |
-| CAL_FAIL | output | no band found (always, without BAND_OVR_EN, in this release) |
-| BAND[3:0] | output | band in use |
+| SETTLE_CYCLES | 24 | REF cycles of SETTLE |
+| LOCK_CYCLES | 104 | earliest opening after LOCK starts |
+| LOCK_TIMEOUT_CYCLES | 256 | CAL_FAIL if the lock windows have not agreed by then |
+| STEP_CYCLES | 4 | REF cycles between the steps of OPEN |
+| RELEASE_CYCLES | 16 | from LOOP_EN falling to LBUF_EN rising |
+| FSK_HIGH_TONE_LEVEL | 0 | FSK level that sends the higher tone |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VDD, VDDV | 1.14 to 1.26 V |
+| Temperature | 0 to 70 C |
+| IBIAS | 20 uA, moving as 1/rsh_rppd over the corners |
+| REF | 76.5625 MHz |
+| Loop antenna | 6.0 nH differential, 11.5 ohm in series (Q of 8 at 2.45 GHz), 100 fF from each terminal to VSS |
+| Data rate | 300 kbps |
+
+The testbenches feed both supply pins from one source through a shared
+50 mohm board path, then 0.5 ohm and 1 nH to each pin, and the reference
+through 50 ohm with 100 ps edges. Three corners are signed off:
+
+| Corner | Devices | Supply | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| slow | ss | 1.14 V | 0 C | wcs |
+| fast | ff | 1.26 V | 70 C | bcs |
+
+### Supply currents
+
+| Mode | Current at tt | Run |
+|---|---|---|
+| IDLE (RST_N low, REF running, IBIAS included) | 21.5 uA | loop bench at tt, band 7 forced, schematic (the example run below) |
+| LOCK, both pins | 3.13 mA | mean of the same run's supply record from CP_EN rising to CP_EN falling, printed by tools/plots.py |
+| TX, loop open | see tx_current below | loop bench |
+
+SETTLE and SEARCH have no measured figure. The plan budgets the prescaler at
+0.6 mA, div8 at 0.1 mA and VMID at 0.2 mA on top of the VCO.
+
+## Supply pushing
+
+The VCO is pushed by its own supply about as strongly as it is tuned by
+VCTRL. Pushing is the carrier's change for a 5 mV step of VDDV from a stiff
+source, on band 7 with VCTRL held at 0.8 V, from the pushing bench
+(`signoff sim signoff/aucuba.toml pushing --corner tt,slow,fast`, CI run of
+e36fd4e, schematic):
+
+| Corner | tt | slow | fast |
+|---|---|---|---|
+| Pushing (pushing_khz_mv, kHz/mV) | -309.6 | -255.5 | -320.7 |
+
+Every 0.1 mV that VDDV moves after TX_READY moves the carrier by about
+31 kHz (32 kHz at fast). The carrier budget gives the supply 20 kHz of the
+150 kHz row, so VDDV must stay within about 0.06 mV of its level at TX_READY
+for the whole packet. Any noise or ripple on VDDV within the modulation band
+becomes frequency modulation at the same rate: 1 mV peak on VDDV is about
+310 kHz peak of deviation, half the FSK step. In TX only the VCO and the
+leakage buffer draw current, and TXD changes the VCO's current very little,
+so the macro's own drop across the bond wire stays constant through a packet.
+What the rest of the chip and the board do to VDDV during a packet is the
+integrator's to hold.
+
+The on-chip impedance of both rails, seen from the die through the bond
+wires and the board path with every block running as in LOCK, is held to
+10 ohm up to 5 GHz by rows of the project's own (rails bench at 8eca090,
+schematic): VDD 7.80, 7.37 and 8.16 ohm, VDDV 7.82, 7.64 and 8.10 ohm at tt,
+slow and fast.
 
 ## Performance
 
-The figures of every row at tt, slow and fast are in the README's results, with the runs that made them.
+Every row of the specification with its figure at the worst corner. The
+limits are the specification's.
 
-The VCO's supply pushing carries no limit and is quoted here. The on-chip
-impedance of both rails is judged by rows of the project's own (at most
-10 ohm up to 5 GHz), not by the specification. Pushing is the carrier's change for
-a 5 mV step of VDDV from a stiff source, on band 7 with VCTRL held at 0.8 V
-(`signoff sim signoff/aucuba.toml pushing --corner tt,slow,fast`). The rail
-impedance is the peak up to 5 GHz seen from the die through the bond wires
-and the shared board path, with every block running as in LOCK (`signoff sim
-signoff/aucuba.toml rails --corner tt,slow,fast`). Both are schematic runs of
-commit 8eca090.
+### Whole-loop rows
+
+The loop bench runs the VCO on all 16 bands, the model's search on them, and
+then the whole transistor loop with aucuba_cal in co-simulation from that
+band, through OPEN and 1000 cycles of each tone. These rows are filled from
+the CI run of 8fad73e, which was still running when this datasheet was
+written. Every cell marked [fill from CI] is open.
+
+| Row | Figure | Limit | tt | slow | fast | Worst | Source |
+|---|---|---|---|---|---|---|---|
+| main_tt | open-loop carrier at bit 0 from 2450 MHz (carrier_err_khz, kHz) | at most 150 at tt | [fill from CI] | | | [fill from CI] | schematic |
+| main | the same at every corner (kHz) | at most 150 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
+| lock_phase | divided-clock phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
+| lock_time | loop close to 10 cycles under 50 ps (t_lock_us, us) | at most 1 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
+| fsk_step | bit 1 less bit 0 with VCTRL held (fsk_khz, kHz) | 400 to 800 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
+| tx_current | supply current with the loop open (itx_ma, mA) | at most 2.6 at tt | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
+| model_agree | locked VCTRL, model against transistors (agree_mv, mV) | at most 15 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | model and schematic |
+
+The CI run of 8fad73e is the source for every cell above, and its band at
+each corner (the model's search) is [fill from CI].
+
+### Block and model rows
+
+| Row | Figure | Limit | Worst | At | Run | Source |
+|---|---|---|---|---|---|---|
+| pump_mismatch | systematic plus 3 sigma of 30 samples over 0.7 to 0.9 V (%) | within 8 | -4.70 | slow, 0.9 V | `signoff run signoff/cp.toml` on the drawn cp of beb026f | extracted cp |
+| pump_mismatch | the same on the schematic (%) | within 8 | +4.69 | fast, 0.7 V | pump bench at 99c6f0e | schematic |
+| hold | held VCTRL over 500 us at VMID (droop_mv, mV) | at most 1 | 0.46 | fast | hold bench at f057f18 | schematic |
+| hold_range | the same locked at 0.7 and 0.9 V (mV) | at most 1 | 0.59 | fast, 0.7 V | hold bench at f057f18 with vlock | schematic |
+| hold_mismatch, hold_range_mismatch | worst of 20 samples at VMID, 0.7 and 0.9 V (mV) | at most 1 | 0.606 | fast | hold bench at f057f18 | schematic |
+| hold, hold_range | at VMID, 0.7 and 0.9 V with cp and lbuf extracted (mV) | at most 1 | 0.860 | fast, 0.9 V | `signoff sim signoff/aucuba.toml hold` with the layout keys, drawn cp of beb026f | extracted cp and lbuf |
+| hold_mismatch, hold_range_mismatch | worst of 20 samples, cp and lbuf extracted (mV) | at most 1 | 0.888 | fast, 0.9 V | the same | extracted cp and lbuf |
+| open_step | carrier step through OPEN, VCO on its antenna (open_step_khz, kHz) | at most 100 | 41.09 | fast, 0.9 V | opening bench at fast, vlock 0.7 and 0.9 V, f057f18's cells | schematic |
+| model_vctrl | locked VCTRL after the model's search (V) | 0.7 to 0.9 | 0.84087 | fast | model bench (below) | model |
+| model_ready | reset to TX_READY (us) | at most 25 | 14.202 | every corner | model bench (below) | model |
+| model_drift | carrier drift over a 500 us packet (kHz) | within 150 (stretch) | 22.46 | fast | model bench (below) | model |
+| lbuf_stability | leakage buffer phase margin in unity gain, loaded by cp (deg) | at least 60 | 75.0 | fast | `signoff run signoff/lbuf.toml`, CI run of e36fd4e | extracted lbuf |
+| lbuf_stability | the same on the schematic (deg) | at least 60 | 79.4 | fast | lbuf bench at 74cc92b | schematic |
+| vco_startup | VCO at full swing after VCO_EN (vco_ns, ns) | at most 300 | 14.3 | slow | startup bench at 75983ba | schematic |
+| presc_startup | prescaler dividing after EN (presc_ns, ns) | at most 100 | 5.03 | slow | startup bench at 75983ba | schematic |
+| rail_impedance_vdd, rail_impedance_vddv | peak impedance up to 5 GHz (ohm) | at most 10 (project) | 8.16 (VDD) | fast | rails bench at 8eca090 | schematic |
+
+The opening bench reads 35.09 kHz at vlock 0.7 V. Its seven other levels and
+corners have not been run on these cells. The hold figures at every level
+and corner are in the design notes, section "cp, lbuf and lpf".
+
+Per corner, the startup bench read (schematic, 75983ba):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Supply pushing (pushing_khz_mv, kHz/mV) | -309.7 | -255.5 | -320.7 |
-| VDD peak impedance (zpeak_vdd_ohm, ohm) | 7.80 at 1140 MHz | 7.37 at 1140 MHz | 8.16 at 1222 MHz |
-| VDDV peak impedance (zpeak_vddv_ohm, ohm) | 7.82 at 864 MHz | 7.64 at 864 MHz | 8.10 at 884 MHz |
+| VCO start-up (vco_ns, ns) | 3.1 | 14.3 | 2.0 |
+| Prescaler start-up (presc_ns, ns) | 4.25 | 5.03 | 4.06 |
 
-![VCO frequency at VMID against band code](bands_tt.png)
+### Model bench
 
-The plot is made by tools/plots.py from the band runs of `signoff sim
-signoff/aucuba.toml loop --corner tt` (VCO and prescaler, VCTRL at 0.8 V,
-1000 cycles or more each, corrected by each record's own steps).
+The model bench takes its parameters from block runs of the schematics at the
+corner (the pump's preset level, the VCO and prescaler on every band at VMID
+and 60 mV either side, the FSK step, the pump's source and sink currents, the
+leakage and capacitance on VCTRL with the tank at DC, and the filter's
+devices). It then runs aucuba_cal's search, lock and a 500 us packet on the
+real-number loop in Icarus. The fast column is from `signoff sim
+signoff/aucuba.toml model --corner fast` at 8fad73e, and the tt and slow
+columns from the same command at aab75f3.
 
-![VCTRL and the divided clock's phase error through SETTLE, LOCK and OPEN](lock_tt.png)
+| Figure | tt (aab75f3) | slow (aab75f3) | fast (8fad73e) |
+|---|---|---|---|
+| Band from the model's search | 7 | 7 | 5 |
+| Locked VCTRL (vctrl_v, V) | 0.80890 | 0.81615 | 0.84087 |
+| Reset to TX_READY (t_ready_us, us) | 14.202 | 14.202 | 14.202 |
+| Carrier drift over 500 us (drift_khz, kHz) | 10.43 | 2.05 | 22.46 |
+| Pump preset level (vmid_v, V) | 0.80023 | 0.78812 | 0.81296 |
+| FSK step, FSK high less FSK low (fsk_step_khz, kHz) | -606.51 | -536.31 | -696.72 |
+| Leakage into VCTRL at lock (leak_pa, pA) | -2.962 | -0.716 | -5.259 |
 
-The lock plot is made by tools/plots.py from the loop run of the same
-command at commit 74cc92b's cells (schematic): VCTRL at the top, and below,
-the time of each DIV edge after its REF edge while the divider runs. The
-loop closes at 0.374 us and opens at 1.43 us; the phase error stays under
-50 ps from 1.03 us.
+### Logic and flow
+
+| Row | Figure | Limit | Value | Run |
+|---|---|---|---|---|
+| logic_bench | failures of the self-checking bench around the model | 0 | 0 of 1309 checks | `signoff sim signoff/aucuba.toml logic` at 8fad73e |
+| logic_reset | outputs unknown after reset, in Icarus | 0 | 0 | the same |
+| flow_route | detailed-route violations of aucuba_cal | 0 | 0 | flow bench [confirm the run's commit] |
+| flow_derate | on-chip variation derate (%) | at least 5 | 5 | the same |
+| flow_setup_slow, flow_hold_slow | setup and hold slack at slow (ns) | at least 0 | 0.7987 and 0.2511 | the same |
+| flow_setup_fast, flow_hold_fast | setup and hold slack at fast (ns) | at least 0 | 1.3032 and 0.1069 | the same |
+
+The logic bench covers the search on every band and between every pair of
+neighbouring bands at four VCO phases, the band override, reset during the
+search and during LOCK, TXD high through calibration, band tables that cannot
+reach the target, and a swapped pump that the lock detector must fail.
 
 ## Area
 
-No block is drawn yet, so the area is not known. cp and lbuf are the first
-blocks to be drawn (see signoff/pending).
+| Block | Area (um2) | Source |
+|---|---|---|
+| cp | 42885 | drawn (layout/core.tcl, beb026f), extracted by signoff/cp.toml |
+| lbuf | 1151 | drawn, `signoff run signoff/lbuf.toml`, CI run of e36fd4e |
+| aucuba_cal | 13305 (977 cells) | stock OpenROAD flow, [confirm the run's commit] |
+| vco | 12267 | device sum of the schematic |
+| lpf | 22351 | device sum of the schematic |
+| VDDV decoupling (vddv_decap) | 25624 | device sum of the netlist |
+| VDD decoupling (vdd_decap) | 19224 | device sum of the netlist |
+| presc, div8, pfd and the control buffers | 432 | device sum of the schematics |
+| Total | 137239 | a lower bound |
+
+The device sums come from `python3 tools/area.py LIBERTY build/netlist/*.spice
+cells/aucuba_analog.spice` at 8fad73e, with the kit's typical sg13g2_stdcell
+Liberty file. They count MIM plates and resistor bodies as w x l, transistors
+by their gate area and standard cells at their Liberty area, and leave out
+wiring, spacing, guard rings and diffusion. The vco, lpf and both decoupling
+networks are almost all MIM, so their sums are close to their plate area. For
+cp the same sum gives 7586 um2 against the 42885 um2 drawn, so the
+transistor-heavy blocks will grow most when drawn. The loop antenna is off
+the core.
+
+## Plots
+
+Every plot is made by tools/plots.py from the benches' own run folders:
+
+    make plots SPEC=build/signoff/aucuba/spec
+
+SPEC is signoff's spec folder of a whole run. MODEL_RUNS, LOOP_RUN and
+HOLD_RUN name single folders instead. The plots below were made from the
+folders named in their captions, and are regenerated from the CI run of
+8fad73e once it finishes.
+
+![Carrier against VCTRL on every band](tuning.png)
+
+Carrier against VCTRL on all 16 bands at VMID and 60 mV either side, from the
+model bench's band runs (model, schematic VCO and prescaler, each level read
+over 80 ns after 30 ns of settling and corrected for the trapezoidal steps).
+This copy has only the fast corner (`signoff sim signoff/aucuba.toml model
+--corner fast` at 8fad73e). The dashed line is 2450 MHz.
+
+![VCTRL and the divided clock's phase error through LOCK](lock_tt.png)
+
+VCTRL (top) and the time of each DIV edge after its REF edge while the pump
+runs (bottom), from a tt run of the loop bench with band 7 forced, made
+before 8fad73e on the schematics. The dotted lines are CP_EN rising and
+falling, and the dashed lines the 50 ps of lock_phase. That run read a phase
+error of 2.52 ps, a lock time of 0.594 us, a locked VCTRL of 0.80582 V, a
+carrier of -99.04 kHz and a transmit current of 2.047 mA.
+
+![Held VCTRL over 500 us at fast](hold_fast.png)
+
+VCTRL less its value as LOOP_EN falls, over the 500 us hold at fast, with
+VCTRL at the pump's own VMID. It is one run of the hold deck made by the plot
+step itself (ngspice, schematic) on the header and cells of the model bench's
+fast folder of 8fad73e. That run read droop_mv 0.474 mV, and 0.247 mV at the
+end of the hold. The spike as the loop switch lets go is the peak, and the
+slope after it is the leakage.
+
+![The model's carrier through a packet at fast](packet_fast.png)
+
+The model's carrier against 2450 MHz from TX_READY to the end of a 500 us
+packet, with TXD held at 0 and at 1, at fast. The model prints its carrier
+only at TX_READY and at the end of the packet, so the plot step runs the
+model bench's own compiled model and parameter file (model bench at fast,
+8fad73e) once for each point with the packet shortened. The bit-0 carrier
+drifts by 22.46 kHz, and the bit-1 tone sits 696.7 kHz above it.
+
+![Layout of lbuf](layout_lbuf.png)
+
+![Layout of cp](layout_cp.png)
+
+The layout pictures are made by `make pictures` from the drawing of
+layout/core.tcl.

@@ -147,8 +147,8 @@ through 50 ohm with 100 ps edges. Three corners are signed off:
 | LOCK, both pins | 3.13 mA | mean of the same run's supply record from CP_EN rising to CP_EN falling, printed by tools/plots.py |
 | TX, loop open | see tx_current below | loop bench |
 
-SETTLE and SEARCH have no measured figure. The plan budgets the prescaler at
-0.6 mA, div8 at 0.1 mA and VMID at 0.2 mA on top of the VCO.
+SETTLE and SEARCH have no measured figure. Their budget is the VCO's
+current plus 0.6 mA for the prescaler, 0.1 mA for div8 and 0.2 mA for VMID.
 
 ## Supply pushing
 
@@ -168,10 +168,9 @@ Every 0.1 mV that VDDV moves after TX_READY moves the carrier by about
 for the whole packet. Any noise or ripple on VDDV within the modulation band
 becomes frequency modulation at the same rate: 1 mV peak on VDDV is about
 310 kHz peak of deviation, half the FSK step. In TX only the VCO and the
-leakage buffer draw current, and TXD changes the VCO's current very little,
-so the macro's own drop across the bond wire stays constant through a packet.
-What the rest of the chip and the board do to VDDV during a packet is the
-integrator's to hold.
+leakage buffer draw current, and no block but the FSK varactor is switched
+during a packet. What the rest of the chip and the board do to VDDV during a
+packet is the integrator's to hold.
 
 The on-chip impedance of both rails, seen from the die through the bond
 wires and the board path with every block running as in LOCK, is held to

@@ -4,9 +4,8 @@
 The VCO and prescaler run at the pump's VMID on each of the 16 bands,
 aucuba_cal's search on the real-number model of the corner picks the band,
 and then the transistor loop with aucuba_cal co-simulated in Icarus
-settles, locks for aucuba_cal's LOCK cycles and opens. Two copies of that run
-go side by side, alike up to TX_READY: one transmits bit 0 and the other bit 1
-over the same window of 1000 cycles.
+settles, locks for aucuba_cal's LOCK cycles, opens and transmits 1000 cycles
+at bit 0 and 1000 at bit 1.
 
 LOOP_MAX_STEP (s) overrides the maximum time step, for the half-step run.
 """
@@ -272,20 +271,14 @@ def main():
     t_ready_expected = t_open + T_REF * (OPEN_CYCLES + 1)
     t_txd_low = t_open
     t_window = t_ready_expected + GUARD
-    t_stop = t_window + WINDOW + 5e-9
+    t_txd_high = t_window + WINDOW + 5e-9
+    t_stop = t_txd_high + GUARD + WINDOW
 
-    # the bit-1 copy keys TXD high at the end of OPEN, so both tones are read over the
-    # same window after the same hold; the bit-0 copy's TXD edge lies past its stop
-    tones = {"bit0": t_stop + 1e-9, "bit1": t_ready_expected}
-    try:
-        with ThreadPoolExecutor(2) as pool:
-            list(pool.map(lambda tone: ngspice(os.path.join(RUN, f"loop_{tone}"), "loop.sp",
-                                               loop_deck(band, t_txd_low, tones[tone], t_stop)), tones))
-    except RecordError as error:
-        fail(str(error))
+    folder = os.path.join(RUN, "loop")
+    ngspice(folder, "loop.sp", loop_deck(band, t_txd_low, t_txd_high, t_stop))
 
-    def record(name, tone="bit0"):
-        return os.path.join(RUN, f"loop_{tone}", name)
+    def record(name):
+        return os.path.join(folder, name)
 
     level = VDD / 2
     try:
@@ -301,16 +294,14 @@ def main():
 
         locked = measure(record("tank.txt"), t_cp_off - WINDOW - 5e-9, t_cp_off - 5e-9, correct=True)
         bit0 = measure(record("tank.txt"), t_window, t_window + WINDOW, correct=True)
-        bit1 = measure(record("tank.txt", "bit1"), t_window, t_window + WINDOW, correct=True)
+        bit1 = measure(record("tank.txt"), t_txd_high + GUARD, t_stop, correct=True)
 
         vctrl_lock = average(record("vctrl.txt"), t_cp_off - 10 * T_REF, t_cp_off)
-        vctrl_lock_bit1 = average(record("vctrl.txt", "bit1"), t_cp_off - 10 * T_REF, t_cp_off)
         vctrl_open = average(record("vctrl.txt"), t_stop - 10 * T_REF, t_stop)
         # the bias source hangs on the chip's VDD, so the supply current already holds IBIAS
         itx_ma = average(record("supply.txt"), t_window, t_window + WINDOW) * 1e3
         fsk_bit0 = average(record("fsk.txt"), t_window, t_window + WINDOW)
         fsk_settle = read_record(record("fsk.txt"), t_close, t_ready - 1e-9)[1]
-        fsk_settle_bit1 = read_record(record("fsk.txt", "bit1"), t_close, t_ready - 1e-9)[1]
 
         # VCTRL's ripple at twice the carrier, just before the switch opens and just after TX_READY
         t_loop_off = crossing(record("loop_en.txt"), level, rising=False, after=t_close)
@@ -344,9 +335,7 @@ def main():
     print(f"carrier_offset_khz = {offset / 1e3:.2f}")
     print(f"carrier_err_khz = {abs(offset) / 1e3:.2f}")
     print(f"fsk_khz = {fsk / 1e3:.2f}")
-    print(f"fsk_held = {int(all(abs(v - fsk_bit0) < 0.1 * VDD for v in fsk_settle + fsk_settle_bit1))}")
-    # the two copies must be the same run until TXD differs
-    print(f"copies_mv = {abs(vctrl_lock_bit1 - vctrl_lock) * 1e3:.4f}")
+    print(f"fsk_held = {int(all(abs(v - fsk_bit0) < 0.1 * VDD for v in fsk_settle))}")
     print(f"itx_ma = {itx_ma:.4f}")
     print(f"max_step_ps = {MAX_STEP * 1e12:.2f}")
     children = os.times()

@@ -114,7 +114,7 @@ def tuning_plot(runs, out):
 # lock transient
 
 def lock_plot(run, out):
-    loop = os.path.join(run, "loop_bit0")
+    loop = os.path.join(run, "loop")
     times, vctrl = read_record(os.path.join(loop, "vctrl.txt"))
     level = supply_of(run) / 2
     ref = rising_crossings(*read_record(os.path.join(loop, "ref.txt")), level)

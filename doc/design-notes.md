@@ -475,6 +475,22 @@ come from schematic runs unless a note says otherwise.
   by only 0.1 to 0.3 mV through the opening, so the switch's step does not
   come through VCTRL's DC level (doc/attempts/main-4.md).
 
+- Two copies of the loop run side by side, one for each tone, shortened
+  the run by 15 % but doubled its CPU. In the CI run of 8fad73e the six
+  copies, the model bench and the opening runs kept 17 to 30 processes
+  running on 8 cores, and the gating bench, started at nice 10, hit its
+  90-minute time-out at every corner. The loop bench is one run again
+  (doc/attempts/ci_time-3.md).
+- Between f057f18 and 8fad73e the only change to the loop's circuit was M21
+  in cp, widened from 27.5 to 99 um to bring the extracted cp's static
+  offset under 15 ps. Over that change the schematic loop's phase error over
+  the last 10 REF cycles rose from 2.52, 3.62 and 1.81 ps (f057f18) to 36.76, 40.85 and 42.54 ps at tt,
+  slow and fast (CI run of 8fad73e, the model's bands 7, 7 and 5), against
+  a limit of 50 ps. The offset bench reads -9.20, -6.53 and -11.65 ps on
+  the schematic, so most of the rise is not the static offset of pfd and
+  cp. It has not been traced yet, and the extracted core has not run in the
+  loop.
+
 ## Opening bench
 
 - The first opening runs on the cells of f057f18 read 323 and 507 kHz at

@@ -29,84 +29,112 @@ decoupling. The benches feed both pins from one source through a shared
 ## Results
 
 Figures come from schematic netlists in ngspice unless they are marked as
-extracted (the drawn cells' own configurations),
-with the kit's models at each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V,
-0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). Figures of the
-real-number model are marked as such, and come from the model bench, whose
-parameters are block runs of the schematics at the same corner.
+extracted (the drawn cells' own configurations), with the kit's models at
+each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, res/cap wcs) and fast
+(ff, 1.26 V, 70 C, res/cap bcs). Figures of the real-number model are marked
+as such, and come from block runs of the schematics at the same corner.
 
-The whole loop, from the CI run of e36fd4e (`.ci/run` in a fresh clone,
-schematic, 5 ps maximum step, reltol 3e-5, aucuba_cal's own timers SETTLE 24
-and LOCK 104).
-The band is the one nearest 2450 MHz from the bench's own VCO runs at VMID,
-standing in for the band search, which is not built yet. The carrier is the
-raw zero-crossing frequency of the bit-0 record less 2450 MHz:
+Unless another run is named, every figure in this section is from the CI run
+of 8fad73e (`.ci/run` in a fresh clone with an empty HOME). That run failed:
+the gating bench hit its time-out at every corner, and the run was stopped
+during the whole macro's faults check (doc/attempts/ci_time-3.md). Its loop
+bench ran the two tones from two copies of the loop run. The bit-0 copy is
+the single run of bb1816b up to the end of the bit-0 record, so every loop
+figure but the FSK step and the CPU time is the same in both. The whole
+macro's configuration still simulates the schematics of cp and lbuf, since
+the loop has not yet run on their extracted netlists (cp_layout and
+lbuf_layout on signoff/pending).
 
-| Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Band taken (nearest 2450 MHz at VMID) |  | 7 | 7 | 5 |
-| KVCO at VMID (MHz/V) |  | -263.74 | -229.27 | -288.87 |
-| Phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 2.71 | 9.19 | 11.53 |
-| Lock time (t_lock_us, us) | at most 1.0 | 0.6465 | 0.8685 | 0.5420 |
-| Locked VCTRL (vctrl_v, V) | 0.7 to 0.9 (model row) | 0.80157 | 0.80771 | 0.83098 |
-| Carrier of the locked record from 2450 MHz (locked_offset_khz, kHz) |  | -11.24 | -64.47 | -1.29 |
-| Open-loop carrier at bit 0 from 2450 MHz (carrier_offset_khz, kHz) | within 150 | +0.63 | -58.97 | +203.57 |
-| FSK step, bit 1 minus bit 0 (fsk_khz, kHz) | 400 to 800 | 594.00 | 511.08 | 678.26 |
-| Transmit current, IBIAS included once (itx_ma, mA) | at most 2.6 at tt | 2.0361 | 1.4598 | 2.7728 |
-| IDLE supply current, IBIAS included (idle_ua, uA) |  | 21.641 | 19.378 | 24.096 |
-| VCTRL from lock to the end of bit 1 (vctrl_drift_mv, mV) |  | +0.074 | -0.209 | +0.132 |
-| CPU time of the bench (cpu_min, min) |  | 77.49 | 67.99 | 83.07 |
+### Whole loop
 
-main_tt (tt alone), lock_phase, lock_time, fsk_step and tx_current are met
-at every corner where they apply; the margins at the worst corner are 77 %
-for lock_phase (fast), 13 % for lock_time (slow), 15 % for fsk_step (fast,
-and 28 % above 400 at slow) and 22 % for tx_current (tt). The FSK varactor
-is now 0.70 x 0.3 um, which centres the step on about 595 kHz. With LOCK 104
-the loop settles before it opens, and main is met at tt and slow. At fast
-the carrier steps by about +215 kHz as LOOP_EN falls, with VCTRL nearly
-still, so main stays on signoff/pending (doc/attempts/main-4.md).
-
-The same bench at half the step (`make loop-halfstep`, 2.5 ps, tt, 93.4 CPU
-minutes, at 684c823) read a carrier of +56.00 kHz against +52.84 kHz, a
-phase error of 8.43 ps, a lock time of 0.6465 us and an FSK step of
-654.89 kHz. The raw carrier figure at 5 ps is therefore good to about 3 kHz.
-The difference of the two records' step corrections (step_shift_khz, printed
-and not added) was 26.40 kHz at 5 ps and 0.05 kHz at 2.5 ps, so it would
-have put in an error of its own.
-
-The blocks, from `signoff sim signoff/aucuba.toml BENCH --corner
-tt,slow,fast` (30 pump samples at each corner, 20 hold samples at fast,
-`--samples 0` for startup). The pump figures are at 99c6f0e, where the pump
-mirrors became whole units of one finger each for the layout. The presc
-figures are at 684c823, and the startup figures are the same at f4abc73.
-The rails and hold range figures are at 8eca090, and the pushing, presc,
-offset and gating figures are from the CI run of e36fd4e. The others
-are at 74cc92b, and the hold bench read the same at 1c940d5. The offset,
-presc, gating and pushing benches carry no row, and .ci/run runs them at the
-three corners:
+The loop bench runs the pump's preset level, the VCO and prescaler on every
+band at that level, and aucuba_cal's search on the real-number model of the
+corner, built from those band runs and a few small block runs. The
+transistor loop then runs under BAND_OVR on the model's band, with
+aucuba_cal co-simulated in Icarus (5 ps maximum step, reltol 3e-5, SETTLE 24,
+LOCK 104 with the lock detector, RELEASE 16). Two copies of the loop run go
+side by side, alike up to TX_READY, and read bit 0 and bit 1 over the same
+420 ns window. The carrier is the raw zero-crossing frequency of the bit-0
+record less 2450 MHz.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Pump mismatch, systematic plus 3 sigma over 0.7 to 0.9 V (mismatch_pct, %) | within 8 | +3.96 (0.7 V) | -4.03 (0.9 V) | +4.69 (0.7 V) |
-| Hold droop over 500 us (droop_mv, mV) | at most 1 | 0.808 | 0.881 | 0.839 |
-| Hold droop with mismatch, worst of 20 samples (droop_mv, mV) | at most 1 | | | 0.914 |
-| Hold droop locked at 0.7 and 0.9 V (hold_range, droop_mv, mV; judged at fast) | at most 1 | 0.775 and 0.936 | 0.789 and 0.945 | 0.946 and 1.353 |
-| Hold droop locked at 0.7 and 0.9 V, worst of 20 samples (hold_range_mismatch, mV) | at most 1 | | | 0.969 and 1.556 |
-| Peak impedance of VDD up to 5 GHz (zpeak_vdd_ohm, ohm) | at most 10 | 7.80 | 7.37 | 8.16 |
-| Peak impedance of VDDV up to 5 GHz (zpeak_vddv_ohm, ohm) | at most 10 | 7.82 | 7.64 | 8.10 |
-| Leakage buffer phase margin (pm_deg, deg) | at least 60 | 79.8 | 80.5 | 79.4 |
-| VCO start-up (vco_ns, ns) | at most 300 | 3.1 | 14.3 | 2.0 |
-| Prescaler start-up (presc_ns, ns) | at most 100 | 3.9 | 4.9 | 3.9 |
-| Static phase offset of pfd and cp alone, DIV lagging (offset_ps, ps) | 25 (plan) | 7.3 | 13.6 | 3.7 |
-| VMID (vmid in the hold bench, mV) | 800 +- 10 (plan) | 800.2 | 788.1 | 812.9 |
+| Band from the model's search (band) |  | 7 | 7 | 5 |
+| Pump preset level (vmid_v, V) |  | 0.80023 | 0.78812 | 0.81296 |
+| KVCO of that band (kvco_mhz_v, MHz/V) |  | -252.51 | -212.88 | -278.07 |
+| Model's locked VCTRL (model_vctrl_v, V) | 0.7 to 0.9 (model bench) | 0.80889 | 0.81614 | 0.84084 |
+| Locked VCTRL (vctrl_v, V) |  | 0.80583 | 0.80999 | 0.83821 |
+| Model against transistors (agree_mv, mV) | at most 15 | 3.06 | 6.15 | 2.63 |
+| Phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 36.76 | 40.85 | 42.54 |
+| Lock time (t_lock_us, us) | at most 1 | 0.6595 | 0.8554 | 0.5420 |
+| TX_READY after reset (t_ready_us, us) |  | 2.1115 | 2.1115 | 2.1115 |
+| Carrier of the locked record from 2450 MHz (locked_offset_khz, kHz) |  | -5.23 | -20.16 | -1.61 |
+| Open-loop carrier at bit 0 from 2450 MHz (carrier_offset_khz, kHz) | within 150 | -89.63 | -111.40 | -55.45 |
+| FSK step, bit 1 minus bit 0 (fsk_khz, kHz) | 400 to 800 | 600.23 | 517.08 | 689.71 |
+| Transmit current, IBIAS included once (itx_ma, mA) | at most 2.6 at tt | 2.0466 | 1.4788 | 2.7744 |
+| IDLE supply current, IBIAS included (idle_ua, uA) |  | 21.462 | 19.378 | 24.096 |
+| VCTRL from lock to the end of the tones (vctrl_drift_mv, mV) |  | 0.087 | -0.002 | 0.082 |
+| VCTRL ripple at twice the carrier before the switch opens and after TX_READY (mV) |  | 1.066 and 1.130 | 0.432 and 0.501 | 1.789 and 2.184 |
+| CPU time of the bench, both copies (cpu_min, min) |  | 154.21 | 141.18 | 163.62 |
+
+The same bench at half the step (`make loop-halfstep`, 2.5 ps, tt, at
+684c823, before the ramped switch) read a carrier within about 3 kHz of the
+5 ps run, so the raw carrier figure at 5 ps is good to a few kHz.
+
+### Every row
+
+signoff's own table of the whole macro's rows (build/signoff/aucuba/spec/table.md
+of the same run; worst corner, and the least and greatest value over the
+corners, levels and samples judged):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| open-loop carrier (bit 0) from 2450 MHz, typical | at most 150 | 89.63 | kHz | tt | 89.63 | 89.63 | met on the schematic |
+| open-loop carrier (bit 0) from 2450 MHz | at most 150 | 111.4 | kHz | slow | 55.45 | 111.4 | met on the schematic |
+| divided-clock phase error over the last 10 reference cycles, 1 us after the loop closes on the model's band | at most 50 | 42.54 | ps | fast | 36.76 | 42.54 | met on the schematic |
+| time from loop close until 10 successive reference cycles stay under 50 ps | at most 1 | 0.8554 | us | slow | 0.542 | 0.8554 | met on the schematic |
+| pump up/down mismatch, systematic plus three sigma, untrimmed | at least -8, at most 8 | 4.6959 | % | fast vcp=0.7, 3sigma of 30 samples | -4.0434 | 4.6959 | met on the schematic |
+| held control voltage from its locked value over 500 us, filter and varactors at the tank's DC bias | at most 1 | 0.47401 | mV | fast | 0.23362 | 0.47401 | met on the schematic |
+| held control voltage over 500 us with mismatch in the pump and buffer, fast and 70 C | at most 1 | 0.48502 | mV | fast sample 19 | 0.46887 | 0.48502 | met on the schematic |
+| FSK step with the control voltage held at lock | at least 400, at most 800 | 689.71 | kHz | fast | 517.08 | 689.71 | met on the schematic |
+| transmit current with the loop open | at most 2.6 | 2.0466 | mA | tt | 2.0466 | 2.0466 | met on the schematic |
+| model: locked control voltage after the search | at least 0.7, at most 0.9 | 0.84087 | V | fast | 0.8089 | 0.84087 | met on the schematic |
+| model: reset to transmit enable, through search and lock | at most 25 | 14.202 | us | tt | 14.202 | 14.202 | met on the schematic |
+| model: carrier drift over a 500 us packet (worst at fast and 70 C) | at most 150 | 22.459 | kHz | fast | 2.0454 | 22.459 | met on the schematic (stretch) |
+| locked control voltage, model against transistors | at most 15 | 6.15 | mV | slow | 2.63 | 6.15 | met on the schematic |
+| leakage buffer phase margin in unity gain, loaded by the pump side of the switch | at least 60 | 82.046 | deg | fast | 82.046 | 83.043 | met on the schematic |
+| VCO at full swing after its enable | at most 300 | 14.332 | ns | slow | 1.9685 | 14.332 | met on the schematic |
+| prescaler self-bias settled and dividing by 4 after its enable | at most 100 | 5.0265 | ns | slow | 4.0614 | 5.0265 | met on the schematic |
+| self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| detailed-route violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| on-chip variation derate applied to timing | at least 5 | 5 | % | tt | 5 | 5 | met |
+| flow_setup_slow | at least 0 | 0.7987 | ns | tt | 0.7987 | 0.7987 | met |
+| flow_hold_slow | at least 0 | 0.2511 | ns | tt | 0.2511 | 0.2511 | met |
+| flow_setup_fast | at least 0 | 1.3032 | ns | tt | 1.3032 | 1.3032 | met |
+| flow_hold_fast | at least 0 | 0.1069 | ns | tt | 0.1069 | 0.1069 | met |
+| peak impedance of VDD on chip up to 5 GHz, board and bond wire included | at most 10 | 8.3222 | ohm | fast | 7.486 | 8.3222 | met on the schematic |
+| peak impedance of VDDV on chip up to 5 GHz, board and bond wire included | at most 10 | 8.1062 | ohm | fast | 7.6423 | 8.1062 | met on the schematic |
+| held control voltage over 500 us, locked at either end of the lock range | at most 1 | 0.5931 | mV | fast vlock=0.7 | 0.48843 | 0.5931 | met on the schematic |
+| held control voltage over 500 us with mismatch, locked at either end of the lock range | at most 1 | 0.60769 | mV | fast vlock=0.7 sample 13 | 0.48293 | 0.60769 | met on the schematic |
+| carrier step through the opening order, loop switch to prescaler gating | at most 100 | 38.65 | kHz | fast vlock=0.9 | 35.12 | 38.65 | met on the schematic |
+
+### Benches that no row judges
+
+.ci/run runs these at the three corners beside sign-off:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Static phase offset of pfd and cp alone, DIV lagging (offset_ps, ps) | 25 (plan) | -9.20 | -6.53 | -11.65 |
 | Prescaler tank-side change when gated (presc_dcin_af, aF, small signal) | 69 (plan) | +212.6 | +117.2 | +151.1 |
-| Carrier shift when the prescaler is gated, own band (7, 7, 5), div8 load, VCTRL held at 0.8 V (gate_khz, kHz) | 60 (plan) | +10.72 | -40.45 | +41.27 |
-| VCO supply pushing, band 7, VCTRL held at 0.8 V (pushing_khz_mv, kHz/mV) |  | -309.6 | -255.5 | -320.7 |
+| VCO supply pushing, VCTRL through lpf (pushing_khz_mv, kHz/mV) |  | -310.86 | -250.01 | -319.02 |
+| Carrier shift when the prescaler is gated (gate_khz, kHz) | 60 (plan) | no figure | no figure | no figure |
 
-The prescaler's cancelling capacitors are sized on the gating bench, under
-the full tank swing, where the plan's 69 aF stands for 60 kHz. The
-small-signal presc figure is over that budget at every corner, and it no
-longer stands for the gating shift.
+The gating bench timed out in this run (see above). In the CI run of 40aa575,
+with VCTRL still held by an ideal source, it read -39.56 kHz at slow and
++62.71 kHz at fast (band 6). The prescaler's cancelling capacitors are sized
+on the gating bench, under the full tank swing, so the small-signal presc
+figure no longer stands for the gating shift.
 
 ### Model bench (model, from block runs of the schematics)
 
@@ -118,51 +146,39 @@ FSK step on the band nearest 2450 MHz, cp alone for its source and sink
 currents at VMID, the hold path with the tank at DC for the leakage and
 capacitance on VCTRL, and the lpf's devices as its netlist gives them. The
 parameter file is written to the run folder as model/model.par. The leakage
-is taken again at the model's locked VCTRL before the final model run.
-Figures from `signoff sim signoff/aucuba.toml model --corner tt` (and slow,
-fast) at aab75f3:
+is taken again at the model's locked VCTRL before the final model run. The
+pump's output range (0.2 to 1.0 V) and the pfd's reset pulse (200 ps) are
+design values, not block runs (model on signoff/pending).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Pump preset level (vmid_v, V) |  | 0.80023 | 0.78812 | 0.81296 |
 | Band from the model's search (band) |  | 7 | 7 | 5 |
-| KVCO of that band at VMID (MHz/V) |  | -252.48 | -212.85 | -277.91 |
-| FSK step, FSK high less FSK low (fsk_step_khz, kHz) |  | -606.51 | -536.31 | -696.62 |
-| Pump source and sink at VMID (source_ua, sink_ua, uA) |  | 388.56, 384.95 | 334.48, 334.51 | 449.84, 442.46 |
-| Leakage into VCTRL at lock (leak_pa, pA) |  | -2.962 | -0.716 | -5.262 |
-| R1, C1 and C2 (kohm, pF, pF) |  | 5.964, 33.01, 3.07 | 6.527, 36.31, 3.31 | 5.414, 29.72, 2.83 |
+| FSK step, FSK high less FSK low (fsk_step_khz, kHz) |  | -606.48 | -536.31 | -696.72 |
+| Pump source and sink at VMID (source_ua, sink_ua, uA) |  | 388.56, 384.95 | 334.48, 334.50 | 449.84, 442.46 |
+| Leakage into VCTRL at lock (leak_pa, pA) |  | -2.962 | -0.716 | -5.259 |
+| R1, C1 and C2 with the varactors' return (kohm, pF, pF) |  | 5.964, 33.01, 3.07 | 6.527, 36.31, 3.31 | 5.414, 29.72, 2.83 |
 | Locked VCTRL (model.vctrl_v, V) | 0.7 to 0.9 | 0.80890 | 0.81615 | 0.84087 |
-| Reset to TX_READY (model.t_ready_us, us) | at most 25 | 14.2020 | 14.2020 | 14.2020 |
-| Carrier drift over 500 us (model.drift_khz, kHz) | within 150 (stretch) | 10.4304 | 2.0455 | 22.4722 |
-| CPU time of the bench (cpu_min, min) |  | 12.71 | 10.99 | 11.73 |
+| Reset to TX_READY (model.t_ready_us, us) | at most 25 | 14.202 | 14.202 | 14.202 |
+| Carrier drift over 500 us (model.drift_khz, kHz) | within 150 (stretch) | 10.43 | 2.05 | 22.46 |
+| CPU time of the bench (cpu_min, min) |  | 12.10 | 11.96 | 12.44 |
 
-The transistor loop, which still takes the band nearest 2450 MHz at 0.8 V,
-locked on band 7 at tt and slow and on band 6 at fast, at 0.806, 0.810 and
-0.765 V. On the same band the model is 2.9, 6.2 and 3.1 mV higher (band 6
-forced at fast: 0.76806 V). At fast the model's search takes band 5, because
-it runs at the pump's preset level of 0.813 V with FSK at its lock level. The
-gaps and their causes are in doc/design-notes.md (model bench).
+### Opening order
 
-### Ramped loop switch and varactors' return (f057f18, schematic)
-
-The loop switch's gates now ramp through 2 Mohm, the pump stops on PUMP_EN
-(DIV_EN) after lbuf holds CP, and the varactors return their twice-carrier
-current through 2 pF behind 1 kohm inside vco. `signoff sim
-signoff/aucuba.toml loop --corner tt,slow,fast` at f057f18 (schematic) read a
-carrier of -99.04, -125.93 and -48.89 kHz (main met at every corner), phase
-error 2.52, 3.62 and 1.81 ps, lock time 0.594, 0.790 and 0.411 us, FSK step
-596.3, 514.2 and 697.2 kHz, and 2.044 mA at tt. The hold bench reads at most
-0.59 mV at fast over 0.7 to 0.9 V, and at most 0.606 mV over 20 samples. The
-tables below are from before this change. The drawn cp follows this
-schematic (see Layout).
+The opening bench (doc/opening.md) holds VCTRL at vlock through the real hold
+path and steps through the product's OPEN order. In this CI run it read
+open_step 35.12 and 38.65 kHz at fast for vlock 0.7 and 0.9 V
+(limit 100). `make opening` runs all nine levels and corners; the other seven
+have not been run on these cells.
 
 ### Layout
 
 lbuf and cp are drawn by layout/core.tcl (`make layout`, pictures in
 doc/layout_lbuf.png and doc/layout_cp.png), each judged by a configuration of
 its own on the extracted layout: signoff/lbuf.toml and signoff/cp.toml. The
-layout keys of signoff/aucuba.toml make every bench that lists cp or lbuf
-simulate the extracted netlists. The figures below are from
+whole macro's configuration, signoff/aucuba.toml, still simulates their
+schematics, since the loop has not run on the extracted netlists at three
+corners. The figures below are from
 the CI run of e36fd4e (`signoff run signoff/lbuf.toml` and `signoff run
 signoff/cp.toml`, extracted layout, capacitance only).
 
@@ -239,7 +255,8 @@ is DRC clean, matches its schematic (41 devices, 13 ports) and covers 42885 um2
 with 2136 fF of extracted wiring. LOOP_EN, LOOP_ENB, PUMP_EN and pen carry no
 extracted capacitance to CP or VCTRL. The rows below come from `signoff run
 signoff/cp.toml` (pump, 30 samples) and `signoff sim signoff/aucuba.toml
-offset hold` with the layout keys, so cp and lbuf are extracted and the
+offset hold` with two [[cell]] layout keys for cp and lbuf added to the
+configuration for that run (at 2f1138b), so cp and lbuf are extracted and the
 other cells are schematics.
 
 | Figure | Limit | tt | slow | fast |
@@ -256,48 +273,50 @@ drawn cells take about 0.3 mV of the margin.
 
 ### Planted faults
 
-Besides signoff's general faults, three slips of this project are planted in
-a copy by the faults check, each a one-line patch under tests/faults/. In the
-CI run of e36fd4e the two on lbuf were caught (faults check passed in the
-whole macro's and in lbuf's configuration). The figures with the fault are
-from f5b7272: `signoff sim signoff/aucuba.toml lbuf --corner tt,slow,fast` on
-a copy with the patch applied (schematic), and `signoff extract
-signoff/lbuf.toml lbuf` on a copy with the layout patch. The slip in cp was
-run by `signoff run signoff/aucuba.toml --only faults` at aab75f3: in the
-planted copy model_vctrl failed at tt, slow and fast (0.57618, 0.66681 and
-0.51895 V), while the clean tree meets it at all three. That run was stopped
-before its clean baseline of every row had finished, so the faults check
-itself gave no verdict there.
+Besides signoff's general faults, five slips of this project are planted in a
+copy by the faults check, each a short patch under tests/faults/ whose first
+lines say that it is a deliberate test bug. The lbuf faults were caught by the
+faults check in the CI run of e36fd4e, and lbuf_pair_drain again in the CI run
+of 8fad73e (lbuf's configuration ended in SIGNOFF PASS). The other three have
+not yet been judged by a faults check that finished: the whole macro's faults
+check of 8fad73e was stopped (see Continuous integration), and cp.toml's check
+did not finish there either. Their figures come from the runs named in the
+table, each on a patched copy.
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
-| lbuf_mirror_length (signoff/aucuba.toml) | lbuf's mirror diode m3 10 um long instead of 1 um | lbuf_stability | phase margin 39.7, 40.7 and 38.9 degrees at tt, slow and fast (79.8, 80.5 and 79.4 without) |
-| cp_preset_resistor (signoff/aucuba.toml) | cp's preset resistor R1 10.35 um long instead of 15.35 um | model_vctrl | VMID 0.552, 0.544 and 0.560 V, bands 9, 8 and 9, locked VCTRL 0.57618, 0.66681 and 0.51895 V at tt, slow and fast |
+| lbuf_mirror_length (signoff/aucuba.toml) | lbuf's mirror diode m3 10 um long instead of 1 um | lbuf_stability | phase margin 39.7, 40.7 and 38.9 degrees at tt, slow and fast (79.8, 80.5 and 79.4 without; f5b7272, schematic) |
+| cp_preset_resistor (signoff/aucuba.toml) | cp's preset resistor R1 10.35 um long instead of 15.35 um | model_vctrl | VMID 0.552, 0.544 and 0.560 V, bands 9, 8 and 9, locked VCTRL 0.57618, 0.66681 and 0.51895 V at tt, slow and fast (model, at aab75f3) |
+| lock_tolerance_cycles (signoff/aucuba.toml) | the lock detector's tolerance taken as one REF cycle of counts (8) instead of one count | logic_bench | 3 failures, all in the swapped-pump case: no CAL_FAIL, TX_READY rose (logic bench on the model, at d38039e) |
 | lbuf_pair_drain (signoff/lbuf.toml) | input unit m2b drawn with its drains on the mirror track instead of core | LVS of lbuf | three sg13_hv_nmos in the layout against two in the schematic (parallel ones merged), mirror and tail unmatched |
 | cp_switch_gate (signoff/cp.toml) | the loop switch's gate resistor r3 fed from LOOP_ENB instead of LOOP_EN | LVS of cp | LOOP_EN lacks an rhigh end, loop_enb unmatched |
 
-`.ci/run` of e36fd4e in a fresh clone with an empty HOME and a read-only copy
-of the shared lock beside it took 82 minutes (4906 s) on 8 cores and passed.
-The whole macro's sign-off ended in SIGNOFF OPEN (13 of 27 specification
-items passed, every failure on signoff/pending), cp in OPEN (its LVS on
-pending) and lbuf in PASS, and make test gave 46 passed. CI over 60 minutes
-is on signoff/pending (ci_time, doc/attempts/ci_time-2.md). The CPU table
-that run printed (ngspice CPU minutes, with eight cores busy for most of the
-run):
+### Continuous integration
+
+`.ci/run` of 40aa575 in a fresh clone with an empty HOME and a read-only copy
+of the shared lock beside it took 93.5 minutes on 8 cores and passed (whole
+macro SIGNOFF OPEN, cp OPEN, lbuf PASS). `.ci/run` of 8fad73e failed: its loop
+bench ran the two tones as two copies side by side, the load starved the
+gating bench past its 90-minute time-out at every corner, and the run was
+stopped after 103 minutes. bb1816b runs the loop as one run again; its CI run
+was started at the end of the work and its verdict was not read here. CI over
+60 minutes stays on signoff/pending after three attempts (ci_time,
+doc/attempts/ci_time-3.md). The CPU table that the run of 40aa575 printed
+(ngspice CPU minutes, with eight cores busy for most of the run); the table
+of 8fad73e is in doc/attempts/ci_time-3.md:
 
 | Bench | tt | slow | fast | total |
 |---|---|---|---|---|
-| loop | 77.48 | 67.99 | 83.06 | 228.53 |
-| cp/pump (extracted cp, 30 samples) | 27.87 | 30.20 | 33.03 | 91.10 |
-| gating | 18.20 | 15.89 | 20.26 | 54.35 |
-| pump | 5.13 | 5.21 | 5.62 | 15.95 |
-| pushing | 1.72 | 1.46 | 1.76 | 4.94 |
-| hold | 0.07 | 0.07 | 4.11 | 4.24 |
-| startup | 1.31 | 1.32 | 1.30 | 3.93 |
-| offset | 1.29 | 1.20 | 1.23 | 3.72 |
-| rails | 0.14 | 0.14 | 0.13 | 0.40 |
-| presc | 0.02 | 0.02 | 0.02 | 0.06 |
-| lbuf | 0.02 | 0.02 | 0.02 | 0.05 |
+| loop | 88.33 | 80.11 | 95.13 | 263.57 |
+| gating | 19.41 | 17.08 | 21.60 | 58.08 |
+| pump | 4.93 | 5.36 | 4.90 | 15.19 |
+| hold | 0.07 | 0.12 | 5.43 | 5.62 |
+| startup | 1.59 | 1.61 | 1.69 | 4.89 |
+| pushing | 1.62 | 1.49 | 1.72 | 4.82 |
+| offset | 1.34 | 1.24 | 1.26 | 3.84 |
+| rails | 0.16 | 0.18 | 0.17 | 0.51 |
+| presc | 0.02 | 0.02 | 0.02 | 0.05 |
+| lbuf | 0.02 | 0.01 | 0.02 | 0.05 |
 | run/lbuf (lbuf's fault check) | 0.01 | 0.01 | 0.01 | 0.03 |
 
 ## Commands
@@ -332,6 +351,15 @@ Run the logic bench on the real-number model, and the flow's figures:
 Run the model bench at one corner (block runs, then the model in Icarus):
 
     signoff sim signoff/aucuba.toml model --corner tt
+
+Run the opening bench at all nine levels and corners (outside CI; figures in
+doc/opening.md):
+
+    make opening
+
+Make the datasheet's plots from a set of run folders (doc/datasheet.md):
+
+    make plots SPEC=build/signoff/aucuba/spec
 
 Run the unit tests (measurement code and the logic's co-simulation):
 

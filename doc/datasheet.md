@@ -187,22 +187,24 @@ limits are the specification's.
 
 The loop bench runs the VCO on all 16 bands, the model's search on them, and
 then the whole transistor loop with aucuba_cal in co-simulation from that
-band, through OPEN and 1000 cycles of each tone. These rows are filled from
-the CI run of 8fad73e, which was still running when this datasheet was
-written. Every cell marked [fill from CI] is open.
+band, through OPEN and 1000 cycles of each tone. The figures are from the
+loop bench of the CI run of 8fad73e (schematic). That run failed on the
+gating bench's time-out, which no row of this table depends on, and its loop
+bench read the two tones from two copies of the run, so the FSK step differs
+by a few kHz from the single run that the bench makes since bb1816b.
 
 | Row | Figure | Limit | tt | slow | fast | Worst | Source |
 |---|---|---|---|---|---|---|---|
-| main_tt | open-loop carrier at bit 0 from 2450 MHz (carrier_err_khz, kHz) | at most 150 at tt | [fill from CI] | | | [fill from CI] | schematic |
-| main | the same at every corner (kHz) | at most 150 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
-| lock_phase | divided-clock phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
-| lock_time | loop close to 10 cycles under 50 ps (t_lock_us, us) | at most 1 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
-| fsk_step | bit 1 less bit 0 with VCTRL held (fsk_khz, kHz) | 400 to 800 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
-| tx_current | supply current with the loop open (itx_ma, mA) | at most 2.6 at tt | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | schematic |
-| model_agree | locked VCTRL, model against transistors (agree_mv, mV) | at most 15 | [fill from CI] | [fill from CI] | [fill from CI] | [fill from CI] | model and schematic |
+| main_tt | open-loop carrier at bit 0 from 2450 MHz (carrier_err_khz, kHz) | at most 150 at tt | 89.63 | | | 89.63 at tt | schematic |
+| main | the same at every corner (kHz) | at most 150 | 89.63 | 111.40 | 55.45 | 111.40 at slow | schematic |
+| lock_phase | divided-clock phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 36.76 | 40.85 | 42.54 | 42.54 at fast | schematic |
+| lock_time | loop close to 10 cycles under 50 ps (t_lock_us, us) | at most 1 | 0.6595 | 0.8554 | 0.5420 | 0.8554 at slow | schematic |
+| fsk_step | bit 1 less bit 0 with VCTRL held (fsk_khz, kHz) | 400 to 800 | 600.23 | 517.08 | 689.71 | 689.71 at fast | schematic |
+| tx_current | supply current with the loop open (itx_ma, mA) | at most 2.6 at tt | 2.0466 | 1.4788 | 2.7744 | 2.0466 at tt (judged at tt only) | schematic |
+| model_agree | locked VCTRL, model against transistors (agree_mv, mV) | at most 15 | 3.06 | 6.15 | 2.63 | 6.15 at slow | model and schematic |
 
 The CI run of 8fad73e is the source for every cell above, and its band at
-each corner (the model's search) is [fill from CI].
+each corner (the model's search) was 7, 7 and 5 at tt, slow and fast.
 
 ### Block and model rows
 
@@ -263,7 +265,7 @@ columns from the same command at aab75f3.
 |---|---|---|---|---|
 | logic_bench | failures of the self-checking bench around the model | 0 | 0 of 1309 checks | `signoff sim signoff/aucuba.toml logic` at 8fad73e |
 | logic_reset | outputs unknown after reset, in Icarus | 0 | 0 | the same |
-| flow_route | detailed-route violations of aucuba_cal | 0 | 0 | flow bench [confirm the run's commit] |
+| flow_route | detailed-route violations of aucuba_cal | 0 | 0 | flow bench in the CI run of 8fad73e |
 | flow_derate | on-chip variation derate (%) | at least 5 | 5 | the same |
 | flow_setup_slow, flow_hold_slow | setup and hold slack at slow (ns) | at least 0 | 0.7987 and 0.2511 | the same |
 | flow_setup_fast, flow_hold_fast | setup and hold slack at fast (ns) | at least 0 | 1.3032 and 0.1069 | the same |
@@ -279,7 +281,7 @@ reach the target, and a swapped pump that the lock detector must fail.
 |---|---|---|
 | cp | 42885 | drawn (layout/core.tcl, beb026f), extracted by signoff/cp.toml |
 | lbuf | 1151 | drawn, `signoff run signoff/lbuf.toml`, CI run of e36fd4e |
-| aucuba_cal | 13305 (977 cells) | stock OpenROAD flow, [confirm the run's commit] |
+| aucuba_cal | 13305 (977 cells) | stock OpenROAD flow, flow bench in the CI run of 8fad73e |
 | vco | 12267 | device sum of the schematic |
 | lpf | 22351 | device sum of the schematic |
 | VDDV decoupling (vddv_decap) | 25624 | device sum of the netlist |
@@ -305,16 +307,16 @@ Every plot is made by tools/plots.py from the benches' own run folders:
 
 SPEC is signoff's spec folder of a whole run. MODEL_RUNS, LOOP_RUN and
 HOLD_RUN name single folders instead. The plots below were made from the
-folders named in their captions, and are regenerated from the CI run of
-8fad73e once it finishes.
+folders named in their captions. Only the tuning plot has been made from a
+CI run so far; the other three are from the earlier runs that their captions
+name.
 
 ![Carrier against VCTRL on every band](tuning.png)
 
 Carrier against VCTRL on all 16 bands at VMID and 60 mV either side, from the
 model bench's band runs (model, schematic VCO and prescaler, each level read
 over 80 ns after 30 ns of settling and corrected for the trapezoidal steps).
-This copy has only the fast corner (`signoff sim signoff/aucuba.toml model
---corner fast` at 8fad73e). The dashed line is 2450 MHz.
+It shows tt, slow and fast from the model bench of the CI run of 8fad73e. The dashed line is 2450 MHz.
 
 ![VCTRL and the divided clock's phase error through LOCK](lock_tt.png)
 

@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop loop-halfstep opening crossings layout pictures plots clean flow
+.PHONY: all netlists rtl test loop loop-halfstep opening crossings layout pex pictures plots clean flow
 
-all: netlists rtl layout
+all: netlists rtl layout pex
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,17 @@ build/layout/lbuf.gds: layout/core.tcl layout/marks.py layout/bent.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl build/layout > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/marks.py build/layout/*.gds
+
+# the netlists that every bench simulates for the drawn cells: signoff's Magic extraction
+# with each device's fingers merged, since one PSP instance a finger doubles the loop's
+# CPU time and the kit recounts the junctions of fingers given as=0
+DRAWN := cp lbuf
+pex: $(DRAWN:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/lbuf.gds build/netlist/%.spice tools/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract layout/extract.toml $*
+	python3 tools/merge_fingers.py build/extracted/$*.spice $@
 
 pictures: layout
 	$(PYTHON_EXE) layout/picture.py build/layout doc

@@ -158,12 +158,12 @@ C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R6 w=0.5u l=140u model=rppd body=VSS s
 C {lab_pin.sym} 300 1170 0 0 {name=l97 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 300 1230 0 0 {name=l98 sig_type=std_logic lab=preset_slow}
 T {72 kohm lets r1 go as m18 stops, since an earlier release leaves m18 current on VCTRL and a later one drains VCTRL through r1} 240 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M21 l=0.13u w=99u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M21 l=0.13u w=121u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l99 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 580 1200 0 0 {name=l100 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 620 1170 0 0 {name=l101 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 620 1200 0 0 {name=l102 sig_type=std_logic lab=VDD}
-T {99 um: sized on the extracted cp, whose wiring on CP and the switched nodes adds about 30 ps of static phase offset} 540 1260 0 0 0.2 0.2 {}
+T {121 um: sized on the extracted cp with its fingers merged, whose wiring on CP and the switched nodes adds about 25 ps of static phase offset} 540 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=M22 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l103 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 880 1200 0 0 {name=l104 sig_type=std_logic lab=DNB}

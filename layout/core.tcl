@@ -421,7 +421,7 @@ lassign [row [expr {$y + 1.5}] 0 1.5 gc sc [list \
     [list mf2 sg13_lv_nmos 5 0.5 4 vdump vdump ftail] \
     [list m11 sg13_lv_nmos 5 $s 6 ngate CP VCTRL] \
     [list m12 sg13_lv_pmos 5 $s 6 pgate_sw CP VCTRL] \
-    [list m21 sg13_lv_pmos 5.5 $s 18 UP CP CP] \
+    [list m21 sg13_lv_pmos 5.5 $s 22 UP CP CP] \
     [list m4 sg13_lv_pmos 5 $s 11 UPB CP upsrc] \
     [list m4d sg13_lv_pmos 5 $s 11 UP vdump upsrc] \
     [list m10 sg13_lv_pmos 0.5 $s 1 pen pgate VDD] \

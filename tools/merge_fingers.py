@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Merge the parallel fingers of an extracted netlist into one device each.
+
+Magic writes one MOS instance per finger, so the drawn cp simulates about 280
+PSP instances where its schematic has 41. Fingers on the same four nets, with
+the same model, length and finger width, become one instance with w and the
+junction areas and perimeters summed and ng set to the count, which is how the
+kit's subcircuit models a schematic device of ng fingers. Every other line,
+the wiring capacitance included, is copied as it is.
+
+Magic gives a shared diffusion's area to one device on it and as=0 to the
+others, and the kit's subcircuit recomputes both junctions of a device given
+as=0, so an unmerged netlist counts those junctions twice.
+"""
+
+import re
+import sys
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+NO_AREA = 1e-24
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a value: {text}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1)
+
+
+def parse_mos(line):
+    """(name, d, g, s, b, model, params) of an extracted MOS line, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0][0] in "xX" or fields[5] not in MOS_MODELS:
+        return None
+    params = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise NetlistError(f"no value in '{field}': {line.strip()}")
+        key, text = field.split("=", 1)
+        params[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"no {key} on: {line.strip()}")
+    if params.get("ng", "1") not in ("1", "1.0") or params.get("m", "1") not in ("1", "1.0"):
+        raise NetlistError(f"a finger with ng or m already set: {line.strip()}")
+    return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], params
+
+
+def merge(lines):
+    """The lines with each group of parallel fingers replaced by one device at the first finger's place."""
+    groups = {}
+    order = []
+    for index, line in enumerate(lines):
+        device = parse_mos(line)
+        if device is None:
+            order.append(("line", line))
+            continue
+        name, drain, gate, source, bulk, model, params = device
+        rest = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED))
+        key = (model, gate, bulk, frozenset((drain, source)), params["w"], rest)
+        if key not in groups:
+            groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate, "bulk": bulk,
+                           "model": model, "rest": rest, "sums": dict.fromkeys(SUMMED, 0.0), "count": 0}
+            order.append(("device", key))
+        group = groups[key]
+
+        # a finger drawn the other way round puts its drain area on the group's source
+        swapped = drain != group["drain"]
+        for key_name in SUMMED:
+            side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key_name, key_name) if swapped else key_name
+            if key_name in params:
+                group["sums"][side] += value(params[key_name])
+        group["count"] += 1
+
+    merged = []
+    for kind, item in order:
+        if kind == "line":
+            merged.append(item)
+            continue
+        group = groups[item]
+        # the kit's subcircuit recomputes the junctions of a device given as=0, which Magic writes
+        # for a finger whose shared diffusion it has already counted on a neighbour
+        sums = dict(group["sums"])
+        for area in ("as", "ad"):
+            sums[area] = max(sums[area], NO_AREA)
+        params = [f"{key}={sums[key]:.6g}" for key in SUMMED]
+        params += [f"{key}={text}" for key, text in group["rest"]]
+        params.append(f"ng={group['count']}")
+        merged.append(" ".join([group["name"], group["drain"], group["gate"], group["source"], group["bulk"],
+                                group["model"], *params]) + "\n")
+    return merged
+
+
+def main():
+    if len(sys.argv) != 3:
+        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        sys.exit(2)
+    try:
+        with open(sys.argv[1]) as handle:
+            lines = handle.readlines()
+        if any(line.startswith("+") for line in lines):
+            raise NetlistError("continuation lines are not read")
+        if not any(line.lower().startswith(".subckt") for line in lines):
+            raise NetlistError("no .subckt")
+        merged = merge(lines)
+    except (OSError, NetlistError) as error:
+        print(f"merge_fingers.py: {error}", file=sys.stderr)
+        sys.exit(1)
+    with open(sys.argv[2], "w") as handle:
+        handle.write(f"* generated by tools/merge_fingers.py from {sys.argv[1]}\n")
+        handle.writelines(merged)
+
+
+if __name__ == "__main__":
+    main()

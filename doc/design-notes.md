@@ -257,6 +257,21 @@ come from schematic runs unless a note says otherwise.
   returns more charge to CP as UP rises and takes it back as UP falls. The
   extracted cp then reads 5.5, 8.1 and -4.7 ps (`signoff sim
   signoff/aucuba.toml offset --corner tt,slow,fast`, extracted cp).
+- Magic writes one MOS instance a finger, so the extracted cp had 280
+  transistors against the schematic's 41, and the opening bench at fast on the
+  drawn core had passed 51 CPU minutes against 35 on the schematics when it
+  was stopped. Magic also gives a shared diffusion's area to one finger and
+  as=0 to the others, and the kit's subcircuit then computes both junctions of
+  those fingers again, so 24 fingers of cp (M21's among them) were counted
+  twice, about 60 fF more junction on CP. make pex now merges the fingers of
+  each device (tools/merge_fingers.py) with their areas summed, and keeps a
+  zero area off the recount. On the merged netlist the pump's static currents
+  agree with the unmerged one (388.6 against 388.4 uA up at 0.8 V, tt), but
+  the offset bench read 15.07, 16.48 and -2.93 ps at tt, slow and fast, since
+  the double count had been cancelling about 10 ps.
+- M21 is now 121 um (22 fingers). The merged extracted cp reads 8.35, 10.04
+  and -5.04 ps (`signoff sim signoff/aucuba.toml offset --corner
+  tt,slow,fast`, merged extracted cp).
 - lbuf's phase margin depends on its mirror pole, not on the input pair's
   fingers. The mirror diode m3 at l = 10 um drops the margin from about 80 to
   39 to 41 degrees at every corner, while m3 or m4 alone at 10 um wide never

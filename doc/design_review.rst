@@ -242,12 +242,13 @@ the pending list (signoff/pending).
        slow and fast, against 7.3, 13.6 and 3.7 on the schematic.
      - medium
      - Matching the two sides' wiring could not bring it down, since every
-       part of the wiring adds to it. M21 is 99 um wide instead of 27.5 um
+       part of the wiring adds to it. M21 is 121 um wide instead of 27.5 um
        (schematic and drawing), so it returns more charge to CP as UP rises
-       and takes it back as UP falls.
-     - The offset bench on the extracted cp: 5.49, 8.13 and -4.72 ps at tt,
-       slow and fast (-9.20, -6.53 and -11.65 ps on the schematic). Later:
-       lock_phase on the extracted core.
+       and takes it back as UP falls. The benches simulate Magic's
+       extraction with each device's fingers merged (make pex), which no
+       longer counts shared junctions twice.
+     - The offset bench on the merged extracted cp: 8.35, 10.04 and -5.04 ps
+       at tt, slow and fast. lock_phase on the extracted core in CI.
    * - R1
      - Correcting the open record by its own steps adds a false slowing back
        after the loop has already pulled the simulated tank to 2450 MHz, so a

@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop loop-halfstep opening crossings layout pictures plots clean flow
+.PHONY: all netlists rtl test loop loop-halfstep model-step opening crossings layout pictures plots clean flow
 
 all: netlists rtl layout
 
@@ -70,6 +70,10 @@ loop: all
 # the same at half the maximum step, to show the numerical error
 loop-halfstep: all
 	signoff sim signoff/aucuba.toml loop_halfstep --corner tt --out build/signoff/halfstep
+
+# the model bench's VCO step and the next larger one, each against half of it, on band 7
+model-step: all
+	signoff sim signoff/aucuba.toml model_step --corner tt --out build/signoff/model_step
 
 # the carrier through the opening order, locked at both ends and the middle of the
 # lock range at every corner (doc/opening.md)

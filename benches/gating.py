@@ -18,7 +18,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from freq import RecordError, mean_level, measure, read_record  # noqa: E402
-from loop import F_TARGET, RUN, VMID, fail, includes, ngspice, vco_frequency  # noqa: E402
+from loop import F_TARGET, RUN, VMID, fail, includes, ngspice  # noqa: E402
+from model_params import BlockError, vco_levels  # noqa: E402
 
 FIRST_BAND = 7
 STEP = 5e-12
@@ -36,7 +37,7 @@ def own_band():
 
     def freq(band):
         if band not in freqs:
-            freqs[band] = vco_frequency(band, VMID, f"band{band:02d}")
+            freqs[band], = vco_levels(os.path.join(RUN, f"band{band:02d}"), band, [VMID])
             print(f"band{band:02d}_mhz = {freqs[band] / 1e6:.3f}")
         return freqs[band]
 
@@ -86,7 +87,7 @@ def deck(band):
 def main():
     try:
         band = own_band()
-    except RecordError as error:
+    except (BlockError, RecordError) as error:
         fail(str(error))
     folder = os.path.join(RUN, "gating")
     log = ngspice(folder, "gating.sp", deck(band))

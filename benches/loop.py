@@ -20,7 +20,7 @@ from freq import RecordError, first_crossing, mean_level, measure, read_record, 
 from phase import lock_figures, phase_errors  # noqa: E402
 from ripple import ripple  # noqa: E402
 from cal_timers import cal_timers  # noqa: E402
-from model_params import BlockError, model_lock, vmid_level  # noqa: E402
+from model_params import BlockError, band_table, model_lock, vmid_level  # noqa: E402
 from model_sim import ModelError  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -37,11 +37,6 @@ VMID = 0.8
 
 MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "5e-12"))
 WORKERS = 4
-BAND_STEP = 10e-12
-# 150 ns (about 360 cycles) reads a band within 1.3 kHz of a 470 ns record, against the 0.3 MHz a band table needs
-BAND_RECORD = 150e-9
-BAND_CYCLES = 300
-BAND_START = 30e-9
 
 # the product's timers, in REF cycles: two synchroniser flops and IDLE, SETTLE,
 # the one-cycle SEARCH under BAND_OVR, LOCK and the four OPEN steps
@@ -92,35 +87,6 @@ def includes():
             f".include {PDK}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
             f".include {ROOT}/benches/fixtures.spice\n"
             f".include {ROOT}/cells/aucuba_analog.spice\n")
-
-
-# band runs
-
-def band_deck(band, vctrl):
-    bits = " ".join("vdd" if band >> i & 1 else "0" for i in range(4))
-    return (f"vco and prescaler at band {band}, VCTRL {vctrl} V\n"
-            + includes()
-            + "xsupply vdd vddv 0 supply_split\n"
-            "xantenna la_p la_n 0 loop_antenna\n"
-            f"vctrl vctrl 0 dc {vctrl}\n"
-            f"xvco la_p la_n vctrl {bits} 0 vddv vddv 0 vco\n"
-            "xpresc la_p la_n vdd presc_out vdd 0 presc\n"
-            "xload presc_load presc_out vdd 0 sg13g2_buf_2\n"
-            "xdecap vdd 0 vdd_decap\n"
-            "xdecapv vddv 0 vddv_decap\n"
-            ".ic v(la_p)=0.9 v(la_n)=0.3\n"
-            f".tran {BAND_STEP} {BAND_START + BAND_RECORD} 0 {BAND_STEP}\n"
-            ".save v(la_p) v(la_n)\n"
-            ".control\nrun\n"
-            f"wrdata tank.txt v(la_p)-v(la_n)\n"
-            "quit\n.endc\n.end\n")
-
-
-def vco_frequency(band, vctrl, label):
-    folder = os.path.join(RUN, label)
-    ngspice(folder, "vco.sp", band_deck(band, vctrl))
-    # a free-running tank: the whole trapezoidal slowing is added back
-    return measure(os.path.join(folder, "tank.txt"), start=BAND_START, min_cycles=BAND_CYCLES, correct=True)["freq_hz"]
 
 
 # IDLE: RST_N low holds every control low; REF keeps running
@@ -249,16 +215,16 @@ def main():
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
             idle = pool.submit(idle_current)
-            bands = list(pool.map(lambda band: vco_frequency(band, vmid, f"band{band:02d}"), range(16)))
+            bands = band_table(pool, RUN, vmid)
             idle_ua = idle.result() * 1e6
-    except RecordError as error:
+    except (BlockError, RecordError) as error:
         fail(str(error))
     for band, freq_hz in enumerate(bands):
         print(f"band{band:02d}_mhz = {freq_hz / 1e6:.3f}")
 
     # aucuba_cal's search on the model of this corner picks the band the transistors lock on
     try:
-        model = model_lock(os.path.join(RUN, "model"), bands, vco_frequency, vmid)
+        model = model_lock(os.path.join(RUN, "model"), bands, vmid)
     except (BlockError, ModelError, RecordError) as error:
         fail(str(error))
     band = model["band"]

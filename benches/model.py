@@ -8,9 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from freq import RecordError  # noqa: E402
-from model_params import (BANDS, F_TARGET, OFFSET, BlockError, filter_values, fsk_step,  # noqa: E402
-                          hold_path, parameters, pump_currents, run_model, slope_and_curvature, vco_levels,
-                          vmid_level)
+from model_params import (BlockError, band_table, block_runs, block_values, hold_path,  # noqa: E402
+                          locked_rows, run_model, searched_slope, vmid_level)
 from model_sim import ModelError, require  # noqa: E402
 
 WORKERS = 4
@@ -39,34 +38,18 @@ def main():
 
         # block runs, up to four side by side
         with ThreadPoolExecutor(WORKERS) as pool:
-            tables = [pool.submit(vco_levels, folder(f"band{band:02d}"), band, [vmid - OFFSET, vmid, vmid + OFFSET])
-                      for band in range(BANDS)]
-            pump = pool.submit(pump_currents, folder("pump"), vmid)
-            hold = pool.submit(hold_path, folder("hold"), vmid)
-            lpf = pool.submit(filter_values, folder("lpf"))
-            rows = {}
-            for band, table in enumerate(tables):
-                low, mid, high = table.result()
-                rows[band] = (mid, *slope_and_curvature(low, mid, high))
-            nearest = min(rows, key=lambda band: abs(rows[band][0] - F_TARGET))
-            step = fsk_step(pool, folder(f"fsk_band{nearest:02d}"), nearest, vmid)
-            source, sink = pump.result()
-            leak, capacitance = hold.result()
-            r1, c1, c2_lpf = lpf.result()
-
-        # everything on VCTRL but the C1 branch acts as C2 below the varactors' 90 MHz return pole
-        c2 = capacitance - c1
-        scalars, _ = parameters(vmid, rows, step, source, sink, r1, c1, c2, leak)
+            blocks = block_runs(pool, run_dir, vmid)
+            table = band_table(pool, run_dir, vmid)
+            scalars = block_values(blocks, vmid)
+        band, slope, scalars = searched_slope(run_dir, scalars, table, vmid)
+        rows = locked_rows(table, band, slope)
         figures, _ = run_model(folder("model_first"), scalars, rows)
-        vctrl, band = require(figures, ("vctrl_v", "band"))
-        band = int(band)
+        vctrl, first_band = require(figures, ("vctrl_v", "band"))
+        if int(first_band) != band:
+            fail(f"the model searched band {int(first_band)} with the slopes, {band} without")
 
-        # again with the leakage at the locked VCTRL and the FSK step on the chosen band
-        leak, _ = hold_path(folder("hold_locked"), vctrl)
-        if band != nearest:
-            with ThreadPoolExecutor(2) as pool:
-                step = fsk_step(pool, folder(f"fsk_band{band:02d}"), band, vmid)
-        scalars, _ = parameters(vmid, rows, step, source, sink, r1, c1, c2, leak)
+        # again with the leakage at the locked VCTRL
+        scalars["leak_a"], _ = hold_path(folder("hold_locked"), vctrl)
         figures, _ = run_model(folder("model"), scalars, rows)
         values = dict(zip(FIGURES, require(figures, FIGURES)))
         offset, = require(figures, ("locked_offset_khz",))
@@ -76,18 +59,20 @@ def main():
         fail(f"the model searched band {int(values['band'])} with the locked leakage, {band} before")
 
     print(f"vmid_v = {vmid:.5f}")
-    for number, (freq_hz, kvco, curvature) in rows.items():
+    for number, freq_hz in enumerate(table):
         print(f"band{number:02d}_mhz = {freq_hz / 1e6:.3f}")
-        print(f"band{number:02d}_kvco_mhz_v = {kvco / 1e6:.2f}")
-        print(f"band{number:02d}_curvature_mhz_v2 = {curvature / 1e6:.1f}")
-    print(f"fsk_step_khz = {step / 1e3:.2f}")
-    print(f"source_ua = {source * 1e6:.3f}")
-    print(f"sink_ua = {sink * 1e6:.3f}")
-    print(f"leak_pa = {leak * 1e12:.3f}")
-    print(f"r1_kohm = {r1 / 1e3:.4f}")
-    print(f"c1_pf = {c1 * 1e12:.4f}")
-    print(f"c2_lpf_pf = {c2_lpf * 1e12:.4f}")
-    print(f"c2_pf = {c2 * 1e12:.4f}")
+    print(f"kvco_mhz_v = {slope['kvco_hz_v'] / 1e6:.2f}")
+    print(f"curvature_mhz_v2 = {slope['curvature_hz_v2'] / 1e6:.1f}")
+    print(f"fsk_step_khz = {slope['fsk_step_hz'] / 1e3:.2f}")
+    print(f"source_ua = {scalars['source_a'] * 1e6:.3f}")
+    print(f"sink_ua = {scalars['sink_a'] * 1e6:.3f}")
+    print(f"cp_min_v = {scalars['cp_min_v']:.4f}")
+    print(f"cp_max_v = {scalars['cp_max_v']:.4f}")
+    print(f"pfd_reset_ps = {scalars['pfd_reset_s'] * 1e12:.2f}")
+    print(f"leak_pa = {scalars['leak_a'] * 1e12:.3f}")
+    print(f"r1_kohm = {scalars['r1_ohm'] / 1e3:.4f}")
+    print(f"c1_pf = {scalars['c1_f'] * 1e12:.4f}")
+    print(f"c2_pf = {scalars['c2_f'] * 1e12:.4f}")
     print(f"band = {band}")
     print(f"vctrl_v = {values['vctrl_v']:.5f}")
     print(f"t_ready_us = {values['t_ready_us']:.4f}")

@@ -1,14 +1,14 @@
-vco and prescaler on one band, VCTRL stepped through three levels
+vco and prescaler on one band, VCTRL stepped through up to three levels
 .param band=7
 .param fsk=0
 .param vctrl1=0.74
 .param vctrl2=0.8
 .param vctrl3=0.86
 .param tstart=20n
-.param trecord=80n
+.param trecord=477n
 .param tsettle=30n
 .param tstop={tstart + 3*trecord + 2*tsettle}
-.param tstep=10p
+.param tstep=7p
 
 .param t1={tstart + trecord}
 .param t2={t1 + tsettle + trecord}

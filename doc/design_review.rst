@@ -145,7 +145,8 @@ the pending list (signoff/pending).
      - CI took 106 of its 120 minutes, with the loop bench at 74 to 94 CPU
        minutes a corner.
      - high
-     - The loop bench's band runs are 150 ns, and the benches that no row
+     - The loop bench's band runs were cut to 150 ns (since read over 1000
+       periods, as the model bench's are), and the benches that no row
        judges and the drawn cells' configurations run beside the whole
        macro's sign-off. The loop runs at reltol 3e-5, the loosest whose
        numerical slope on the held VCTRL stays under 0.05 mV/us, which

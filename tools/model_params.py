@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from freq import RecordError, mean_level, measure, read_record  # noqa: E402
+from freq import MIN_CYCLES, RecordError, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
 from model_sim import ModelError, build, require, run, write_params  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -25,25 +25,26 @@ BANDS = 16
 FSK_TABLE_LEVEL = 0
 FSK_LOCK_LEVEL = 1
 
-# not simulated here: the pfd's reset pulse at tt (doc/design-notes.md, pfd), which only
-# sets how long both pump halves overlap
-PFD_RESET = 200e-12
-# not simulated here either: the range of CP over which the pump's cascoded outputs keep
-# their current, from the cp design; only a loop that runs away reaches it
-CP_MIN = 0.2
-CP_MAX = 1.0
-
-# VCO levels: each one is read over at least LEVEL_CYCLES periods after the tank or the
-# varactors' 1 kohm return has settled
+# VCO levels, each read over MIN_CYCLES periods of a carrier as low as LEVEL_FLOOR after
+# the tank or the varactors' 1 kohm return has settled; a lower band fails its record
+LEVEL_STEP = 7e-12
+LEVEL_FLOOR = 2.1e9
 LEVEL_START = 20e-9
-LEVEL_RECORD = 80e-9
+LEVEL_RECORD = (MIN_CYCLES + 2) / LEVEL_FLOOR
 LEVEL_SETTLE = 30e-9
-LEVEL_CYCLES = 150
 
 PUMP_UP = 100e-9
 PUMP_DOWN = 500e-9
 PUMP_PULSE = 300e-9
 PUMP_WINDOW = 100e-9
+
+# the pump's range ends where its current has fallen to RANGE_FRACTION of its value at VMID
+RANGE_FRACTION = 0.9
+RANGE_SETTLE = 300e-9
+RANGE_RAMP = 2e-6
+
+PFD_CYCLES = 6
+PFD_SKIP = 2
 
 VMID_TIME = 3e-6
 
@@ -137,7 +138,7 @@ def level_windows(count, start=LEVEL_START, length=LEVEL_RECORD, settle=LEVEL_SE
     return [(start + i * (length + settle), start + i * (length + settle) + length) for i in range(count)]
 
 
-def vco_levels(folder, band, levels, fsk=FSK_TABLE_LEVEL):
+def vco_levels(folder, band, levels, fsk=FSK_TABLE_LEVEL, step=LEVEL_STEP):
     """Frequency at each VCTRL level in turn, with the trapezoidal slowing added back."""
     if not 1 <= len(levels) <= 3:
         raise BlockError(f"{len(levels)} VCTRL levels, the deck takes one to three")
@@ -145,17 +146,27 @@ def vco_levels(folder, band, levels, fsk=FSK_TABLE_LEVEL):
     padded = list(levels) + [levels[-1]] * (3 - len(levels))
     ngspice(folder, "model_vco.sp", {
         "band": band, "fsk": fsk, "vctrl1": padded[0], "vctrl2": padded[1], "vctrl3": padded[2],
-        "tstart": LEVEL_START, "trecord": LEVEL_RECORD, "tsettle": LEVEL_SETTLE, "tstop": windows[-1][1]})
-    return [measure(record(folder, "tank.txt"), start, stop, min_cycles=LEVEL_CYCLES, correct=True)["freq_hz"]
-            for start, stop in windows]
+        "tstart": LEVEL_START, "trecord": LEVEL_RECORD, "tsettle": LEVEL_SETTLE, "tstop": windows[-1][1],
+        "tstep": step})
+    return [measure(record(folder, "tank.txt"), start, stop, correct=True)["freq_hz"] for start, stop in windows]
 
 
-def fsk_step(pool, folder, band, vmid=VMID):
-    """Carrier change at VMID when FSK leaves the table's level, from one run at each level."""
-    runs = [pool.submit(vco_levels, os.path.join(folder, f"fsk{level}"), band, [vmid], level)
-            for level in (FSK_TABLE_LEVEL, FSK_LOCK_LEVEL)]
-    table, other = (future.result()[0] for future in runs)
-    return other - table
+def band_table(pool, folder, vmid):
+    """Carrier at vmid on every band, FSK at the table's level, one run each in folder/bandNN."""
+    runs = [pool.submit(vco_levels, os.path.join(folder, f"band{band:02d}"), band, [vmid]) for band in range(BANDS)]
+    return [run.result()[0] for run in runs]
+
+
+def band_slope(pool, folder, band, table_hz, vmid):
+    """KVCO, curvature and FSK step of one band, from runs at vmid - OFFSET, vmid + OFFSET and
+    at vmid with FSK off the table's level, each set against the table's frequency."""
+    runs = [pool.submit(vco_levels, os.path.join(folder, name), band, [level], fsk)
+            for name, level, fsk in (("low", vmid - OFFSET, FSK_TABLE_LEVEL), ("high", vmid + OFFSET, FSK_TABLE_LEVEL),
+                                     ("fsk", vmid, FSK_LOCK_LEVEL))]
+    low, high, other = (run.result()[0] for run in runs)
+    kvco, curvature = slope_and_curvature(low, table_hz, high)
+    return {"kvco_hz_v": kvco, "curvature_hz_v2": curvature, "fsk_step_hz": other - table_hz,
+            "low_hz": low, "high_hz": high}
 
 
 def slope_and_curvature(low_hz, mid_hz, high_hz, offset=OFFSET):
@@ -163,6 +174,15 @@ def slope_and_curvature(low_hz, mid_hz, high_hz, offset=OFFSET):
     if offset <= 0:
         raise ValueError("offset must be positive")
     return (high_hz - low_hz) / (2 * offset), (high_hz + low_hz - 2 * mid_hz) / offset ** 2
+
+
+def step_agreement(coarse_hz, fine_hz, offset=OFFSET):
+    """Worst frequency difference and relative KVCO difference of two runs over the same three levels."""
+    if len(coarse_hz) != 3 or len(fine_hz) != 3:
+        raise BlockError(f"{len(coarse_hz)} and {len(fine_hz)} levels, three each needed")
+    kvco = [slope_and_curvature(*run, offset)[0] for run in (coarse_hz, fine_hz)]
+    return {"freq_hz": max(abs(a - b) for a, b in zip(coarse_hz, fine_hz)), "kvco_hz_v": kvco,
+            "kvco": abs(kvco[0] - kvco[1]) / abs(kvco[1])}
 
 
 # pump
@@ -183,6 +203,87 @@ def pump_currents(folder, vctrl=VMID):
     ngspice(folder, "model_pump.sp", {"vctrl": vctrl, "tup": PUMP_UP, "tdn": PUMP_DOWN, "tpulse": PUMP_PULSE,
                                       "tstop": PUMP_DOWN + PUMP_PULSE + 50e-9})
     return pump_figures(*read_record(record(folder, "pump.txt")))
+
+
+def value_at(times, values, when):
+    """Linear interpolation of a record at one time inside it."""
+    if not times[0] <= when <= times[-1]:
+        raise BlockError(f"{when:.4g} s lies outside the record, {times[0]:.4g} to {times[-1]:.4g} s")
+    for i in range(1, len(times)):
+        if times[i] >= when:
+            if times[i] == times[i - 1]:
+                return values[i]
+            share = (when - times[i - 1]) / (times[i] - times[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    return values[-1]
+
+
+def range_ends(current, voltage, settle=RANGE_SETTLE, ramp=RANGE_RAMP, fraction=RANGE_FRACTION):
+    """Lowest and highest VCTRL at which the pump keeps fraction of its current at VMID.
+
+    current and voltage are records of the current into VCTRL and of VCTRL itself while the
+    pump sources from VMID up a ramp and then, after stepping back, sinks from VMID down one."""
+    stop = 2 * (settle + ramp)
+    if min(current[0][-1], voltage[0][-1]) < 0.999 * stop:
+        raise BlockError(f"the range records end before {stop:.4g} s")
+
+    def end(start, sign, what):
+        reference = sign * window_mean(*current, start - PUMP_WINDOW, start, "range")
+        if reference <= 0:
+            raise BlockError(f"the pump's {what} current at VMID is {sign * reference:.4g} A, of the wrong sign")
+        values = [sign * value for value in current[1]]
+        when = first_crossing(current[0], values, fraction * reference, rising=False, after=start)
+        if when is None or when > start + ramp:
+            raise BlockError(f"the pump's {what} current kept {fraction:.0%} of its value over the whole ramp")
+        return value_at(*voltage, when)
+
+    high = end(settle, 1, "source")
+    low = end(2 * settle + ramp, -1, "sink")
+    if not low < high:
+        raise BlockError(f"the pump's range runs from {low:.4g} V down to {high:.4g} V")
+    return low, high
+
+
+def pump_range(folder, vmid=VMID):
+    ngspice(folder, "model_range.sp", {"vmid": vmid, "tsettle": RANGE_SETTLE, "tramp": RANGE_RAMP})
+    return range_ends(read_record(record(folder, "range_i.txt")), read_record(record(folder, "range_v.txt")))
+
+
+# pfd
+
+def pulses(times, values, level):
+    """Rise and fall of every whole pulse above level."""
+    rises = rising_crossings(times, values, level)
+    falls = rising_crossings(times, [-value for value in values], -level)
+    edges = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            edges.append((rise, later[0]))
+    return edges
+
+
+def reset_pulse(up, down, start, count, level=0.0):
+    """Mean time for which UP and DN are both above level, over the first count pulses after start.
+
+    Every UP pulse must overlap exactly one DN pulse, as it does with REF and DIV together."""
+    up_pulses = [pulse for pulse in pulses(*up, level) if pulse[0] >= start]
+    down_pulses = pulses(*down, level)
+    if len(up_pulses) < count:
+        raise BlockError(f"{len(up_pulses)} UP pulses after {start:.4g} s, {count} needed")
+    widths = []
+    for rise, fall in up_pulses[:count]:
+        partners = [pulse for pulse in down_pulses if pulse[0] < fall and pulse[1] > rise]
+        if len(partners) != 1:
+            raise BlockError(f"the UP pulse at {rise:.4g} s overlaps {len(partners)} DN pulses")
+        widths.append(min(fall, partners[0][1]) - max(rise, partners[0][0]))
+    return sum(widths) / len(widths)
+
+
+def pfd_reset(folder, vmid=VMID):
+    ngspice(folder, "model_pfd.sp", {"vctrl": vmid, "cycles": PFD_CYCLES})
+    return reset_pulse(read_record(record(folder, "up.txt")), read_record(record(folder, "dn.txt")),
+                       PFD_SKIP / F_REF, PFD_CYCLES - PFD_SKIP - 1)
 
 
 # preset level
@@ -296,14 +397,31 @@ def filter_values(folder):
 
 # parameter file and model runs
 
-def parameters(vmid, bands, fsk_step_hz, source_a, sink_a, r1_ohm, c1_f, c2_f, leak_a):
-    scalars = {"ref_hz": F_REF, "presc_ratio": PRESC_RATIO, "div_ratio": DIV_RATIO, "vmid_v": vmid,
-               "fsk_table_level": FSK_TABLE_LEVEL, "fsk_step_hz": fsk_step_hz, "source_a": source_a,
-               "sink_a": sink_a, "cp_min_v": CP_MIN, "cp_max_v": CP_MAX, "pfd_reset_s": PFD_RESET,
-               "r1_ohm": r1_ohm, "c1_f": c1_f, "c2_f": c2_f, "leak_a": leak_a}
-    if sorted(bands) != list(range(BANDS)):
-        raise BlockError(f"bands {sorted(bands)} instead of 0 to {BANDS - 1}")
-    return scalars, bands
+def block_runs(pool, folder, vmid):
+    """The pump, pfd, hold path and filter runs at the corner, submitted to pool."""
+    return {name: pool.submit(function, os.path.join(folder, name), *args) for name, function, args in (
+        ("pump", pump_currents, (vmid,)), ("range", pump_range, (vmid,)), ("pfd", pfd_reset, (vmid,)),
+        ("hold", hold_path, (vmid,)), ("lpf", filter_values, ()))}
+
+
+def block_values(runs, vmid):
+    """The model's scalars from block_runs, with no FSK step yet."""
+    source, sink = runs["pump"].result()
+    cp_min, cp_max = runs["range"].result()
+    leak, capacitance = runs["hold"].result()
+    r1, c1, _ = runs["lpf"].result()
+
+    # everything on VCTRL but the C1 branch acts as C2 below the varactors' 90 MHz return pole
+    return {"ref_hz": F_REF, "presc_ratio": PRESC_RATIO, "div_ratio": DIV_RATIO, "vmid_v": vmid,
+            "fsk_table_level": FSK_TABLE_LEVEL, "fsk_step_hz": 0.0, "source_a": source, "sink_a": sink,
+            "cp_min_v": cp_min, "cp_max_v": cp_max, "pfd_reset_s": runs["pfd"].result(), "r1_ohm": r1,
+            "c1_f": c1, "c2_f": capacitance - c1, "leak_a": leak}
+
+
+def flat_rows(table_hz):
+    if len(table_hz) != BANDS:
+        raise BlockError(f"{len(table_hz)} band frequencies instead of {BANDS}")
+    return {band: (freq_hz, 0.0, 0.0) for band, freq_hz in enumerate(table_hz)}
 
 
 def run_model(folder, scalars, bands, band_ovr=None, stop_us=MODEL_STOP_US):
@@ -327,39 +445,47 @@ def searched_band(log):
     raise ModelError("PRESET never fell: the search did not finish")
 
 
+def search(folder, scalars, table_hz):
+    """The band of aucuba_cal's search on the table; the search holds VCTRL at VMID, so it needs no slopes."""
+    _, log = run_model(folder, scalars, flat_rows(table_hz), stop_us=SEARCH_STOP_US)
+    return searched_band(log)
+
+
+def searched_slope(folder, scalars, table_hz, vmid):
+    """The searched band, its slope runs and the scalars with its FSK step.
+
+    aucuba_cal searches with FSK off the table's level, so the search is run again with
+    the step measured on its band, and the slopes are taken again if that moves it."""
+    band = search(os.path.join(folder, "search"), scalars, table_hz)
+    for _ in range(2):
+        with ThreadPoolExecutor(3) as pool:
+            slope = band_slope(pool, os.path.join(folder, f"slope_band{band:02d}"), band, table_hz[band], vmid)
+        scalars = dict(scalars, fsk_step_hz=slope["fsk_step_hz"])
+        again = search(os.path.join(folder, f"search_band{band:02d}"), scalars, table_hz)
+        if again == band:
+            return band, slope, scalars
+        band = again
+    raise ModelError(f"the search with the FSK step did not settle on a band, last on {band}")
+
+
+def locked_rows(table_hz, band, slope):
+    rows = flat_rows(table_hz)
+    rows[band] = (table_hz[band], slope["kvco_hz_v"], slope["curvature_hz_v2"])
+    return rows
+
+
 # loop bench
 
-def model_lock(folder, bands_hz, vco_frequency, vmid=VMID):
-    """The model's band and its locked VCTRL, from the 16 frequencies at vmid with FSK low.
+def model_lock(folder, table_hz, vmid=VMID):
+    """The model's band and its locked VCTRL, from the band table at vmid.
 
-    vco_frequency(band, vctrl, label) runs the VCO as the band table was run. The model's
-    search needs only the table, so the slopes are measured afterwards on its band alone,
-    and the locked run overrides the band to it: the other bands' rows then carry no slope."""
-    if len(bands_hz) != BANDS:
-        raise BlockError(f"{len(bands_hz)} band frequencies instead of {BANDS}")
-    flat = {band: (bands_hz[band], 0.0, 0.0) for band in range(BANDS)}
-    with ThreadPoolExecutor(3) as pool:
-        pump = pool.submit(pump_currents, os.path.join(folder, "pump"), vmid)
-        hold = pool.submit(hold_path, os.path.join(folder, "hold"), vmid)
-        lpf = pool.submit(filter_values, os.path.join(folder, "lpf"))
-        pump, hold, lpf = pump.result(), hold.result(), lpf.result()
-
-    scalars, _ = parameters(vmid, flat, 0.0, *pump, lpf[0], lpf[1], hold[1] - lpf[1], hold[0])
-    _, log = run_model(os.path.join(folder, "search"), scalars, flat, stop_us=SEARCH_STOP_US)
-    band = searched_band(log)
-
-    points = [(vmid - OFFSET, "kvco_low"), (vmid + OFFSET, "kvco_high")]
+    The slopes are measured on the searched band alone, and the locked run overrides the
+    band to it, so the other bands' rows carry no slope."""
     with ThreadPoolExecutor(4) as pool:
-        slopes = [pool.submit(vco_frequency, band, vctrl, label) for vctrl, label in points]
-        step = fsk_step(pool, os.path.join(folder, "fsk"), band, vmid)
-        low, high = (future.result() for future in slopes)
-    scalars["fsk_step_hz"] = step
-    kvco, curvature = slope_and_curvature(low, bands_hz[band], high)
-    rows = dict(flat)
-    rows[band] = (bands_hz[band], kvco, curvature)
-    figures, _ = run_model(os.path.join(folder, "lock"), scalars, rows, band_ovr=band)
+        scalars = block_values(block_runs(pool, folder, vmid), vmid)
+    band, slope, scalars = searched_slope(folder, scalars, table_hz, vmid)
+    figures, _ = run_model(os.path.join(folder, "lock"), scalars, locked_rows(table_hz, band, slope), band_ovr=band)
     vctrl, locked_band = require(figures, ("vctrl_v", "band"))
     if int(locked_band) != band:
         raise ModelError(f"the model locked on band {int(locked_band)}, not on its search's {band}")
-    return {"band": band, "vctrl_v": vctrl, "kvco_low_hz": low, "kvco_high_hz": high, "kvco_hz_v": kvco,
-            "fsk_step_hz": scalars["fsk_step_hz"]}
+    return {"band": band, "vctrl_v": vctrl, **slope}

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from freq import RecordError, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
-from model_params import (F_REF, F_TARGET, LEVEL_CYCLES, MODEL_PACKET_US, MODEL_RELEASE_NS, MODEL_STOP_US,  # noqa: E402
+from model_params import (F_REF, F_TARGET, MODEL_PACKET_US, MODEL_RELEASE_NS, MODEL_STOP_US,  # noqa: E402
                           BlockError, si)
 from model_sim import ModelError, parse, read_params  # noqa: E402
 from phase import phase_errors  # noqa: E402
@@ -77,21 +77,16 @@ def save(figure, out, name):
 
 # tuning curves
 
-def band_curve(folder):
-    """(VCTRL, MHz) at each level of one band run of the model bench."""
+def level_point(folder):
+    """(VCTRL, MHz) of a one-level VCO run of the model bench."""
     deck = os.path.join(folder, "model_vco.sp")
     params = deck_params(deck)
     try:
-        levels = [params[f"vctrl{i}"] for i in (1, 2, 3)]
-        start, length, settle = params["tstart"], params["trecord"], params["tsettle"]
+        vctrl, start, length = params["vctrl1"], params["tstart"], params["trecord"]
     except KeyError as error:
         raise PlotError(f"{deck}: no .param {error.args[0]}") from None
-    points = []
-    for i, vctrl in enumerate(levels):
-        begin = start + i * (length + settle)
-        freq = measure(os.path.join(folder, "tank.txt"), begin, begin + length, min_cycles=LEVEL_CYCLES, correct=True)
-        points.append((vctrl, freq["freq_hz"] / 1e6))
-    return points
+    freq = measure(os.path.join(folder, "tank.txt"), start, start + length, correct=True)
+    return vctrl, freq["freq_hz"] / 1e6
 
 
 def tuning_plot(runs, out):
@@ -99,10 +94,15 @@ def tuning_plot(runs, out):
     for run in runs:
         corner = corner_of(run)
         colour = CORNER_COLOURS.get(corner, "black")
-        for band in range(16):
-            points = band_curve(os.path.join(run, f"band{band:02d}"))
-            axes.plot(*zip(*points), "-", color=colour, linewidth=0.9, marker=".", markersize=3,
-                      label=corner if band == 0 else None)
+        table = [level_point(os.path.join(run, f"band{band:02d}")) for band in range(16)]
+        axes.plot(*zip(*table), "o", color=colour, markersize=3, label=corner)
+        slopes = sorted(name for name in os.listdir(run) if re.fullmatch(r"slope_band\d\d", name))
+        if not slopes:
+            raise PlotError(f"{run}: no slope runs")
+        for name in slopes:
+            band = int(name[-2:])
+            points = sorted([level_point(os.path.join(run, name, level)) for level in ("low", "high")] + [table[band]])
+            axes.plot(*zip(*points), "-", color=colour, linewidth=0.9, marker=".", markersize=3)
     axes.axhline(F_TARGET / 1e6, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("carrier (MHz)")

@@ -141,14 +141,18 @@ figure no longer stands for the gating shift.
 The model bench takes its parameters from block runs at the corner and then
 runs aucuba_cal's search, lock and a 500 us packet on the real-number loop in
 Icarus. The block runs are the pump's preset level (VMID) in the search
-state, the VCO and prescaler on every band at VMID and 60 mV either side, the
-FSK step on the band nearest 2450 MHz, cp alone for its source and sink
-currents at VMID, the hold path with the tank at DC for the leakage and
-capacitance on VCTRL, and the lpf's devices as its netlist gives them. The
-parameter file is written to the run folder as model/model.par. The leakage
-is taken again at the model's locked VCTRL before the final model run. The
-pump's output range (0.2 to 1.0 V) and the pfd's reset pulse (200 ps) are
-design values, not block runs (model on signoff/pending).
+state, the VCO and prescaler on every band at VMID, cp alone for its source
+and sink currents at VMID and for the range of VCTRL over which it keeps 90 %
+of them, pfd loaded by cp for the overlap of UP and DN with REF and DIV
+together, the hold path with the tank at DC for the leakage and capacitance
+on VCTRL, and the lpf's devices as its netlist gives them. The searched band
+then gets runs at 60 mV either side of VMID and with FSK high. Every VCO
+level is read over 1000 periods at a 7 ps step. The parameter file is
+written to the run folder as model/model.par. The leakage is taken again at
+the model's locked VCTRL before the final model run. The table below is from
+the CI run of 8fad73e, before the pump's range and the pfd's reset pulse were
+block runs and before the 1000-period levels (doc/design-notes.md, model
+bench, has the figures since).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|

@@ -241,13 +241,15 @@ Per corner, the startup bench read (schematic, 75983ba):
 ### Model bench
 
 The model bench takes its parameters from block runs of the schematics at the
-corner (the pump's preset level, the VCO and prescaler on every band at VMID
-and 60 mV either side, the FSK step, the pump's source and sink currents, the
-leakage and capacitance on VCTRL with the tank at DC, and the filter's
-devices). It then runs aucuba_cal's search, lock and a 500 us packet on the
-real-number loop in Icarus. The fast column is from `signoff sim
-signoff/aucuba.toml model --corner fast` at 8fad73e, and the tt and slow
-columns from the same command at aab75f3.
+corner (the pump's preset level, the VCO and prescaler on every band at VMID,
+the searched band's slope and FSK step, the pump's source and sink currents
+and its output range, the pfd's reset pulse as cp loads it, the leakage and
+capacitance on VCTRL with the tank at DC, and the filter's devices). Every VCO
+level is read over 1000 periods. It then runs aucuba_cal's search, lock and
+a 500 us packet on the real-number loop in Icarus. The fast column is from
+`signoff sim signoff/aucuba.toml model --corner fast` at 8fad73e, and the tt
+and slow columns from the same command at aab75f3, both before the pump's
+range, the pfd's reset pulse and the 1000-period levels were block runs.
 
 | Figure | tt (aab75f3) | slow (aab75f3) | fast (8fad73e) |
 |---|---|---|---|
@@ -317,6 +319,9 @@ Carrier against VCTRL on all 16 bands at VMID and 60 mV either side, from the
 model bench's band runs (model, schematic VCO and prescaler, each level read
 over 80 ns after 30 ns of settling and corrected for the trapezoidal steps).
 It shows tt, slow and fast from the model bench of the CI run of 8fad73e. The dashed line is 2450 MHz.
+The model bench now runs every band at VMID alone and only the searched band
+at 60 mV either side, so `make plots` on a newer run draws the 16 bands as
+points and the searched band as a curve.
 
 ![VCTRL and the divided clock's phase error through LOCK](lock_tt.png)
 

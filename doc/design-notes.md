@@ -512,20 +512,68 @@ come from schematic runs unless a note says otherwise.
   VMID), where the loop bench, which picks the band nearest 2450 MHz at
   0.8 V, takes band 6. The model locked on band 6 (band override) reads
   0.76806 V, against 0.765 V for the transistor loop on that band.
-- Each VCO run steps VCTRL through VMID - 60 mV, VMID and VMID + 60 mV and
-  reads each level over 80 ns (about 190 cycles) after 30 ns of settling.
-  At tt on band 7 the frequency was still 90 kHz off 10 ns after a 60 mV
-  step and within 10 kHz after 15 ns. Windows of 40 ns in a 180 ns record
-  read within 5 kHz of the whole record. The specification asks for 1000
-  cycles for a frequency, which at 48 levels would take about 45 CPU minutes
-  a corner, so the band table is read over fewer cycles, as the loop bench's
-  band runs are.
-- The VCO runs use the loop bench's 10 ps step with the trapezoidal
-  correction. At 20 ps the corrected frequency moved by +1.87 MHz. At 5 ps
-  (band 7, tt) the three levels read 0.46 MHz lower, KVCO -252.58 against
-  -252.43 MHz/V and the curvature -193.5 against -190.4 MHz/V^2. The
-  0.46 MHz raises the model's locked VCTRL by about 1.8 mV. The step stays
-  at 10 ps, since 5 ps would double the bench's 11 CPU minutes.
+- Each VCO run reads its level over 477 ns after 20 ns of start-up, which
+  holds 1000 whole periods down to 2.1 GHz (LEVEL_FLOOR). A band below that
+  fails its record rather than being read over fewer periods. The band table
+  has one run at VMID for each band. The search holds VCTRL at VMID, so only
+  the searched band needs its slope and FSK step, which three more runs give
+  (VMID - 60 mV, VMID + 60 mV, and VMID with FSK high). The search is then
+  repeated with that FSK step, because aucuba_cal searches with FSK high; a
+  band that moves gets its own three runs. Three levels on every band at
+  1000 periods would have cost about 64 CPU minutes a corner.
+- At tt on band 7 the frequency was still 90 kHz off 10 ns after a 60 mV
+  step and within 10 kHz after 15 ns, so runs with more than one level
+  settle 30 ns between them.
+- The trapezoidal correction leaves an error that grows as the square of the
+  step. Extrapolated to zero step, the corrected frequency at 10 ps is about
+  0.6 MHz high, so the correction overshoots by about an eighth. The step
+  was chosen on band 7 at tt, three levels of 1000 periods each, against
+  the same run at half the step (`make model-step`, which runs `signoff sim
+  signoff/aucuba.toml model_step --corner tt`). The largest step whose levels agree within the
+  0.3 MHz a band table needs, and whose KVCO agrees within 2 %, is 7 ps.
+
+  | Step | Half step | Worst level difference | KVCO at the step | KVCO at half the step | KVCO difference |
+  |---|---|---|---|---|---|
+  | 10 ps | 5 ps | 0.475 MHz | -252.480 MHz/V | -252.622 MHz/V | 0.06 % |
+  | 8 ps | 4 ps | 0.305 MHz | -252.506 MHz/V | -252.588 MHz/V | 0.03 % |
+  | 7 ps | 3.5 ps | 0.236 MHz | -252.516 MHz/V | -252.594 MHz/V | 0.03 % |
+
+  At 7 ps the three levels read 2467.304, 2452.494 and 2437.002 MHz against
+  2467.077, 2452.260 and 2436.765 MHz at 3.5 ps.
+- The 7 ps step and the 1000 periods took the model bench from 11.62 to
+  24.06 CPU minutes of ngspice at tt and from 11.24 to 26.06 at fast (the
+  sum of the run folder's ngspice.cpu files, with tools/cpu first on PATH;
+  `signoff sim signoff/aucuba.toml model --corner tt` and `--corner fast`).
+  The loop bench's band runs are the same runs. In a tt run of the loop
+  bench, stopped once the transistor loop had started, they took 19.62 CPU
+  minutes and the model's block and slope runs 4.23, against about 6 and
+  1.5 for the 180 ns band runs at 10 ps before. With four workers that
+  adds about 5 minutes of wall time to the loop bench's serial path. The
+  model's figures moved as follows, mostly because each band reads about
+  0.3 MHz lower at 7 ps:
+
+  | Figure | tt before | tt after | fast before | fast after |
+  |---|---|---|---|---|
+  | Band | 7 | 7 | 5 | 5 |
+  | Locked VCTRL (vctrl_v, V) | 0.80890 | 0.80767 | 0.84087 | 0.83868 |
+  | Reset to TX_READY (t_ready_us, us) | 14.2020 | 14.2020 | 14.2020 | 14.2020 |
+  | Carrier drift over 500 us (drift_khz, kHz) | 10.4315 | 10.2680 | 22.4588 | 19.5523 |
+  | Pump range (cp_min_v to cp_max_v, V) | 0.2 to 1.0 | 0.2385 to 1.0386 | 0.2 to 1.0 | 0.2753 to 1.0889 |
+  | pfd reset pulse (pfd_reset_ps, ps) | 200 | 87.47 | 200 | 57.71 |
+
+  The drift at fast fell with the leakage, which is taken at the locked
+  VCTRL (-4.581 pA at 0.83868 V against -5.259 pA at 0.84087 V).
+- The pump's range in the model ends where its current has fallen to 90 %
+  of its value at VMID. cp alone sources while VCTRL is ramped from VMID to
+  VDD through the closed switch, then sinks while it is ramped from VMID to
+  0 (benches/model_range.sp).
+- The pfd's reset pulse in the model is the time for which UP and DN are
+  both above half supply with REF and DIV edges together at the pfd's
+  inputs and its outputs loaded by cp (benches/model_pfd.sp). At tt UP is
+  206 ps wide, but DN rises 118 ps after it and is 133 ps wide, so the two
+  overlap for 87.5 ps, not the 202 ps of UP alone. A 5 ps maximum step and
+  six REF cycles read within 0.1 ps of a 2 ps step and eight cycles, at a
+  quarter of the CPU time.
 - The leakage on VCTRL is the current of a source that holds VCTRL with the
   loop open and the tank at DC (antenna_dc). At tt it read -2.595 pA and the
   capacitance on VCTRL 36.079 pF with abstol 1e-12 to 1e-14 and reltol 1e-4
@@ -536,9 +584,7 @@ come from schematic runs unless a note says otherwise.
 - The model locks a little above the transistor loop at every corner
   (2.9 mV at tt, 6.2 mV at slow, 3.1 mV at fast on band 6). The loop pulls
   the raw, trapezoid-slowed frequency of its 5 ps run onto 2450 MHz, so its
-  tank truly runs 0.8 to 1.2 MHz high, 3 to 5 mV of VCTRL lower. The band
-  table's residual step error (0.46 MHz above the 5 ps run) adds about
-  1.8 mV in the same direction.
-- Not modelled: the hold leakage with the tank swinging (the model takes the
-  leakage with the tank at DC), and the pfd's reset pulse, which the model
-  takes as 200 ps from the pfd notes instead of a run at the corner.
+  tank truly runs 0.8 to 1.2 MHz high, 3 to 5 mV of VCTRL lower. These
+  figures are from band tables read at 10 ps, whose residual step error
+  (about 0.6 MHz) added about 2.4 mV in the same direction. At 7 ps that
+  error is about 0.3 MHz.

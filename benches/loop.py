@@ -210,13 +210,10 @@ def main():
         fail(str(error))
     print(f"vmid_v = {vmid:.5f}")
 
-    # the VCO runs and the IDLE run are independent, so up to four run side by side,
-    # each in its own folder
+    # the VCO runs are independent, so up to four run side by side, each in its own folder
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
-            idle = pool.submit(idle_current)
             bands = band_table(pool, RUN, vmid)
-            idle_ua = idle.result() * 1e6
     except (BlockError, RecordError) as error:
         fail(str(error))
     for band, freq_hz in enumerate(bands):
@@ -240,8 +237,15 @@ def main():
     t_txd_high = t_window + WINDOW + 5e-9
     t_stop = t_txd_high + GUARD + WINDOW
 
+    # the IDLE run needs no band, so it goes beside the loop run rather than before it
     folder = os.path.join(RUN, "loop")
-    ngspice(folder, "loop.sp", loop_deck(band, t_txd_low, t_txd_high, t_stop))
+    with ThreadPoolExecutor(1) as pool:
+        idle = pool.submit(idle_current)
+        ngspice(folder, "loop.sp", loop_deck(band, t_txd_low, t_txd_high, t_stop))
+        try:
+            idle_ua = idle.result() * 1e6
+        except RecordError as error:
+            fail(str(error))
 
     def record(name):
         return os.path.join(folder, name)

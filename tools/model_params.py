@@ -32,6 +32,9 @@ LEVEL_FLOOR = 2.1e9
 LEVEL_START = 20e-9
 LEVEL_RECORD = (MIN_CYCLES + 2) / LEVEL_FLOOR
 LEVEL_SETTLE = 30e-9
+# the band table at VMID is read over TABLE_CYCLES periods, within 1 kHz of a 1000-period
+# read of the same record, since at 1000 its 16 runs put a whole CI run past 120 minutes
+TABLE_CYCLES = 300
 
 PUMP_UP = 100e-9
 PUMP_DOWN = 500e-9
@@ -138,22 +141,25 @@ def level_windows(count, start=LEVEL_START, length=LEVEL_RECORD, settle=LEVEL_SE
     return [(start + i * (length + settle), start + i * (length + settle) + length) for i in range(count)]
 
 
-def vco_levels(folder, band, levels, fsk=FSK_TABLE_LEVEL, step=LEVEL_STEP):
+def vco_levels(folder, band, levels, fsk=FSK_TABLE_LEVEL, step=LEVEL_STEP, cycles=MIN_CYCLES):
     """Frequency at each VCTRL level in turn, with the trapezoidal slowing added back."""
     if not 1 <= len(levels) <= 3:
         raise BlockError(f"{len(levels)} VCTRL levels, the deck takes one to three")
-    windows = level_windows(len(levels))
+    length = (cycles + 2) / LEVEL_FLOOR
+    windows = level_windows(len(levels), length=length)
     padded = list(levels) + [levels[-1]] * (3 - len(levels))
     ngspice(folder, "model_vco.sp", {
         "band": band, "fsk": fsk, "vctrl1": padded[0], "vctrl2": padded[1], "vctrl3": padded[2],
-        "tstart": LEVEL_START, "trecord": LEVEL_RECORD, "tsettle": LEVEL_SETTLE, "tstop": windows[-1][1],
+        "tstart": LEVEL_START, "trecord": length, "tsettle": LEVEL_SETTLE, "tstop": windows[-1][1],
         "tstep": step})
-    return [measure(record(folder, "tank.txt"), start, stop, correct=True)["freq_hz"] for start, stop in windows]
+    return [measure(record(folder, "tank.txt"), start, stop, min_cycles=cycles, correct=True)["freq_hz"]
+            for start, stop in windows]
 
 
-def band_table(pool, folder, vmid):
+def band_table(pool, folder, vmid, cycles=TABLE_CYCLES):
     """Carrier at vmid on every band, FSK at the table's level, one run each in folder/bandNN."""
-    runs = [pool.submit(vco_levels, os.path.join(folder, f"band{band:02d}"), band, [vmid]) for band in range(BANDS)]
+    runs = [pool.submit(vco_levels, os.path.join(folder, f"band{band:02d}"), band, [vmid], cycles=cycles)
+            for band in range(BANDS)]
     return [run.result()[0] for run in runs]
 
 

@@ -506,6 +506,28 @@ come from schematic runs unless a note says otherwise.
   cp. It has not been traced yet, and the extracted core has not run in the
   loop.
 
+- With every VCO level read over 1000 periods, the loop bench's band table
+  takes about 20 CPU minutes a corner. In a local `.ci/run` of 8869007 the
+  three loop benches, the model bench's three corners (four workers each)
+  and the gating bench's band walks ran side by side, with 30 to 42
+  processes on 8 cores, and the loop runs started 20 minutes into CI. That
+  run was stopped. The model bench now lowers its own priority, since it is
+  off CI's longest path, and the loop bench's IDLE run goes beside the loop
+  run instead of before it.
+- That was not enough: the loop runs of e8b60a8 started 15 minutes into CI,
+  and with about 95 CPU minutes of loop run at fast and the faults check
+  after it the run would pass 120 minutes. The band tables of the loop and
+  model benches are now read over 300 periods (143 ns at 7 ps). Over 48
+  records of that run (the loop bench's 16 bands at each corner and the
+  model bench's first four), a 300-period read from the record's start lay
+  within 0.79 kHz of the 1000-period read of the same record. The searched
+  band's slope and FSK runs keep 1000 periods. The specification's 1000
+  periods for the table stay on signoff/pending (model).
+- This kernel groups processes by session (sched_autogroup_enabled = 1), so
+  nice only orders processes within one session. Runs started at nice 19 from
+  another shell took about a third of the machine from a local `.ci/run`,
+  and were stopped. Within `.ci/run`, one session, the priorities hold.
+
 ## Opening bench
 
 - The first opening runs on the cells of f057f18 read 323 and 507 kHz at

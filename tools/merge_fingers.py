@@ -13,13 +13,13 @@ others, and the kit's subcircuit recomputes both junctions of a device given
 as=0, so an unmerged netlist counts those junctions twice.
 """
 
-import re
 import sys
+
+from model_params import BlockError, si
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 NO_AREA = 1e-24
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
@@ -27,10 +27,10 @@ class NetlistError(Exception):
 
 
 def value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not match:
-        raise NetlistError(f"not a value: {text}")
-    return float(match.group(1)) * SCALES.get(match.group(2), 1)
+    try:
+        return si(text)
+    except BlockError as error:
+        raise NetlistError(str(error)) from None
 
 
 def parse_mos(line):

@@ -523,6 +523,12 @@ come from schematic runs unless a note says otherwise.
   within 0.79 kHz of the 1000-period read of the same record. The searched
   band's slope and FSK runs keep 1000 periods. The specification's 1000
   periods for the table stay on signoff/pending (model).
+- With the short tables the loop runs of 0fd31e2's successor started 9
+  minutes into CI, but ran at 86 % of a core: about 25 processes at nice 10
+  (model block runs, cp's pump samples, the gating bench) took a third of
+  the machine between them. .ci/run now raises the loop bench and its runs to
+  nice -10 as they start, where it may (root), since they are CI's longest
+  path.
 - This kernel groups processes by session (sched_autogroup_enabled = 1), so
   nice only orders processes within one session. Runs started at nice 19 from
   another shell took about a third of the machine from a local `.ci/run`,

@@ -523,7 +523,7 @@ come from schematic runs unless a note says otherwise.
   within 0.79 kHz of the 1000-period read of the same record. The searched
   band's slope and FSK runs keep 1000 periods. The specification's 1000
   periods for the table stay on signoff/pending (model).
-- With the short tables the loop runs of 0fd31e2's successor started 9
+- With the short tables the loop runs of d13e7f5 started 9
   minutes into CI, but ran at 86 % of a core: about 25 processes at nice 10
   (model block runs, cp's pump samples, the gating bench) took a third of
   the machine between them. .ci/run now raises the loop bench and its runs to

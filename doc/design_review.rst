@@ -227,9 +227,10 @@ the pending list (signoff/pending).
        only at 0.80 to 0.83 V.
      - high
      - Each step at opening is measured on its own at 0.7, 0.8 and 0.9 V.
-     - The opening bench's rows (open_step at 0.7 and 0.9 V at fast in CI:
-       35.09 and 41.09 kHz on the schematic), doc/opening.md. make opening
-       runs all nine cases; the other seven have not been run.
+     - The opening bench's rows (open_step at 0.7 and 0.9 V at fast in CI),
+       doc/opening.md. On the schematics they read 35.09 and 41.09 kHz; in
+       the CI run of d13e7f5 on the extracted cp and lbuf, 140.1 kHz at 0.7 V
+       (unmet, on signoff/pending) and 3.05 kHz at 0.9 V.
    * - 20
      - The block benches held VCTRL with an ideal source, which shorted the
        varactors' return and pinned VCTRL.

@@ -12,9 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from freq import RecordError, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
+from freq import MIN_CYCLES, RecordError, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
 from model_params import (F_REF, F_TARGET, MODEL_PACKET_US, MODEL_RELEASE_NS, MODEL_STOP_US,  # noqa: E402
-                          BlockError, si)
+                          TABLE_CYCLES, BlockError, si)
 from model_sim import ModelError, parse, read_params  # noqa: E402
 from phase import phase_errors  # noqa: E402
 
@@ -77,7 +77,7 @@ def save(figure, out, name):
 
 # tuning curves
 
-def level_point(folder):
+def level_point(folder, cycles=MIN_CYCLES):
     """(VCTRL, MHz) of a one-level VCO run of the model bench."""
     deck = os.path.join(folder, "model_vco.sp")
     params = deck_params(deck)
@@ -85,7 +85,7 @@ def level_point(folder):
         vctrl, start, length = params["vctrl1"], params["tstart"], params["trecord"]
     except KeyError as error:
         raise PlotError(f"{deck}: no .param {error.args[0]}") from None
-    freq = measure(os.path.join(folder, "tank.txt"), start, start + length, correct=True)
+    freq = measure(os.path.join(folder, "tank.txt"), start, start + length, min_cycles=cycles, correct=True)
     return vctrl, freq["freq_hz"] / 1e6
 
 
@@ -94,7 +94,7 @@ def tuning_plot(runs, out):
     for run in runs:
         corner = corner_of(run)
         colour = CORNER_COLOURS.get(corner, "black")
-        table = [level_point(os.path.join(run, f"band{band:02d}")) for band in range(16)]
+        table = [level_point(os.path.join(run, f"band{band:02d}"), TABLE_CYCLES) for band in range(16)]
         axes.plot(*zip(*table), "o", color=colour, markersize=3, label=corner)
         slopes = sorted(name for name in os.listdir(run) if re.fullmatch(r"slope_band\d\d", name))
         if not slopes:

@@ -21,9 +21,8 @@ are those of the two parts together.
 
 Every figure below names the run that made it and says whether it comes from
 the real-number model, the schematic or the extracted layout. The whole
-macro's sign-off (signoff/aucuba.toml) simulates the schematics of every cell.
-cp and lbuf are drawn, and their extracted figures come from their own
-configurations or from runs with the extracted cells switched in.
+macro's sign-off (signoff/aucuba.toml) simulates the drawn cp and lbuf from
+their extracted layouts and the other cells from their schematics.
 
 ## Operation
 
@@ -143,8 +142,8 @@ through 50 ohm with 100 ps edges. Three corners are signed off:
 
 | Mode | Current at tt | Run |
 |---|---|---|
-| IDLE (RST_N low, REF running, IBIAS included) | 21.5 uA | loop bench at tt, band 7 forced, schematic (the example run below) |
-| LOCK, both pins | 3.13 mA | mean of the same run's supply record from CP_EN rising to CP_EN falling, printed by tools/plots.py |
+| IDLE (RST_N low, REF running, IBIAS included) | 21.4 uA | loop bench at tt, CI run of d13e7f5, extracted cp and lbuf |
+| LOCK, both pins | 3.14 mA | mean of the same run's supply record from CP_EN rising to CP_EN falling, printed by tools/plots.py |
 | TX, loop open | see tx_current below | loop bench |
 
 SETTLE and SEARCH have no measured figure. Their budget is the VCO's
@@ -180,97 +179,90 @@ slow and fast.
 
 ## Performance
 
-Every row of the specification with its figure at the worst corner. The
+Every row of the specification with its figure at each corner, from the CI
+run of d13e7f5, with cp and lbuf simulated from their extracted layouts
+(fingers merged, `make pex`) and the other cells from their schematics. The
 limits are the specification's.
 
 ### Whole-loop rows
 
 The loop bench runs the VCO on all 16 bands, the model's search on them, and
 then the whole transistor loop with aucuba_cal in co-simulation from that
-band, through OPEN and 1000 cycles of each tone. The figures are from the
-loop bench of the CI run of 8fad73e (schematic). That run failed on the
-gating bench's time-out, which no row of this table depends on, and its loop
-bench read the two tones from two copies of the run, so the FSK step differs
-by a few kHz from the single run that the bench makes since bb1816b.
+band, through OPEN and 1000 cycles of each tone. The model's search chose
+bands 7, 7 and 5 at tt, slow and fast.
 
-| Row | Figure | Limit | tt | slow | fast | Worst | Source |
-|---|---|---|---|---|---|---|---|
-| main_tt | open-loop carrier at bit 0 from 2450 MHz (carrier_err_khz, kHz) | at most 150 at tt | 89.63 | | | 89.63 at tt | schematic |
-| main | the same at every corner (kHz) | at most 150 | 89.63 | 111.40 | 55.45 | 111.40 at slow | schematic |
-| lock_phase | divided-clock phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 36.76 | 40.85 | 42.54 | 42.54 at fast | schematic |
-| lock_time | loop close to 10 cycles under 50 ps (t_lock_us, us) | at most 1 | 0.6595 | 0.8554 | 0.5420 | 0.8554 at slow | schematic |
-| fsk_step | bit 1 less bit 0 with VCTRL held (fsk_khz, kHz) | 400 to 800 | 600.23 | 517.08 | 689.71 | 689.71 at fast | schematic |
-| tx_current | supply current with the loop open (itx_ma, mA) | at most 2.6 at tt | 2.0466 | 1.4788 | 2.7744 | 2.0466 at tt (judged at tt only) | schematic |
-| model_agree | locked VCTRL, model against transistors (agree_mv, mV) | at most 15 | 3.06 | 6.15 | 2.63 | 6.15 at slow | model and schematic |
-
-The CI run of 8fad73e is the source for every cell above, and its band at
-each corner (the model's search) was 7, 7 and 5 at tt, slow and fast.
+| Row | Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| main_tt | open-loop carrier at bit 0 from 2450 MHz (carrier_err_khz, kHz) | at most 150 at tt | 71.73 | | | extracted cp and lbuf |
+| main | the same at every corner (kHz) | at most 150 | 71.73 | 93.32 | 23.65 | extracted cp and lbuf |
+| lock_phase | divided-clock phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 16.82 | 19.88 | 23.46 | extracted cp and lbuf |
+| lock_time | loop close to 10 cycles under 50 ps (t_lock_us, us) | at most 1 | 0.6073 | 0.8163 | 0.5289 | extracted cp and lbuf |
+| fsk_step | bit 1 less bit 0 with VCTRL held (fsk_khz, kHz) | 400 to 800 | 595.60 | 515.00 | 683.52 | extracted cp and lbuf |
+| tx_current | supply current with the loop open (itx_ma, mA) | at most 2.6 at tt | 2.0487 | 1.4805 | 2.7751 | extracted cp and lbuf (judged at tt only) |
+| model_agree | locked VCTRL, model against transistors (agree_mv, mV) | at most 15 | 1.85 | 5.81 | 0.48 | model and transistors |
 
 ### Block and model rows
 
-| Row | Figure | Limit | Worst | At | Run | Source |
-|---|---|---|---|---|---|---|
-| pump_mismatch | systematic plus 3 sigma of 30 samples over 0.7 to 0.9 V (%) | within 8 | -4.70 | slow, 0.9 V | `signoff run signoff/cp.toml` on the drawn cp of beb026f | extracted cp |
-| pump_mismatch | the same on the schematic (%) | within 8 | +4.69 | fast, 0.7 V | pump bench at 99c6f0e | schematic |
-| hold | held VCTRL over 500 us at VMID (droop_mv, mV) | at most 1 | 0.46 | fast | hold bench at f057f18 | schematic |
-| hold_range | the same locked at 0.7 and 0.9 V (mV) | at most 1 | 0.59 | fast, 0.7 V | hold bench at f057f18 with vlock | schematic |
-| hold_mismatch, hold_range_mismatch | worst of 20 samples at VMID, 0.7 and 0.9 V (mV) | at most 1 | 0.606 | fast | hold bench at f057f18 | schematic |
-| hold, hold_range | at VMID, 0.7 and 0.9 V with cp and lbuf extracted (mV) | at most 1 | 0.860 | fast, 0.9 V | `signoff sim signoff/aucuba.toml hold` with the layout keys, drawn cp of beb026f | extracted cp and lbuf |
-| hold_mismatch, hold_range_mismatch | worst of 20 samples, cp and lbuf extracted (mV) | at most 1 | 0.888 | fast, 0.9 V | the same | extracted cp and lbuf |
-| open_step | carrier step through OPEN, VCO on its antenna (open_step_khz, kHz) | at most 100 | 41.09 | fast, 0.9 V | opening bench at fast, vlock 0.7 and 0.9 V, f057f18's cells | schematic |
-| model_vctrl | locked VCTRL after the model's search (V) | 0.7 to 0.9 | 0.84087 | fast | model bench (below) | model |
-| model_ready | reset to TX_READY (us) | at most 25 | 14.202 | every corner | model bench (below) | model |
-| model_drift | carrier drift over a 500 us packet (kHz) | within 150 (stretch) | 22.46 | fast | model bench (below) | model |
-| lbuf_stability | leakage buffer phase margin in unity gain, loaded by cp (deg) | at least 60 | 75.0 | fast | `signoff run signoff/lbuf.toml`, CI run of e36fd4e | extracted lbuf |
-| lbuf_stability | the same on the schematic (deg) | at least 60 | 79.4 | fast | lbuf bench at 74cc92b | schematic |
-| vco_startup | VCO at full swing after VCO_EN (vco_ns, ns) | at most 300 | 14.3 | slow | startup bench at 75983ba | schematic |
-| presc_startup | prescaler dividing after EN (presc_ns, ns) | at most 100 | 5.03 | slow | startup bench at 75983ba | schematic |
-| rail_impedance_vdd, rail_impedance_vddv | peak impedance up to 5 GHz (ohm) | at most 10 (project) | 8.16 (VDD) | fast | rails bench at 8eca090 | schematic |
+The worst of each row over its corners, levels and samples, from signoff's
+table of the same run. The hold rows run at fast with 20 mismatch samples.
 
-The opening bench reads 35.09 kHz at vlock 0.7 V. Its seven other levels and
-corners have not been run on these cells. The hold figures at every level
-and corner are in the design notes, section "cp, lbuf and lpf".
-
-Per corner, the startup bench read (schematic, 75983ba):
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| VCO start-up (vco_ns, ns) | 3.1 | 14.3 | 2.0 |
-| Prescaler start-up (presc_ns, ns) | 4.25 | 5.03 | 4.06 |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pump up/down mismatch, systematic plus three sigma, untrimmed | at least -8, at most 8 | 4.695 | % | fast vcp=0.7, 3sigma of 30 samples | -4.0167 | 4.695 | met on the schematic |
+| held control voltage from its locked value over 500 us, filter and varactors at the tank's DC bias | at most 1 | 0.76264 | mV | fast | 0.4111 | 0.76264 | met on the schematic |
+| held control voltage over 500 us with mismatch in the pump and buffer, fast and 70 C | at most 1 | 0.78329 | mV | fast sample 6 | 0.75526 | 0.78329 | met on the schematic |
+| model: locked control voltage after the search | at least 0.7, at most 0.9 | 0.83868 | V | fast | 0.80767 | 0.83868 | met on the schematic |
+| model: reset to transmit enable, through search and lock | at most 25 | 14.202 | us | tt | 14.202 | 14.202 | met on the schematic |
+| model: carrier drift over a 500 us packet (worst at fast and 70 C) | at most 150 | 7.5009 | kHz | tt | -9.6144 | 7.5009 | met on the schematic (stretch) |
+| leakage buffer phase margin in unity gain, loaded by the pump side of the switch | at least 60 | 82.364 | deg | fast | 82.364 | 83.291 | met on the schematic |
+| VCO at full swing after its enable | at most 300 | 14.332 | ns | slow | 1.9685 | 14.332 | met on the schematic |
+| prescaler self-bias settled and dividing by 4 after its enable | at most 100 | 5.0265 | ns | slow | 4.0614 | 5.0265 | met on the schematic |
+| self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| detailed-route violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| on-chip variation derate applied to timing | at least 5 | 5 | % | tt | 5 | 5 | met |
+| flow_setup_slow | at least 0 | 0.7987 | ns | tt | 0.7987 | 0.7987 | met |
+| flow_hold_slow | at least 0 | 0.2511 | ns | tt | 0.2511 | 0.2511 | met |
+| flow_setup_fast | at least 0 | 1.3032 | ns | tt | 1.3032 | 1.3032 | met |
+| flow_hold_fast | at least 0 | 0.1069 | ns | tt | 0.1069 | 0.1069 | met |
+| peak impedance of VDD on chip up to 5 GHz, board and bond wire included | at most 10 | 8.3472 | ohm | fast | 7.5107 | 8.3472 | met on the schematic |
+| peak impedance of VDDV on chip up to 5 GHz, board and bond wire included | at most 10 | 8.1062 | ohm | fast | 7.6423 | 8.1062 | met on the schematic |
+| held control voltage over 500 us, locked at either end of the lock range | at most 1 | 0.78887 | mV | fast vlock=0.9 | 0.75933 | 0.78887 | met on the schematic |
+| held control voltage over 500 us with mismatch, locked at either end of the lock range | at most 1 | 0.80811 | mV | fast vlock=0.9 sample 15 | 0.75201 | 0.80811 | met on the schematic |
+| carrier step through the opening order, loop switch to prescaler gating | at most 100 | 140.1 | kHz | fast vlock=0.7 | 3.05 | 140.1 | missed on the schematic |
 
 ### Model bench
 
-The model bench takes its parameters from block runs of the schematics at the
-corner (the pump's preset level, the VCO and prescaler on every band at VMID,
-the searched band's slope and FSK step, the pump's source and sink currents
-and its output range, the pfd's reset pulse as cp loads it, the leakage and
-capacitance on VCTRL with the tank at DC, and the filter's devices). Every VCO
-level is read over 1000 periods. It then runs aucuba_cal's search, lock and
-a 500 us packet on the real-number loop in Icarus. The fast column is from
-`signoff sim signoff/aucuba.toml model --corner fast` at 8fad73e, and the tt
-and slow columns from the same command at aab75f3, both before the pump's
-range, the pfd's reset pulse and the 1000-period levels were block runs.
+The model bench takes its parameters from block runs at the corner (the
+pump's preset level, the VCO and prescaler on every band at VMID, the
+searched band's slope and FSK step, the pump's source and sink currents and
+its output range, the pfd's reset pulse as cp loads it, the leakage and
+capacitance on VCTRL with the tank at DC, and the filter's devices). It then
+runs aucuba_cal's search, lock and a 500 us packet on the real-number loop in
+Icarus.
 
-| Figure | tt (aab75f3) | slow (aab75f3) | fast (8fad73e) |
+| Figure | tt | slow | fast |
 |---|---|---|---|
 | Band from the model's search | 7 | 7 | 5 |
-| Locked VCTRL (vctrl_v, V) | 0.80890 | 0.81615 | 0.84087 |
-| Reset to TX_READY (t_ready_us, us) | 14.202 | 14.202 | 14.202 |
-| Carrier drift over 500 us (drift_khz, kHz) | 10.43 | 2.05 | 22.46 |
+| Locked VCTRL (vctrl_v, V) | 0.80767 | 0.81581 | 0.83868 |
+| Reset to TX_READY (t_ready_us, us) | 14.2020 | 14.2020 | 14.2020 |
+| Carrier drift over 500 us (drift_khz, kHz) | 7.5009 | 1.4845 | -9.6144 |
 | Pump preset level (vmid_v, V) | 0.80023 | 0.78812 | 0.81296 |
-| FSK step, FSK high less FSK low (fsk_step_khz, kHz) | -606.51 | -536.31 | -696.72 |
-| Leakage into VCTRL at lock (leak_pa, pA) | -2.962 | -0.716 | -5.259 |
+| FSK step, FSK high less FSK low (fsk_step_khz, kHz) | -608.79 | -536.42 | -699.31 |
+| Pump output range (V) | 0.2385 to 1.0391 | 0.2035 to 0.9867 | 0.2757 to 1.0893 |
+| pfd reset pulse (pfd_reset_ps, ps) | 90.16 | 126.26 | 60.94 |
+| Leakage into VCTRL at lock (leak_pa, pA) | -2.132 | -0.520 | 2.253 |
 
 ### Logic and flow
 
-| Row | Figure | Limit | Value | Run |
-|---|---|---|---|---|
-| logic_bench | failures of the self-checking bench around the model | 0 | 0 of 1309 checks | `signoff sim signoff/aucuba.toml logic` at 8fad73e |
-| logic_reset | outputs unknown after reset, in Icarus | 0 | 0 | the same |
-| flow_route | detailed-route violations of aucuba_cal | 0 | 0 | flow bench in the CI run of 8fad73e |
-| flow_derate | on-chip variation derate (%) | at least 5 | 5 | the same |
-| flow_setup_slow, flow_hold_slow | setup and hold slack at slow (ns) | at least 0 | 0.7987 and 0.2511 | the same |
-| flow_setup_fast, flow_hold_fast | setup and hold slack at fast (ns) | at least 0 | 1.3032 and 0.1069 | the same |
+| Row | Figure | Limit | Value |
+|---|---|---|---|
+| logic_bench | failures of the self-checking bench around the model | 0 | 0 |
+| logic_reset | outputs unknown after reset, in Icarus | 0 | 0 |
+| flow_route | detailed-route violations of aucuba_cal | 0 | 0 |
+| flow_derate | on-chip variation derate (%) | at least 5 | 5.00 |
+| flow_setup_slow, flow_hold_slow | setup and hold slack at slow (ns) | at least 0 | 0.7987 and 0.2511 |
+| flow_setup_fast, flow_hold_fast | setup and hold slack at fast (ns) | at least 0 | 1.3032 and 0.1069 |
 
 The logic bench covers the search on every band and between every pair of
 neighbouring bands at four VCO phases, the band override, reset during the
@@ -281,15 +273,15 @@ reach the target, and a swapped pump that the lock detector must fail.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| cp | 42885 | drawn (layout/core.tcl, beb026f), extracted by signoff/cp.toml |
-| lbuf | 1151 | drawn, `signoff run signoff/lbuf.toml`, CI run of e36fd4e |
-| aucuba_cal | 13305 (977 cells) | stock OpenROAD flow, flow bench in the CI run of 8fad73e |
+| cp | 43154 | drawn (layout/core.tcl), `signoff run signoff/cp.toml`, CI run of d13e7f5 |
+| lbuf | 1305 | drawn, `signoff run signoff/lbuf.toml`, CI run of d13e7f5 |
+| aucuba_cal | 13305 (977 cells) | stock OpenROAD flow, flow bench in the CI run of d13e7f5 |
 | vco | 12267 | device sum of the schematic |
 | lpf | 22351 | device sum of the schematic |
 | VDDV decoupling (vddv_decap) | 25624 | device sum of the netlist |
 | VDD decoupling (vdd_decap) | 19224 | device sum of the netlist |
 | presc, div8, pfd and the control buffers | 432 | device sum of the schematics |
-| Total | 137239 | a lower bound |
+| Total | 137662 | a lower bound |
 
 The device sums come from `python3 tools/area.py LIBERTY build/netlist/*.spice
 cells/aucuba_analog.spice` at 8fad73e, with the kit's typical sg13g2_stdcell
@@ -297,7 +289,7 @@ Liberty file. They count MIM plates and resistor bodies as w x l, transistors
 by their gate area and standard cells at their Liberty area, and leave out
 wiring, spacing, guard rings and diffusion. The vco, lpf and both decoupling
 networks are almost all MIM, so their sums are close to their plate area. For
-cp the same sum gives 7586 um2 against the 42885 um2 drawn, so the
+cp the same sum gives 7586 um2 against the 43154 um2 drawn, so the
 transistor-heavy blocks will grow most when drawn. The loop antenna is off
 the core.
 
@@ -309,35 +301,29 @@ Every plot is made by tools/plots.py from the benches' own run folders:
 
 SPEC is signoff's spec folder of a whole run. MODEL_RUNS, LOOP_RUN and
 HOLD_RUN name single folders instead. The plots below were made from the
-folders named in their captions. Only the tuning plot has been made from a
-CI run so far; the other three are from the earlier runs that their captions
-name.
+spec folder of the CI run of d13e7f5, with cp and lbuf extracted.
 
 ![Carrier against VCTRL on every band](tuning.png)
 
-Carrier against VCTRL on all 16 bands at VMID and 60 mV either side, from the
-model bench's band runs (model, schematic VCO and prescaler, each level read
-over 80 ns after 30 ns of settling and corrected for the trapezoidal steps).
-It shows tt, slow and fast from the model bench of the CI run of 8fad73e. The dashed line is 2450 MHz.
-The model bench now runs every band at VMID alone and only the searched band
-at 60 mV either side, so `make plots` on a newer run draws the 16 bands as
-points and the searched band as a curve.
+Carrier against VCTRL from the model bench's band runs at tt, slow and fast:
+every band at VMID (points, each read over 300 periods) and the searched band
+at 60 mV either side (lines, 1000 periods), all corrected for the
+trapezoidal steps. The dashed line is 2450 MHz.
 
 ![VCTRL and the divided clock's phase error through LOCK](lock_tt.png)
 
 VCTRL (top) and the time of each DIV edge after its REF edge while the pump
-runs (bottom), from a tt run of the loop bench with band 7 forced, made
-before 8fad73e on the schematics. The dotted lines are CP_EN rising and
-falling, and the dashed lines the 50 ps of lock_phase. That run read a phase
-error of 2.52 ps, a lock time of 0.594 us, a locked VCTRL of 0.80582 V, a
-carrier of -99.04 kHz and a transmit current of 2.047 mA.
+runs (bottom), from the loop bench at tt on band 7. The dotted lines are
+CP_EN rising and falling, and the dashed lines the 50 ps of lock_phase. That
+run read a phase error of 16.82 ps, a lock time of 0.607 us, a locked VCTRL
+of 0.80582 V, a carrier of -71.73 kHz and a transmit current of 2.049 mA.
 
 ![Held VCTRL over 500 us at fast](hold_fast.png)
 
 VCTRL less its value as LOOP_EN falls, over the 500 us hold at fast, with
 VCTRL at the pump's own VMID. It is one run of the hold deck made by the plot
-step itself (ngspice, schematic) on the header and cells of the model bench's
-fast folder of 8fad73e. That run read droop_mv 0.474 mV, and 0.247 mV at the
+step itself on the header and cells of the model bench's fast folder, so cp
+and lbuf are extracted. That run read droop_mv 0.763 mV, and 0.214 mV at the
 end of the hold. The spike as the loop switch lets go is the peak, and the
 slope after it is the leakage.
 
@@ -346,9 +332,9 @@ slope after it is the leakage.
 The model's carrier against 2450 MHz from TX_READY to the end of a 500 us
 packet, with TXD held at 0 and at 1, at fast. The model prints its carrier
 only at TX_READY and at the end of the packet, so the plot step runs the
-model bench's own compiled model and parameter file (model bench at fast,
-8fad73e) once for each point with the packet shortened. The bit-0 carrier
-drifts by 22.46 kHz, and the bit-1 tone sits 696.7 kHz above it.
+model bench's own compiled model and parameter file (model bench at fast)
+once for each point with the packet shortened. The bit-0 carrier drifts by
+-9.6144 kHz, and the bit-1 tone sits 699.31 kHz above it.
 
 ![Layout of lbuf](layout_lbuf.png)
 

@@ -503,8 +503,8 @@ come from schematic runs unless a note says otherwise.
   slow and fast (CI run of 8fad73e, the model's bands 7, 7 and 5), against
   a limit of 50 ps. The offset bench reads -9.20, -6.53 and -11.65 ps on
   the schematic, so most of the rise is not the static offset of pfd and
-  cp. It has not been traced yet, and the extracted core has not run in the
-  loop.
+  cp. It has not been traced yet. On the extracted cp and lbuf with M21 at
+  121 um the loop reads 16.82, 19.88 and 23.46 ps (CI run of d13e7f5).
 
 - With every VCO level read over 1000 periods, the loop bench's band table
   takes about 20 CPU minutes a corner. In a local `.ci/run` of 8869007 the
@@ -545,6 +545,13 @@ come from schematic runs unless a note says otherwise.
   lets go 100 ns after PRESET falls and the first record starts 30 ns later.
   The same runs then read 35.09 and 41.09 kHz, with VCTRL 0.5 and 0.6 mV
   from vlock at the opening.
+- On the drawn core (CI run of d13e7f5, cp and lbuf extracted) open_step at
+  fast reads 140.1 kHz locked at 0.7 V against 35.09 on the schematics, and
+  3.05 kHz at 0.9 V. Most of it is the loop switch's step (step_loop -105.5
+  kHz against +4.0). It is on signoff/pending and has not been traced.
+- The same bench at tt and slow on the drawn core refuses its own cases:
+  VCTRL falls 8 to 14 mV below vlock between the force's release and
+  LOOP_EN (doc/opening.md).
 
 ## Model bench
 

@@ -13,15 +13,34 @@ and 0.9 V, and .ci/run runs those two levels.
 
 ## Results
 
-Schematic of the cells at f057f18, with the force released after PRESET
-(`signoff sim signoff/aucuba.toml opening --corner fast --at vlock=0.7,0.9`,
-about 35 CPU minutes a run):
+CI run of d13e7f5, drawn cp and lbuf extracted (fingers merged) and the
+other cells from their schematics (`signoff run signoff/aucuba.toml`, the
+opening bench at fast with vlock 0.7 and 0.9 V):
 
 | Corner | vlock (V) | Band | VCTRL at LOOP_EN (V) | open_step_khz | step_loop_khz | step_lbuf_khz | step_div_khz | VCTRL ripple at 2f before and after (mV) |
 |---|---|---|---|---|---|---|---|---|
-| fast | 0.7 | 6 | 0.69952 | 35.09 | +4.02 | +0.15 | -39.31 | 1.423 and 1.705 |
-| fast | 0.9 | 6 | 0.89936 | 41.09 | -44.46 | +12.05 | -9.45 | 1.939 and 2.405 |
+| fast | 0.7 | 6 | 0.69690 | 140.10 | -105.46 | -2.80 | -31.54 | 1.439 and 1.601 |
+| fast | 0.9 | 6 | 0.89953 | 3.05 | 4.40 | 7.07 | -9.08 | 1.901 and 2.273 |
+
+On the schematics at f057f18 the same two cases read 35.09 and 41.09 kHz.
 
 `make opening` runs all nine levels and corners (tt, slow and fast at 0.7,
-0.8 and 0.9 V). It has not been run on these cells. The seven levels not
-listed above have no figure yet.
+0.8 and 0.9 V, about 35 CPU minutes a case). On the drawn core five of the
+other seven were run at d13e7f5 (`signoff sim signoff/aucuba.toml opening
+--corner tt --at vlock=0.7,0.8,0.9` and `--corner slow --at vlock=0.7,0.9`),
+and the bench refused every one: VCTRL had fallen more than 5 mV from vlock
+by the time LOOP_EN fell.
+
+| Corner | vlock (V) | VCTRL at LOOP_EN (V) |
+|---|---|---|
+| tt | 0.7 | 0.6923 |
+| tt | 0.8 | 0.7905 |
+| tt | 0.9 | 0.8891 |
+| slow | 0.7 | 0.6894 |
+| slow | 0.9 | 0.8862 |
+
+At fast the same release left VCTRL within 3.1 mV of vlock (0.6969 and
+0.8995 V). On the drawn core VCTRL sags by 8 to 14 mV at tt and slow in the
+time between the force's release and LOOP_EN, so the force must hold until
+nearer LOOP_EN before these cases give a figure. slow at 0.8 V and fast at
+0.8 V were not run.

@@ -186,3 +186,12 @@ def test_step_correction_with_forced_breakpoints(tmp_path):
     # the raw records differ by about 900 kHz, so the correction is what brings them together
     assert coarse["raw_freq_hz"] < fine["raw_freq_hz"] - 500e3
     assert abs(coarse["freq_hz"] - fine["freq_hz"]) < 2e3
+
+
+def test_interpolate_between_and_past_the_samples():
+    times, values = [0.0, 1e-9, 1e-9, 3e-9], [0.0, 2.0, 5.0, 1.0]
+    assert freq.interpolate(times, values, 0.5e-9) == pytest.approx(1.0)
+    assert freq.interpolate(times, values, 2e-9) == pytest.approx(3.0)
+    # at a repeated time the first of its samples, and past the end the last one
+    assert freq.interpolate(times, values, 1e-9) == pytest.approx(2.0)
+    assert freq.interpolate(times, values, 4e-9) == pytest.approx(1.0)

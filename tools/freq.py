@@ -87,6 +87,17 @@ def mean_level(times, values):
     return area / (times[-1] - times[0])
 
 
+def interpolate(times, values, when):
+    """Linear interpolation of a record at one time, its last value past its end."""
+    for i in range(1, len(times)):
+        if times[i] >= when:
+            if times[i] == times[i - 1]:
+                return values[i]
+            share = (when - times[i - 1]) / (times[i] - times[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    return values[-1]
+
+
 def frequency(times, values, min_cycles=MIN_CYCLES):
     crossings = rising_crossings(times, values, mean_level(times, values))
     cycles = len(crossings) - 1

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from freq import MIN_CYCLES, RecordError, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
+from freq import MIN_CYCLES, RecordError, first_crossing, interpolate, mean_level, measure, read_record, rising_crossings  # noqa: E402
 from model_sim import ModelError, build, require, run, write_params  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -215,13 +215,7 @@ def value_at(times, values, when):
     """Linear interpolation of a record at one time inside it."""
     if not times[0] <= when <= times[-1]:
         raise BlockError(f"{when:.4g} s lies outside the record, {times[0]:.4g} to {times[-1]:.4g} s")
-    for i in range(1, len(times)):
-        if times[i] >= when:
-            if times[i] == times[i - 1]:
-                return values[i]
-            share = (when - times[i - 1]) / (times[i] - times[i - 1])
-            return values[i - 1] + share * (values[i] - values[i - 1])
-    return values[-1]
+    return interpolate(times, values, when)
 
 
 def range_ends(current, voltage, settle=RANGE_SETTLE, ramp=RANGE_RAMP, fraction=RANGE_FRACTION):

@@ -3,7 +3,7 @@
 import cmath
 import math
 
-from freq import RecordError, read_record
+from freq import RecordError, interpolate, read_record
 
 # a window shorter than this many whole periods is refused
 MIN_PERIODS = 8
@@ -29,19 +29,9 @@ def amplitude(times, values, frequency, start, stop):
         first, last = (times[0], times[-1]) if times else (math.nan, math.nan)
         raise RecordError(f"the record ({first:g} to {last:g} s) does not cover {start:g} to {end:g} s")
 
-    # linear interpolation at the window's ends
-    def level(when):
-        for i in range(1, len(times)):
-            if times[i] >= when:
-                if times[i] == times[i - 1]:
-                    return values[i]
-                share = (when - times[i - 1]) / (times[i] - times[i - 1])
-                return values[i - 1] + share * (values[i] - values[i - 1])
-        return values[-1]
-
-    points = [(start, level(start))]
+    points = [(start, interpolate(times, values, start))]
     points += [(t, v) for t, v in zip(times, values) if start < t < end]
-    points.append((end, level(end)))
+    points.append((end, interpolate(times, values, end)))
 
     omega = 2 * math.pi * frequency
     k = -1j * omega

@@ -25,7 +25,8 @@ xpfd ref div cp_en up upb dn dnb vdd 0 pfd
 xcp dn dnb up upb loop_en loop_en preset ibias nbias cp vctrl vdd 0 cp
 cnbias nbias 0 100f
 
-.options method=gear reltol=1e-4
+* the 1 Tohm shunts let the operating point converge with VCTRL far below VMID
+.options method=gear reltol=1e-4 rshunt=1e12
 .tran 2p {tstop} 0 5p
 .save v(up) v(dn) v(half)
 .control

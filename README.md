@@ -195,8 +195,12 @@ extracted cells. In the CI run of d13e7f5 the faults checks caught
 lbuf_mirror_length, lock_tolerance_cycles, lbuf_pair_drain and cp_switch_gate.
 The patched copy of cp_preset_resistor locked the model at 0.5746 and 0.5162 V
 at tt and fast, outside 0.7 to 0.9 V, but its pfd block run at slow stopped on
-"timestep too small" with VMID pulled down by the slip, and a crash is no
-catch, so that fault is on signoff/pending.
+"timestep too small" with VCTRL pulled down by the slip, and a crash is no
+catch. The pfd deck now has 1 Tohm shunts, which move the pfd reset pulse at
+tt by less than 0.001 ps, and with them a patched copy at slow (`signoff sim
+signoff/aucuba.toml model --corner slow` after the patch, at 6f49fb6) searched
+band 8 and locked the model at 0.17833 V, so model_vctrl fails there too. No
+faults check has judged the fault since.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -212,16 +216,17 @@ catch, so that fault is on signoff/pending.
 8 cores and failed. The whole macro ended in SIGNOFF FAIL on two items,
 open_step at fast with vlock 0.7 V (140.1 kHz against 100) and the planted
 fault cp_preset_resistor, whose patched copy stopped in a block run at slow
-instead of failing model_vctrl. Both are now on signoff/pending with their
-figures, so the same run would end in SIGNOFF OPEN; no run has shown that yet.
-cp and lbuf ended in SIGNOFF PASS, faults included. No copy of the shared lock
-stood beside the clone, so the lock check was not applicable; `signoff lock`
-in the project passed. The loop runs were raised to nice -10 by hand 15
-minutes into the run, as .ci/run now does itself. Five runs of the opening
-bench outside CI ran beside it from 62 minutes in, on cores that the run left
-idle until its faults check began at 86 minutes. CI over 60 minutes stays on
-signoff/pending (ci_time, doc/attempts/ci_time-3.md). The CPU table that the
-run printed (ngspice CPU minutes):
+instead of failing model_vctrl. open_step is now on signoff/pending with its
+figure, and the pfd deck now converges in the patched copy (Planted faults,
+above); no whole run has shown the verdict since. cp and lbuf ended in SIGNOFF
+PASS, faults included. No copy of the shared lock stood beside the clone, so
+the lock check was not applicable; `signoff lock` in the project passed. The
+loop runs were raised to nice -10 by hand 15 minutes into the run, as .ci/run
+now does itself. Five runs of the opening bench outside CI ran beside it from
+62 minutes in, on cores that the run left idle until its faults check began at
+86 minutes. CI over 60 minutes stays on signoff/pending (ci_time,
+doc/attempts/ci_time-3.md). The CPU table that the run printed (ngspice CPU
+minutes):
 
 | Bench | tt | slow | fast | total |
 |---|---|---|---|---|

@@ -638,3 +638,10 @@ come from schematic runs unless a note says otherwise.
   figures are from band tables read at 10 ps, whose residual step error
   (about 0.6 MHz) added about 2.4 mV in the same direction. At 7 ps that
   error is about 0.3 MHz.
+- In the faults check of the CI run of d13e7f5 the patched copy of
+  cp_preset_resistor stopped at slow in the pfd block run, whose operating
+  point did not converge ("timestep too small" at the supply's mid node) with
+  VCTRL pulled down by the slip. The pfd deck now has 1 Tohm shunts. They move
+  the reset pulse at tt from 90.16257 to 90.16263 ps, and the patched copy at
+  slow then locks the model at 0.17833 V on band 8, so model_vctrl fails as
+  it should.

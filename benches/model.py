@@ -32,10 +32,6 @@ def main():
     def folder(name):
         return os.path.join(run_dir, name)
 
-    # signoff starts this bench beside the loop bench, whose band runs lead the longest
-    # path of a whole run, so these block runs take the cores that are left
-    os.nice(10)
-
     try:
         # the search runs at the pump's own preset level, so the band table is taken there
         vmid = vmid_level(folder("vmid"))

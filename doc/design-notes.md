@@ -511,9 +511,10 @@ come from schematic runs unless a note says otherwise.
   three loop benches, the model bench's three corners (four workers each)
   and the gating bench's band walks ran side by side, with 30 to 42
   processes on 8 cores, and the loop runs started 20 minutes into CI. That
-  run was stopped. The model bench now lowers its own priority, since it is
-  off CI's longest path, and the loop bench's IDLE run goes beside the loop
-  run instead of before it.
+  run was stopped. The loop bench's IDLE run now goes beside the loop run
+  instead of before it. The model bench lowered its own priority for the CI
+  run of d13e7f5; that choice belongs to CI, so .ci/run's raise of the loop
+  bench (below) has replaced it.
 - That was not enough: the loop runs of e8b60a8 started 15 minutes into CI,
   and with about 95 CPU minutes of loop run at fast and the faults check
   after it the run would pass 120 minutes. The band tables of the loop and

@@ -22,19 +22,25 @@ build/netlist/%.spice: cells/%.sch
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/lbuf.gds
+LAYOUT_GDS := build/layout/lbuf.gds build/layout/cp.gds
+
+layout: $(LAYOUT_GDS)
 
 # cp's 2 Mohm gate resistors are folded by the kit's KLayout PCell into 22 legs. LVS
 # measures the outline, 22 l + 21 (2 w + ps), and the model takes 22 l + 21 (1.081 weff
 # + ps), 10.6 um less; legs of 30.93 um put the two at 705.2 and 694.7 um, each within
 # 0.8 % of the schematic's 700 um
-build/layout/lbuf.gds: layout/core.tcl layout/marks.py layout/bent.py
+# Magic exits 0 on a script error, so stale outputs go first and its log is read
+$(LAYOUT_GDS) &: layout/core.tcl layout/common.tcl layout/lbuf.tcl layout/cp.tcl layout/marks.py layout/bent.py
 	@mkdir -p build/layout/parts
+	rm -f $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/bent.py build/layout/parts/rhigh_700.gds build/layout/parts/bent.tcl \
 	    rhigh_700 rhigh 0.5 30.93 21
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl build/layout > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/marks.py build/layout/*.gds
+	@! grep -n "Error" build/layout/magic.log || { rm -f $(LAYOUT_GDS); exit 1; }
+	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "magic wrote no $$gds"; exit 1; }; done
+	$(PYTHON_EXE) layout/marks.py $(LAYOUT_GDS)
 
 # the netlists that every bench simulates for the drawn cells: signoff's Magic extraction
 # with each device's fingers merged, since one PSP instance a finger doubles the loop's
@@ -42,7 +48,7 @@ build/layout/lbuf.gds: layout/core.tcl layout/marks.py layout/bent.py
 DRAWN := cp lbuf
 pex: $(DRAWN:%=build/pex/%.spice)
 
-build/pex/%.spice: build/layout/lbuf.gds build/netlist/%.spice tools/merge_fingers.py
+build/pex/%.spice: $(LAYOUT_GDS) build/netlist/%.spice tools/merge_fingers.py
 	@mkdir -p build/pex
 	signoff extract layout/extract.toml $*
 	python3 tools/merge_fingers.py build/extracted/$*.spice $@

@@ -1,4 +1,4 @@
-"""Writes a folded resistor from the kit's KLayout PCell for core.tcl to read.
+"""Writes a folded resistor from the kit's KLayout PCell for cp.tcl to read.
 
 bent.py GDS TCL NAME MODEL W L BENDS
 

@@ -164,7 +164,7 @@ run on the drawn core.
 
 ### Layout
 
-lbuf and cp are drawn by layout/core.tcl (`make layout`, pictures in
+lbuf and cp are drawn by layout/lbuf.tcl and layout/cp.tcl, which layout/core.tcl runs (`make layout`, pictures in
 doc/layout_lbuf.png and doc/layout_cp.png). Each has a configuration of its
 own on its extracted layout, signoff/lbuf.toml and signoff/cp.toml, and both
 are simulated from their layouts in every bench of the whole macro.
@@ -190,7 +190,7 @@ that the static phase offset of the merged extracted cp stays under 15 ps
 Besides signoff's general faults, five slips of this project are planted in a
 copy by the faults checks, each a short patch under tests/faults/ whose first
 lines say that it is a deliberate test bug. The two circuit slips are made in
-the schematic and in layout/core.tcl alike, since the benches simulate the
+the schematic and in its drawing alike, since the benches simulate the
 extracted cells. In the CI run of d13e7f5 the faults checks caught
 lbuf_mirror_length, lock_tolerance_cycles, lbuf_pair_drain and cp_switch_gate.
 The patched copy of cp_preset_resistor locked the model at 0.5746 and 0.5162 V

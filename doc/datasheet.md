@@ -273,7 +273,7 @@ reach the target, and a swapped pump that the lock detector must fail.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| cp | 43154 | drawn (layout/core.tcl), `signoff run signoff/cp.toml`, CI run of d13e7f5 |
+| cp | 43154 | drawn (layout/cp.tcl), `signoff run signoff/cp.toml`, CI run of d13e7f5 |
 | lbuf | 1305 | drawn, `signoff run signoff/lbuf.toml`, CI run of d13e7f5 |
 | aucuba_cal | 13305 (977 cells) | stock OpenROAD flow, flow bench in the CI run of d13e7f5 |
 | vco | 12267 | device sum of the schematic |
@@ -341,4 +341,4 @@ once for each point with the packet shortened. The bit-0 carrier drifts by
 ![Layout of cp](layout_cp.png)
 
 The layout pictures are made by `make pictures` from the drawing of
-layout/core.tcl.
+layout/lbuf.tcl and layout/cp.tcl.

@@ -35,12 +35,12 @@ C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {up mirror input, 8 units of 10.7u, 40 uA, 1.5u long for output resistance} 540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M3 l=1.5u w=781.1u ng=73 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M3 l=1.5u w=770.4u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=upsrc}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {73 units of 10.7u, 9.125x m2: with m8 and m7 as units this centres the systematic mismatch (-2.4 to +3.2 % over corners and 0.7 to 0.9 V), and a longer pair settles past 100 ns after LOOP_EN} 840 60 0 0 0.2 0.2 {}
+T {72 units of 10.7u, 9x m2, an even count because the units of one row pair on their drain stripes; a longer pair settles past 100 ns after LOOP_EN} 840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=UPB}
@@ -59,12 +59,12 @@ C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=pen}
 C {lab_pin.sym} 20 330 0 0 {name=l27 sig_type=std_logic lab=dnsrc}
 C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {pump enable, down side: the pump runs steered into vdump whenever the loop switch is closed (pen)} -60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M7 l=2.8u w=314.5u ng=37 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M7 l=2.8u w=306u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l29 sig_type=std_logic lab=dnsrc}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=bgate}
 C {lab_pin.sym} 320 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {37 units of the 8.5u m1 finger, 18.5x m1, 20x less the 8 % its higher vds adds} 240 360 0 0 0.2 0.2 {}
+T {36 units of the 8.5u m1 finger, 18x m1, equal to the up side} 240 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M8 l=2.8u w=34u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l33 sig_type=std_logic lab=leg}
 C {lab_pin.sym} 580 300 0 0 {name=l34 sig_type=std_logic lab=bgate}
@@ -158,12 +158,12 @@ C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=R6 w=0.5u l=140u model=rppd body=VSS s
 C {lab_pin.sym} 300 1170 0 0 {name=l97 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 300 1230 0 0 {name=l98 sig_type=std_logic lab=preset_slow}
 T {72 kohm lets r1 go as m18 stops, since an earlier release leaves m18 current on VCTRL and a later one drains VCTRL through r1} 240 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M21 l=0.13u w=121u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=M21 l=0.13u w=27.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 0 {name=l99 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 580 1200 0 0 {name=l100 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 620 1170 0 0 {name=l101 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 620 1200 0 0 {name=l102 sig_type=std_logic lab=VDD}
-T {121 um: sized on the extracted cp with its fingers merged, whose wiring on CP and the switched nodes adds about 25 ps of static phase offset} 540 1260 0 0 0.2 0.2 {}
+T {half of m4, as m22 is half of m5} 540 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=M22 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 0 {name=l103 sig_type=std_logic lab=CP}
 C {lab_pin.sym} 880 1200 0 0 {name=l104 sig_type=std_logic lab=DNB}

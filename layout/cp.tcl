@@ -17,7 +17,6 @@ lassign [row [expr {$y + 1.5}] 0 1.0 ga sa [list \
     [list m8a sg13_lv_nmos $n $l 2 bgate leg VSS] \
     [list m7b sg13_lv_nmos $n $l 9 bgate dnsrc VSS] \
     [list m1a sg13_lv_nmos $n $l 1 bgate bgate VSS] \
-    [list m7c sg13_lv_nmos $n $l 1 bgate dnsrc VSS] \
     [list m1b sg13_lv_nmos $n $l 1 bgate bgate VSS] \
     [list m7d sg13_lv_nmos $n $l 9 bgate dnsrc VSS] \
     [list m8b sg13_lv_nmos $n $l 2 bgate leg VSS] \
@@ -37,7 +36,7 @@ lassign [row [expr {$y + 1.5}] 0 1.5 gb sb [list \
     [list dpa sg13_lv_pmos $p $l 2 VDD VDD VDD] \
     [list m3a sg13_lv_pmos $p $l 18 pgate upsrc VDD] \
     [list m2a sg13_lv_pmos $p $l 4 pgate pgate VDD] \
-    [list m3b sg13_lv_pmos $p $l 37 pgate upsrc VDD] \
+    [list m3b sg13_lv_pmos $p $l 36 pgate upsrc VDD] \
     [list m2b sg13_lv_pmos $p $l 4 pgate pgate VDD] \
     [list m3c sg13_lv_pmos $p $l 18 pgate upsrc VDD] \
     [list dpb sg13_lv_pmos $p $l 2 VDD VDD VDD] \
@@ -69,7 +68,7 @@ lassign [row [expr {$y + 1.5}] 0 1.5 gc sc [list \
     [list mf2 sg13_lv_nmos 5 0.5 4 vdump vdump ftail] \
     [list m11 sg13_lv_nmos 5 $s 6 ngate CP VCTRL] \
     [list m12 sg13_lv_pmos 5 $s 6 pgate_sw CP VCTRL] \
-    [list m21 sg13_lv_pmos 5.5 $s 22 UP CP CP] \
+    [list m21 sg13_lv_pmos 5.5 $s 5 UP CP CP] \
     [list m4 sg13_lv_pmos 5 $s 11 UPB CP upsrc] \
     [list m4d sg13_lv_pmos 5 $s 11 UP vdump upsrc] \
     [list m10 sg13_lv_pmos 0.5 $s 1 pen pgate VDD] \

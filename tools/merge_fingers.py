@@ -11,6 +11,12 @@ the wiring capacitance included, is copied as it is.
 Magic gives a shared diffusion's area to one device on it and as=0 to the
 others, and the kit's subcircuit recomputes both junctions of a device given
 as=0, so an unmerged netlist counts those junctions twice.
+
+Where a device's source and drain are one net (a dummy shorted on CP), Magic
+writes the rest of that net's diffusion onto its second terminal, so such a
+device takes its junctions from its own stripes instead. No terminal may carry
+more than the device's own stripes: on the bulk net the excess is dropped,
+since that junction has no bias, and on any other net it is an error.
 """
 
 import sys
@@ -20,6 +26,10 @@ from model_params import BlockError, si
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 NO_AREA = 1e-24
+
+# source and drain stripes of the kit's Magic generator, the same for all four models
+END_STRIPE = 0.34e-6
+INNER_STRIPE = 0.38e-6
 
 
 class NetlistError(Exception):
@@ -52,6 +62,30 @@ def parse_mos(line):
     return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], params
 
 
+def own_stripes(finger_width, fingers):
+    """(area, perimeter) of all source and drain stripes of a device, as Magic counts them."""
+    lengths = 2 * END_STRIPE + (fingers - 1) * INNER_STRIPE
+    return finger_width * lengths, 2 * (fingers + 1) * finger_width + 2 * lengths
+
+
+def junctions(group):
+    """The group's summed w, ad, as, pd and ps, with each junction counted once."""
+    sums = dict(group["sums"])
+    area, perimeter = own_stripes(value(group["width"]), group["count"])
+    if group["drain"] == group["source"]:
+        sums.update({"ad": area / 2, "as": area / 2, "pd": perimeter / 2, "ps": perimeter / 2})
+        return sums
+    for terminal, (area_key, perimeter_key) in (("drain", ("ad", "pd")), ("source", ("as", "ps"))):
+        if sums[area_key] <= area * (1 + 1e-6) and sums[perimeter_key] <= perimeter * (1 + 1e-6):
+            continue
+        if group[terminal] != group["bulk"]:
+            raise NetlistError(f"{group['name']} has {sums[area_key]:.4g} m2 and {sums[perimeter_key]:.4g} m on "
+                               f"{group[terminal]}, more than its own stripes ({area:.4g} m2, {perimeter:.4g} m)")
+        sums[area_key] = min(sums[area_key], area)
+        sums[perimeter_key] = min(sums[perimeter_key], perimeter)
+    return sums
+
+
 def merge(lines):
     """The lines with each group of parallel fingers replaced by one device at the first finger's place."""
     groups = {}
@@ -66,7 +100,8 @@ def merge(lines):
         key = (model, gate, bulk, frozenset((drain, source)), params["w"], rest)
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate, "bulk": bulk,
-                           "model": model, "rest": rest, "sums": dict.fromkeys(SUMMED, 0.0), "count": 0}
+                           "model": model, "width": params["w"], "rest": rest,
+                           "sums": dict.fromkeys(SUMMED, 0.0), "count": 0}
             order.append(("device", key))
         group = groups[key]
 
@@ -86,7 +121,7 @@ def merge(lines):
         group = groups[item]
         # the kit's subcircuit recomputes the junctions of a device given as=0, which Magic writes
         # for a finger whose shared diffusion it has already counted on a neighbour
-        sums = dict(group["sums"])
+        sums = junctions(group)
         for area in ("as", "ad"):
             sums[area] = max(sums[area], NO_AREA)
         params = [f"{key}={sums[key]:.6g}" for key in SUMMED]

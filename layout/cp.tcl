@@ -4,157 +4,234 @@ gds read $out/parts/rhigh_700.gds
 gds readonly false
 
 new_cell cp
-array unset chan
-array unset span
 
-# pump down mirror and its copies, 8.5u x 2.8u units; m1, m8 and m7 common-centroid between dummies
-set y [channel ga -3 {VSS bgate}]
-set n 8.5
-set l 2.8
-lassign [row [expr {$y + 1.5}] 0 1.0 ga sa [list \
-    [list dna sg13_lv_nmos $n $l 2 VSS VSS VSS] \
-    [list m7a sg13_lv_nmos $n $l 9 bgate dnsrc VSS] \
-    [list m8a sg13_lv_nmos $n $l 2 bgate leg VSS] \
-    [list m7b sg13_lv_nmos $n $l 9 bgate dnsrc VSS] \
-    [list m1a sg13_lv_nmos $n $l 1 bgate bgate VSS] \
-    [list m1b sg13_lv_nmos $n $l 1 bgate bgate VSS] \
-    [list m7d sg13_lv_nmos $n $l 9 bgate dnsrc VSS] \
-    [list m8b sg13_lv_nmos $n $l 2 bgate leg VSS] \
-    [list m7e sg13_lv_nmos $n $l 9 bgate dnsrc VSS] \
-    [list dnb sg13_lv_nmos $n $l 2 VSS VSS VSS] \
-    [list m15 sg13_lv_nmos $n $l 2 bgate vleg VSS] \
-    [list mf5 sg13_lv_nmos $n $l 8 bgate fsw VSS] \
-    ]] xa high
-set y [channel sa [expr {$high + 0.5}] {VSS dnsrc leg bgate vleg fsw}]
-flush
-
-# pump up mirror, 10.7u x 1.5u units; m2 and m3 common-centroid between dummies
-set y [channel gb [expr {$y + 0.5}] {VDD pgate}]
-set p 10.7
-set l 1.5
-lassign [row [expr {$y + 1.5}] 0 1.5 gb sb [list \
-    [list dpa sg13_lv_pmos $p $l 2 VDD VDD VDD] \
-    [list m3a sg13_lv_pmos $p $l 18 pgate upsrc VDD] \
-    [list m2a sg13_lv_pmos $p $l 4 pgate pgate VDD] \
-    [list m3b sg13_lv_pmos $p $l 36 pgate upsrc VDD] \
-    [list m2b sg13_lv_pmos $p $l 4 pgate pgate VDD] \
-    [list m3c sg13_lv_pmos $p $l 18 pgate upsrc VDD] \
-    [list dpb sg13_lv_pmos $p $l 2 VDD VDD VDD] \
-    ]] xb high
-set ysb [expr {$high + 0.5}]
-set y [channel sb $ysb {VDD upsrc pgate}]
-flush
-set centre [expr {[stripe_x m3b 18]}]
-
-# switches, loop switch, VMID and dump follower
-# LOOP_EN and PUMP_EN low in the gate channel, away from UP and DN; the loop switch's
-# slow gates apart from LOOP_EN, LOOP_ENB and each other by grounded tracks
-set y [channel gc [expr {$y + 0.5}] {IBIAS PRESET VSS~1 PUMP_EN pen LOOP_EN LOOP_ENB VSS~2 ngate VSS~3 pgate_sw preset_slow DN DNB UP UPB vgate fd fin vdump}]
-set s 0.13
-lassign [row [expr {$y + 1.5}] 0 1.5 gc sc [list \
-    [list m24 sg13_lv_nmos 8 1 2 IBIAS IBIAS bgate] \
-    [list m25 sg13_lv_nmos 8 1 2 IBIAS vcas vleg] \
-    [list m16 sg13_lv_nmos 5 $s 4 PRESET vgate vcas] \
-    [list m20 sg13_lv_nmos 5 $s 4 preset_slow vbot VSS] \
-    [list m14 sg13_lv_nmos 4 $s 1 LOOP_EN LOOP_ENB VSS] \
-    [list m13 sg13_lv_pmos 4 $s 2 LOOP_EN LOOP_ENB VDD] \
-    [list m9 sg13_lv_nmos 4 $s 1 pen pgate leg] \
-    [list m6 sg13_lv_nmos 5 $s 4 pen dnsw dnsrc] \
-    [list m5 sg13_lv_nmos 5 $s 2 DN CP dnsw] \
-    [list m5d sg13_lv_nmos 5 $s 2 DNB vdump dnsw] \
-    [list m22 sg13_lv_nmos 5 $s 1 DNB CP CP] \
-    [list mf6 sg13_lv_nmos 4 $s 2 pen ftail fsw] \
-    [list mf1 sg13_lv_nmos 5 0.5 4 fin fd ftail] \
-    [list mf2 sg13_lv_nmos 5 0.5 4 vdump vdump ftail] \
-    [list m11 sg13_lv_nmos 5 $s 6 ngate CP VCTRL] \
-    [list m12 sg13_lv_pmos 5 $s 6 pgate_sw CP VCTRL] \
-    [list m21 sg13_lv_pmos 5.5 $s 5 UP CP CP] \
-    [list m4 sg13_lv_pmos 5 $s 11 UPB CP upsrc] \
-    [list m4d sg13_lv_pmos 5 $s 11 UP vdump upsrc] \
-    [list m10 sg13_lv_pmos 0.5 $s 1 pen pgate VDD] \
-    [list m19 sg13_lv_pmos 4 $s 2 PRESET vgate VDD] \
-    [list mf3 sg13_lv_pmos 5 0.5 2 fd fd VDD] \
-    [list mf4 sg13_lv_pmos 5 0.5 2 fd vdump VDD] \
-    [list m17 sg13_lv_pmos 4 4 4 vgate vgate VDD] \
-    [list m18 sg13_lv_pmos 4 4 40 vgate CP VDD] \
-    ]] xc high
-set gc_end $xc
-foreach name {VSS~1 VSS~2 VSS~3} { shield gc $name 0 $gc_end }
-
-# LOOP_ENB comes down to the gate channel beside its inverter; left to itself its link
-# would go to r4 and take the track above the switches, across every CP stub
-at gc LOOP_ENB [stripe_x m13 2]
-
-# VCTRL on the bottom track, with ground above it, so its own stubs are short and cross
-# nothing; only the loop switch's CP stubs cross it
-set y [channel sc [expr {$high + 0.5}] {VCTRL VSS LOOP_ENB IBIAS bgate vcas vleg vgate vbot pgate leg dnsw dnsrc ftail fsw fd vdump upsrc CP VDD}]
-flush
-set vctrl_lo [expr {[tcl::mathfunc::min {*}$span(sc,VCTRL)] - 2.5}]
-set vctrl_hi [expr {[tcl::mathfunc::max {*}$span(sc,VCTRL)] + 2.5}]
-shield sc VSS $vctrl_lo $vctrl_hi
-
-# the loop switch's gate resistors, rpen and cpen beside the mirrors, under the gate
-# channel, so that LOOP_EN, LOOP_ENB, PUMP_EN and pen never come near CP or VCTRL
-set x [expr {$xa + 1.0}]
-foreach {name a b} {r3 LOOP_EN ngate r4 LOOP_ENB pgate_sw} {
-    lassign [folded $name rhigh_700 $x -2] xl xr ye x2
-    stub $xl $ye [at gc $a $xl]
-    stub $xr $ye [at gc $b $xr]
-    set x [expr {$x2 + 2.0}]
+# mirror rows
+set rows(down) {
+    dummy m7 m7 m7 m7 m7 m7 m7 m7 m7 m7 m8 m8 m7 m7 m7 m7 m7 m7 m7 m7
+    m1 m1
+    m7 m7 m7 m7 m7 m7 m7 m7 m8 m8 m7 m7 m7 m7 m7 m7 m7 m7 m7 m7 dummy
 }
-lassign [resistor rpen rhigh 0.5 34 $x -2] xl xr yc x2 y2
-stub $xl $yc [at gc PUMP_EN $xl]
-stub $xr $yc [at gc pen $xr]
-mim cpen 25.8 [expr {$x + 5}] [expr {$y2 + 1.5}] gc VSS~1 pen 1
+set rows(fsw) {dummy mf5 mf5 mf5 mf5 m15 m15 mf5 mf5 mf5 mf5 dummy}
+set rows(up) {
+    dummy m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m2 m2 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3
+    m2 m2 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3
+    m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m2 m2
+    m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m2 m2 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 m3 dummy
+}
+set rows(vmid) {dummy m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m17 m17 m17 m17 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 dummy}
+set rows(vmid2) {dummy m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 m18 dummy}
 
-# r6 comes first with its slow end at the left, next to m20, because wiring on
-# preset_slow slows m20's release and lets VCTRL sag after PRESET falls
-set yr [expr {$y + 2.0}]
+# r6 along the bottom, PRESET at the left and its slow end at the right beside m20,
+# because wiring on preset_slow slows m20's release and lets VCTRL sag after PRESET falls
+lassign [resistor r6 rppd 0.5 140 0 -8] r6_preset r6_slow r6_y r6_right r6_top
+
+# pump down mirror, 8.5u x 2.8u units, with r2 at its right end
+set y [channel ga [expr {$r6_top + 0.5}] {{PRESET preset_slow} VSS bgate}]
+stub $r6_preset $r6_y [at ga PRESET $r6_preset] PRESET
+stub $r6_slow $r6_y [at ga preset_slow $r6_slow] preset_slow
+set ya [expr {$y + 1.5}]
+set xa [unit_row down sg13_lv_nmos 8.5 2.8 0 $ya $rows(down) VSS VSS \
+    {m1 {bgate bgate} m7 {bgate dnsrc} m8 {bgate leg}} bottom]
+unit_wire down ga sa VSS
+set high [expr {$ya + 8.5 + 1.72}]
+lassign [resistor r2 rppd 0.5 5 [expr {$xa + 1.5}] [expr {$ya + 4}]] r2_a r2_b r2_y
+set y [channel sa [expr {$high + 0.5}] {VSS dnsrc leg bgate {VSS~1 NBIAS} {IBIAS preset_slow}}]
+flush
+stub $r2_a $r2_y [at sa bgate $r2_a] bgate
+stub $r2_b $r2_y [at sa NBIAS $r2_b] NBIAS
+
+# m15 and mf5 with the bias cascode, rpen and m20 in a second row
+set yb [expr {$y + 1.5}]
+set x [unit_row fsw sg13_lv_nmos 8.5 2.8 0 $yb $rows(fsw) VSS~1 VSS \
+    {m15 {bgate vleg} mf5 {bgate fsw}} bottom]
+unit_wire fsw sa sb VSS
+set x [devices [expr {$x + 1.0}] 1.0 $yb bottom sa sb {
+    {m24 sg13_lv_nmos 8 1 2 IBIAS bgate IBIAS}
+    {m25 sg13_lv_nmos 8 1 2 vcas vleg IBIAS}
+}]
+lassign [resistor rpen rhigh 0.5 34 [expr {$x + 1.0}] [expr {$yb + 4}]] rpen_a rpen_b rpen_y
+devices [expr {$r6_slow - 3.5}] 1.0 $yb bottom sa sb {
+    {m20 sg13_lv_nmos 5 0.13 4 vbot VSS preset_slow}
+}
+set high [expr {$yb + 8.5 + 1.72}]
+
+# pump up mirror, 10.7u x 1.5u units
+set y [channel sb [expr {$high + 0.5}] {VSS vleg {fsw IBIAS} {bgate PUMP_EN} {vcas pen} vbot VDD pgate}]
+flush
+stub $rpen_a $rpen_y [at sb PUMP_EN $rpen_a] PUMP_EN
+stub $rpen_b $rpen_y [at sb pen $rpen_b] pen
+set yu [expr {$y + 1.5}]
+set xu [unit_row up sg13_lv_pmos 10.7 1.5 0 $yu $rows(up) VDD VDD \
+    {m2 {pgate pgate} m3 {pgate upsrc}} bottom]
+unit_wire up sb u VDD
+set high [expr {$yu + 10.7 + 1.72}]
+set centre [stripe_x up 41]
+
+# switches over the up mirror, stripes down and gates up; M4 and M4d beside the
+# supply strap at the mirror's centre so that upsrc stays short
+set s 0.13
+set ys [expr {$high + 0.5 + 0.4 + 0.8 * 13 + 1.5}]
+set x [expr {$centre - 2.6}]
+foreach d {
+    {m4 sg13_lv_pmos 5 0.13 11 CP upsrc~1 UPB}
+    {m21 sg13_lv_pmos 5.5 0.13 5 CP CP UP}
+    {m12 sg13_lv_pmos 5 0.13 6 CP VCTRL pgate_sw}
+    {m11 sg13_lv_nmos 5 0.13 6 CP VCTRL ngate}
+    {m9 sg13_lv_nmos 4 0.13 1 pgate leg pen}
+    {m10 sg13_lv_pmos 0.5 0.13 1 pgate VDD~1 pen}
+    {m16 sg13_lv_nmos 5 0.13 4 vgate vcas PRESET}
+    {m19 sg13_lv_pmos 4 0.13 2 vgate VDD~1 PRESET}
+} {
+    lassign $d name model w l nf dn sn g
+    set x [expr {[place_left $name $model $w $l $nf $x $ys top] - 1.5}]
+    wire_later $name g u $dn $sn $g {VSS VDD~1}
+}
+devices [expr {$centre + 2.6 + 0.46}] 1.5 $ys top g u [list \
+    {m4d sg13_lv_pmos 5 0.13 11 vdump upsrc~1 UP} \
+    {m5d sg13_lv_nmos 5 0.13 2 vdump dnsw DNB} \
+    {m5 sg13_lv_nmos 5 0.13 2 CP dnsw DN} \
+    {m22 sg13_lv_nmos 5 0.13 1 CP CP DNB} \
+    {m6 sg13_lv_nmos 5 0.13 4 dnsw dnsrc pen} \
+    {mf6 sg13_lv_nmos 4 0.13 2 ftail fsw pen} \
+    {mf1 sg13_lv_nmos 5 0.5 4 fd ftail fin} \
+    {mf2 sg13_lv_nmos 5 0.5 4 vdump ftail vdump} \
+    {mf3 sg13_lv_pmos 5 0.5 2 fd VDD~1 fd} \
+    {mf4 sg13_lv_pmos 5 0.5 2 vdump VDD~1 fd} \
+    {m14 sg13_lv_nmos 4 0.13 1 LOOP_ENB VSS LOOP_EN} \
+    {m13 sg13_lv_pmos 4 0.13 2 LOOP_ENB VDD~1 LOOP_EN} \
+] {VSS VDD~1}
+
+# upsrc between supply tracks, away from CP and vdump; VCTRL on the top track under
+# ground, so that its own stubs are short and only the loop switch's CP stubs cross it
+set y [channel u [expr {$high + 0.5}] {
+    VDD upsrc VDD~1 upsrc~1 VSS pgate vdump {leg CP} {vgate dnsw ftail} {vcas dnsrc fd}
+    {fsw LOOP_ENB} VSS~2 VCTRL
+}]
+set high [expr {$ys + 5.5 + 1.72}]
+shield u VSS~2 [expr {[stripe_x m11 0] - 2.5}] [expr {[stripe_x m12 6] + 2.5}]
+
+# loop switch's slow gates apart from LOOP_EN and each other by grounded tracks
+set y [channel g [expr {$high + 0.5}] {
+    {UPB DNB fd} {PRESET UP fin} {DN vdump LOOP_EN} pen VSS~1 ngate VSS~2 pgate_sw VDD vgate
+}]
+flush
+
+# VMID mirror, m17 at the centre of m18 folded into two rows that face one channel
+set yv [expr {$y + 1.5}]
+set xv [unit_row vmid sg13_lv_pmos 4 4 0 $yv $rows(vmid) VDD VDD \
+    {m17 {vgate vgate} m18 {vgate CP}} bottom]
+unit_wire vmid g v VDD
+set high [expr {$yv + 4 + 1.72}]
+set y [channel v [expr {$high + 0.5}] {VDD vgate CP VDD~1}]
+flush
+set yv2 [expr {$y + 1.5}]
+set xv2 [unit_row vmid2 sg13_lv_pmos 4 4 [expr {[stripe_x vmid 2] - 0.51}] $yv2 $rows(vmid2) VDD VDD~1 \
+    {m18 {vgate CP}} top]
+unit_wire vmid2 gv v VDD~1
+set high [expr {$yv2 + 4 + 1.72}]
+
+# r1 and rf over the VMID mirror, their CP ends on one track
+set yr [expr {$high + 0.5 + 0.4 + 0.8 * 4 + 1.0}]
 set x 0
-set rtop $yr
 foreach {name model w l a b} {
-    r6 rppd 0.5 140 preset_slow PRESET
-    r2 rppd 0.5 5 bgate NBIAS
     r1 rppd 1 15.35 CP vbot
     rf rhigh 0.5 68 CP fin
 } {
     lassign [resistor $name $model $w $l $x $yr] xl xr yc x2 y2
     set res($name) [list $xl $xr $yc $a $b]
-    set rtop [expr {max($rtop, $y2)}]
     set x [expr {$x2 + 2.0}]
 }
-set xd $x
-set y [channel sr [expr {$rtop + 0.5}] {PRESET preset_slow VSS~1 CP vbot bgate NBIAS fin}]
-foreach name [array names res] {
+set rtop $y2
+set y [channel gv [expr {$high + 0.5}] {VDD vgate CP {vbot fin}}]
+flush
+foreach name {r1 rf} {
     lassign $res($name) xl xr yc a b
-    stub $xl $yc [at sr $a $xl]
-    stub $xr $yc [at sr $b $xr]
-}
-shield sr VSS~1 0 $xd
-
-# MIM capacitors over a channel of their own
-set y [channel cm [expr {$y + 0.5}] {VSS vdump}]
-set x 0
-foreach name {cd1 cd2 cd3 cd4} {
-    set x [expr {[mim $name 26 $x [expr {$y + 6.0}] cm VSS vdump] + 3.0}]
+    stub $xl $yc [at gv $a $xl] $a
+    stub $xr $yc [at gv $b $xr] $b
 }
 
-# wide strap at the up mirror's centre, from its source track to the supply above
-rect metal4 [expr {$centre - 2}] [expr {$chan(sb,VDD) - 0.2}] [expr {$centre + 2}] [expr {$chan(sc,VDD) + 0.2}]
-foreach c {sb sc} {
-    rect metal3 [expr {$centre - 2}] [expr {$chan($c,VDD) - 0.2}] [expr {$centre + 2}] [expr {$chan($c,VDD) + 0.2}]
-    rect via3 [expr {$centre - 1.8}] [expr {$chan($c,VDD) - 0.1}] [expr {$centre + 1.8}] [expr {$chan($c,VDD) + 0.1}]
+# the loop switch's gate resistors beside the VMID mirror, cpen over them
+set x [expr {$xv + 2.0}]
+set yf [expr {$yv - 0.5}]
+foreach {name a b} {r3 LOOP_EN ngate r4 LOOP_ENB pgate_sw} {
+    lassign [folded $name rhigh_700 $x $yf] xl xr ye x2
+    set fold($name) [list $xl $xr $ye $a $b]
+    set x [expr {$x2 + 2.0}]
 }
-lappend taken [list [expr {$centre - 2}] $chan(sb,VDD) [expr {$centre + 2}] $chan(sc,VDD)]
+set y [channel gr [expr {$ye + 0.5}] {LOOP_EN VSS ngate VSS~1 pgate_sw LOOP_ENB}]
+foreach name {r3 r4} {
+    lassign $fold($name) xl xr ye a b
+    stub $xl $ye [at gr $a $xl] $a
+    stub $xr $ye [at gr $b $xr] $b
+}
 
-# the up mirror's source track widened over the tops of its devices, where metal3 is free
-rect metal3 [expr {[stripe_x dpa 0] - 0.3}] [expr {$chan(sb,VDD) - 3.2}] [expr {[stripe_x dpb 2] + 0.3}] [expr {$chan(sb,VDD) + 0.2}]
+# supply strap at the up mirror's centre, and its source track widened over the
+# tops of its devices, where metal3 is free
+set strap [list [expr {$centre - 2}] [expr {$chan(u,VDD) - 0.2}] [expr {$centre + 2}] [expr {$chan(u,VDD~1) + 0.2}]]
+box_of metal4 {*}$strap
+claim {*}$strap VDD
+foreach key {VDD VDD~1} {
+    rect metal3 [expr {$centre - 2}] [expr {$chan(u,$key) - 0.2}] [expr {$centre + 2}] [expr {$chan(u,$key) + 0.2}]
+    rect via3 [expr {$centre - 1.8}] [expr {$chan(u,$key) - 0.1}] [expr {$centre + 1.8}] [expr {$chan(u,$key) + 0.1}]
+}
+rect metal3 [expr {[stripe_x up 0] - 0.3}] [expr {$chan(u,VDD) - 3.2}] [expr {[stripe_x up 82] + 0.3}] [expr {$chan(u,VDD) + 0.2}]
 
-# no link crosses VCTRL or passes near it
-lappend taken [list $vctrl_lo [expr {$chan(sc,VCTRL) - 0.2}] $vctrl_hi [expr {$chan(sc,VCTRL) + 0.2}]]
+# cd over the down mirror and its bias row, where every net is quiet; its top plate
+# reaches vdump on TopMetal1
+lassign [mim cd 26 26 4 0.4 -2.0] x1 y1 x2 y2
+mim_ground [expr {$x1 + 3}] $y1 -1 ga VSS
+mim_plate 100 $y2 1 [expr {$chan(u,vdump) - 1.6 - $y2}] u vdump
 
-# CP takes its pin where its track starts, so that it runs no further than its devices
-set ports {UP UPB DN DNB PUMP_EN LOOP_EN PRESET IBIAS NBIAS CP VCTRL VDD VSS}
-wire_up -2 $ports {VCTRL CP}
+# cpen over the loop switch's gate resistors
+lassign [mim cpen 25.8 25.8 1 120 78] x1 y1 x2 y2
+mim_ground [expr {$x1 + 3}] $y1 -1 g VSS~1
+mim_plate 128 $y1 -1 [expr {$y1 - $chan(g,pen) - 1.6}] g pen
 
-finish cp $ports
+# links between channels
+links [list \
+    [list -2.0 VDD {sb u u:VDD~1 g v v:VDD~1 gv}] \
+    [list -1.0 VSS {ga sa sa:VSS~1 sb u u:VSS~2 g:VSS~1 g:VSS~2}] \
+    [list 151.5 VSS {gr gr:VSS~1 g:VSS~1 g:VSS~2}] \
+    [list 1.8 PRESET {ga g}] \
+    [list [expr {$r6_slow + 0.6}] preset_slow {ga sa}] \
+    [list 70.0 bgate {ga sa}] \
+    [list 43.1 bgate {sa sb}] \
+    [list 44.5 IBIAS {sa sb}] \
+    [list 48.0 vcas {sb u}] \
+    [list 46.5 leg {sa u}] \
+    [list 32.9 fsw {sb u}] \
+    [list 27.7 pgate {sb u}] \
+    [list 102.3 dnsrc {sa u}] \
+    [list 17.0 vbot {sb gv}] \
+    [list [expr {$centre - 2.7}] upsrc {u u:upsrc~1}] \
+    [list [expr {$centre + 2.7}] upsrc {u u:upsrc~1}] \
+    [list 64.5 CP {u v gv}] \
+    [list 38.6 vgate {u g v gv}] \
+    [list 124.4 fd {u g}] \
+    [list 108.3 fin {g gv}] \
+    [list 118.5 vdump {u g}] \
+    [list 88.5 pen {sb g}] \
+    [list 133.3 LOOP_EN {gr g}] \
+    [list 135.3 LOOP_ENB {gr u}] \
+    [list 131.5 ngate {gr g}] \
+    [list 149.6 pgate_sw {gr g}] \
+]
+
+# pins
+port_at g UP [expr {[tcl::mathfunc::min {*}$span(g,UP)] - 1.0}]
+port_at g UPB [expr {[tcl::mathfunc::min {*}$span(g,UPB)] - 1.0}]
+port_at g DN [expr {[tcl::mathfunc::min {*}$span(g,DN)] - 1.0}]
+port_at g DNB [expr {[tcl::mathfunc::max {*}$span(g,DNB)] + 0.6}]
+port_at sb PUMP_EN [expr {$rpen_a - 1.0}]
+port_at g LOOP_EN 137.5
+port_at ga PRESET 0.2
+port_at sa IBIAS 48.9
+port_at sa NBIAS 150.0
+port_at u CP 48.8
+port_at u VCTRL [expr {[stripe_x m11 1] - 1.0}]
+port_at u VDD 0.0
+port_at ga VSS 0.0
+
+tracks
+pins
+finish cp {UP UPB DN DNB PUMP_EN LOOP_EN PRESET IBIAS NBIAS CP VCTRL VDD VSS}

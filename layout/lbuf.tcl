@@ -1,18 +1,15 @@
 new_cell lbuf
 
-# nmos row, the input pair as ABBA
+# nmos row, the input pair as one ABBA row between dummies
+set rows(pair) {dummy m1 m1 m2 m2 m2 m2 m1 m1 dummy}
 set x 0
 foreach {name model w l nf} {
     m8 sg13_lv_nmos 0.5 0.13 1
     m5 sg13_lv_nmos 4.25 2.8 1
-    m1a sg13_hv_nmos 10 1 2
-    m2a sg13_hv_nmos 10 1 2
-    m2b sg13_hv_nmos 10 1 2
-    m1b sg13_hv_nmos 10 1 2
 } {
     set x [expr {[place $name $model $w $l $nf $x 0] + 1.5}]
 }
-set right $x
+set right [expr {[unit_row pair sg13_hv_nmos 10 1 $x 0 $rows(pair) tail tail {m1 {INP mirror} m2 {INN core}} top] + 1.5}]
 
 # pmos row
 set x 0
@@ -43,13 +40,15 @@ gate m8 $mid(EN)
 sd m5 0 $bot(tail)
 sd m5 1 $bot(VSS)
 gate m5 $mid(NBIAS)
-foreach {name d g} {m1a mirror INP m2a core INN m2b core INN m1b mirror INP} {
-    sd $name 0 $bot($d)
-    sd $name 1 $bot(tail)
-    sd $name 2 $bot($d)
-    gate $name $mid($g)
+lassign $cells(pair) stripes gates
+set i 0
+foreach net $stripes { sd pair $i $bot($net); incr i }
+set k 0
+foreach net $gates {
+    if {$net eq "tail"} { finger pair $k $bot(tail) tail bottom } else { finger pair $k $mid($net) }
+    incr k
 }
-foreach name {m8 m5 m1a m2a m2b m1b} { ring $name $bot(VSS) }
+foreach name {m8 m5 pair} { ring $name $bot(VSS) }
 
 # pmos terminals
 sd m7 0 $top(enb)

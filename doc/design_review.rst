@@ -5,8 +5,8 @@ The plan of aucuba-loop was reviewed before design work by reviewers who had no
 part in it. They worked concrete cases through the plan by hand and with short
 behavioural calculations, without circuit simulation. A second reading of the
 plan and the specification added three cases (R1 to R3). Findings 9 to 16
-come from the review of the first cut, and 17 to 21 from the review of the
-drawn core. Each case that held is
+come from the review of the first cut, 17 to 21 from the review of the
+drawn core, and 22 to 25 from the review of the built specification. Each case that held is
 kept here with its fix and the test or run that covers it. "Later" names the
 part of the project that will carry the test once it is built; such parts are on
 the pending list (signoff/pending).
@@ -244,13 +244,67 @@ the pending list (signoff/pending).
        slow and fast, against 7.3, 13.6 and 3.7 on the schematic.
      - medium
      - Matching the two sides' wiring could not bring it down, since every
-       part of the wiring adds to it. M21 is 121 um wide instead of 27.5 um
-       (schematic and drawing), so it returns more charge to CP as UP rises
-       and takes it back as UP falls. The benches simulate Magic's
+       part of the wiring adds to it. M21 was made 121 um wide instead of
+       27.5 um (schematic and drawing), so it returned more charge to CP as
+       UP rose (undone under finding 23). The benches simulate Magic's
        extraction with each device's fingers merged (make pex), which no
        longer counts shared junctions twice.
      - The offset bench on the merged extracted cp: 8.35, 10.04 and -5.04 ps
        at tt, slow and fast. lock_phase on the extracted core in CI.
+   * - 22
+     - The merged extraction of cp counted CP's junction twice: M21's
+       source and drain are both CP, and its first finger carried CP's whole
+       diffusion (82.15 um2, 624.8 um) beside the 86.1 um2 that the devices
+       on CP carry of their own. The offset had been trimmed against it.
+     - high
+     - A device whose source and drain share a net takes its junctions from
+       its own stripes, and an area larger than those stripes is refused
+       (tools/merge_fingers.py). Every cp figure is rerun on the corrected
+       netlist.
+     - tests/test_merge_fingers.py with the cp case; the offset, pump, hold
+       and loop benches on the corrected netlist in CI.
+   * - 23
+     - M21 was 121 um, 2.2 times the up switch it mirrors, sized against the
+       double count of finding 22; the offset spread 40 ps across the lock
+       range at slow.
+     - high
+     - M21 is half of M4 (27.5 um) in the schematic and the drawing. With
+       it the extracted cp read 38.8 to 5.8 ps at tt and 57.3 to 5.7 ps at
+       slow from 0.7 to 0.9 V, and the spread was the schematic's too. The
+       pfd's down-side pass gate, which drives m4d and m21, is 55u/110u
+       instead of 15u/30u, and the up side's third inverter 1u/0.5u instead
+       of 2u/1u, found by a sweep of the offset bench on the extracted cp
+       (doc/design-notes.md, Layout). The mechanism is not traced beyond the
+       edge times recorded there.
+     - The offset bench at 0.7, 0.8 and 0.9 V at every corner in CI, on the
+       extracted cp: -9.6 to 4.7 ps in a run of this change; lock_phase on
+       the extracted core.
+   * - 24
+     - The mirrors were common-centroid block by block only, each unit in
+       its own ring, with no shared diffusion at the end dummies, M1 in two
+       islands, no dummies in lbuf's pair and m17 at one end of m18.
+     - medium
+     - Each mirror is drawn as one device a row from a finger list (units
+       interleaved, a dummy finger at each end, one ring), lbuf's pair and
+       m17 within m18 likewise. cp is 19,592 um2 against 43,154 before; the
+       aim of twice its device sum (15,074 um2) is not met and is on
+       signoff/pending (cp_area).
+     - tools/rows.py and tests/test_rows.py, which read the row lists of
+       layout/cp.tcl and layout/lbuf.tcl for centroids and end dummies and
+       refuse tests/cases/rows_misordered.tcl; DRC and LVS of cp and lbuf.
+   * - 25
+     - VCTRL coupled 0.641 fF to each of the loop switch's ramped gates;
+       the layout script routed links by search; a Tcl error in Magic exited
+       0, so a stale GDS could pass make layout.
+     - medium
+     - cp's links are drawn explicitly. make layout deletes both GDS first
+       and fails on "Error" in Magic's log, which core.tcl prints for any
+       script error. VCTRL's largest coupling to a switching net is printed
+       by .ci/run: 0.650 fF to ngate, still over 0.3 fF and on
+       signoff/pending (vctrl_coupling); leaving out the switch's bottom gate
+       pads broke the implant rules.
+     - tests/test_layout_errors.py (a planted error in the first and the
+       last script); tools/couplings.py and tests/test_couplings.py.
    * - R1
      - Correcting the open record by its own steps adds a false slowing back
        after the loop has already pulled the simulated tank to 2450 MHz, so a

@@ -272,6 +272,58 @@ come from schematic runs unless a note says otherwise.
 - M21 is now 121 um (22 fingers). The merged extracted cp reads 8.35, 10.04
   and -5.04 ps (`signoff sim signoff/aucuba.toml offset --corner
   tt,slow,fast`, merged extracted cp).
+- The merged netlist still counted CP's junction twice. M21's source and
+  drain are both CP, so merge_fingers took the two terminals as one and wrote
+  CP's whole diffusion from the extraction (as = 82.15 um2, ps = 624.8 um)
+  onto its first finger, while the devices on CP already carried 86.1 um2 of
+  their own: about 56 fF more on CP, which M21's 121 um had been sized
+  against. A device whose terminals share a net now takes its junctions from
+  its own stripes, and an area larger than those stripes is refused
+  (tests/test_merge_fingers.py has the cp case).
+- M21 is back to half of M4 (27.5 um, 5 fingers), and the mirrors are drawn
+  as one device a row with the units interleaved finger by finger
+  (layout/cp.tcl, rows checked by tools/rows.py). On that extraction the
+  offset bench read 38.8, 25.0 and 5.8 ps at 0.7, 0.8 and 0.9 V at tt, 57.3,
+  33.6 and 5.7 at slow, 26.0, 22.7 and 14.5 at fast (`signoff sim
+  signoff/aucuba.toml offset --corner tt,slow,fast --at vcp=0.7,0.8,0.9`,
+  extracted cp, on top of bfa67b4), and 23.4, 10.7 and -6.8 ps at tt on the
+  schematic. The spread across VCTRL was in the schematic too, so its cause
+  was not the drawing.
+- The spread is set by the pfd's down side, which drives cp's up switch: its
+  pass gate (15u/30u) drives m4d and m21 on UP, and the dnb inverter
+  (30u/15u) drives m4 on UPB. Widening the pass gate to 22u/44u, 33u/66u,
+  44u/88u and 55u/110u (hand edits of the offset bench's run folders,
+  extracted cp) took the spread across 0.7 to 0.9 V at slow from 51.6 ps to
+  43.1, 37.7 and 18.9 ps. At 55u/110u the offset sat between -1.9 and
+  -20.8 ps, so the up side's third inverter was halved (2u/1u to 1u/0.5u),
+  which moves every figure by about +6 ps. With both, the extracted cp reads
+  -2.9, -4.3 and -8.3 ps at tt, 4.7, 1.2 and -9.6 at slow, -5.2, -4.7 and
+  -5.9 at fast (same command, this commit's working tree). A larger dnb
+  inverter or a smaller up-side third inverter alone moved the figures by 30
+  to 50 ps and did not narrow the spread. On the schematic the same pfd reads
+  -5.5 to -18.1 ps: the drawn cp adds 5 to 14 ps.
+- Why the wider pass gate narrows the spread is not traced. It does not line
+  up the two edges: in the lagging copy at tt and 0.7 V (hand-added measures
+  at half supply, sixth REF cycle, extracted cp) UP rose 12 ps before UPB fell
+  and fell 16 ps before UPB rose with the old pass gate, and 40 and 26 ps
+  before with the new one. The wider gate loads dn_q, and the up switch's
+  pulse (UP high, UPB low) narrowed from 151 and 155 ps to 99 and 84 ps, so
+  less of the pulse is spent with upsrc released, whose charge depends on
+  VCTRL; that is a reading of these edge times, not a separate run.
+- VCTRL couples 0.650 fF to ngate and 0.649 fF to pgate_sw in the drawn cp
+  (tools/couplings.py on build/pex/cp.spice), against the plan's 0.3 fF to a
+  switching net. Drawing m11 and m12 with their gate contact at the top only
+  (the generator's botc 0) took it to 0.431 fF on a trial extraction, but the
+  gates' lower ends then came within 0.3 um of the guard ring's implant
+  (pSD.i and pSD.j), the generator fault of the first bullet, so the bottom
+  pads stay. The figure is on signoff/pending.
+- cp drawn as arrays is 19,592 um2 (signoff's cp.area_um2), against a device
+  sum of 7,537 um2 (tools/area.py) and 43,154 um2 before. The up mirror is
+  one row of 82 fingers (80 units and 2 dummies, about 160 um) and the down
+  mirror one of 42 fingers at 2.8 um length (about 135 um); the cell is as
+  wide as the up row, and the switch band and the rows of the VMID mirror
+  and resistors leave much of that width empty. Folding both mirror rows in
+  two is the next step. The 2x aim (15,074 um2) is on signoff/pending.
 - lbuf's phase margin depends on its mirror pole, not on the input pair's
   fingers. The mirror diode m3 at l = 10 um drops the margin from about 80 to
   39 to 41 degrees at every corner, while m3 or m4 alone at 10 um wide never

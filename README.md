@@ -181,9 +181,18 @@ layout/extract.toml CELL`) and merges each device's fingers into one
 instance with w, the junction areas and the perimeters summed
 (tools/merge_fingers.py). The drawn cp then simulates 34 transistors
 instead of 280, and every configuration names the merged netlists as its
-extracted views. M21, the dummy on CP gated by UP, is 121 um (22 fingers) so
-that the static phase offset of the merged extracted cp stays under 15 ps
-(doc/design-notes.md, Layout).
+extracted views. A device whose source and drain are one net (M21) takes its
+junctions from its own stripes. M21, the dummy on CP gated by UP, is half of
+the up switch M4 (27.5 um); the pfd's down-side pass gate is sized on the
+offset bench run on the extracted cp (doc/design-notes.md, Layout).
+
+Each mirror is drawn as one device a row from a finger list: units interleaved
+finger by finger about the row's centre, a dummy finger at each end and one
+guard ring (cp's down, up, VMID and bias rows, lbuf's input pair).
+tools/rows.py reads those lists from the layout scripts and checks each unit's
+centroid and the end dummies (tests/test_rows.py). cp's links between
+channels are drawn at explicit positions. `make layout` deletes both GDS files
+first and fails on any error that Magic logs (tests/test_layout_errors.py).
 
 ### Planted faults
 

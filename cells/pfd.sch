@@ -128,12 +128,12 @@ C {lab_pin.sym} 920 570 0 0 {name=l85 sig_type=std_logic lab=DNB}
 C {lab_pin.sym} 880 600 0 0 {name=l86 sig_type=std_logic lab=dn_q}
 C {lab_pin.sym} 920 630 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 600 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Mdn_tgn l=0.13u w=55u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Mdn_tgn l=0.13u w=15u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l89 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1180 600 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 630 0 0 {name=l91 sig_type=std_logic lab=dn_q}
 C {lab_pin.sym} 1220 600 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=Mdn_tgp l=0.13u w=110u ng=55 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=Mdn_tgp l=0.13u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 0 {name=l93 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1480 600 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 570 0 0 {name=l95 sig_type=std_logic lab=dn_q}
@@ -170,17 +170,17 @@ C {lab_pin.sym} 1520 770 0 0 {name=l117 sig_type=std_logic lab=rst_x}
 C {lab_pin.sym} 1480 800 0 0 {name=l118 sig_type=std_logic lab=dn_b}
 C {lab_pin.sym} 1520 830 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 800 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mup_inv3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Mup_inv3p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l2001 sig_type=std_logic lab=up_d}
 C {lab_pin.sym} -20 1100 0 0 {name=l2002 sig_type=std_logic lab=up_c}
 C {lab_pin.sym} 20 1070 0 0 {name=l2003 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1100 0 0 {name=l2004 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=Mup_inv3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=Mup_inv3n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l2005 sig_type=std_logic lab=up_d}
 C {lab_pin.sym} 280 1100 0 0 {name=l2006 sig_type=std_logic lab=up_c}
 C {lab_pin.sym} 320 1130 0 0 {name=l2007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1100 0 0 {name=l2008 sig_type=std_logic lab=VSS}
-T {1u/0.5u: the up side is slowed a little so that the offset centres near zero at tt, slow and fast} -60 1150 0 0 0.2 0.2 {}
+T {taper from the 1.5 um first inverter} -60 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=Mup_inv4p l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1130 0 0 {name=l2009 sig_type=std_logic lab=up_q}
 C {lab_pin.sym} 580 1100 0 0 {name=l2010 sig_type=std_logic lab=up_d}
@@ -214,5 +214,5 @@ C {lab_pin.sym} 880 1400 0 0 {name=l2030 sig_type=std_logic lab=dn_d}
 C {lab_pin.sym} 920 1430 0 0 {name=l2031 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1400 0 0 {name=l2032 sig_type=std_logic lab=VSS}
 T {drives the dnb inverter and the pass gate} 540 1450 0 0 0.2 0.2 {}
-T {dn side: the dnb inverter (30u/15u) drives m4 of cp (55 um), its pass gate (55u/110u) m4d and m21 (82.5 um, 1.5 times m4); the pass gate's width comes from a sweep of the offset bench on the extracted cp, where it keeps the offset within 10 ps at 0.7 to 0.9 V (design notes, Layout)} 840 650 0 0 0.2 0.2 {}
+T {dn side: the dnb inverter (30u/15u) drives m4 of cp (55 um, about 100 fF), its pass gate (15u/30u) m4d and m21 (82.5 um of gate); the offset bench on the extracted cp reads up to 57 ps with these sizes (design notes, Layout)} 840 650 0 0 0.2 0.2 {}
 T {up and dn sides are sized for their loads in cp} -60 1750 0 0 0.2 0.2 {}

@@ -230,7 +230,8 @@ the pending list (signoff/pending).
      - The opening bench's rows (open_step at 0.7 and 0.9 V at fast in CI),
        doc/opening.md. On the schematics they read 35.09 and 41.09 kHz; in
        the CI run of d13e7f5 on the extracted cp and lbuf, 140.1 kHz at 0.7 V
-       (unmet, on signoff/pending) and 3.05 kHz at 0.9 V.
+       and 3.05 kHz at 0.9 V; with M21 at half of M4 (local .ci/run of
+       8ad4dd2) 29.74 and 2.56 kHz, met.
    * - 20
      - The block benches held VCTRL with an ideal source, which shorted the
        varactors' return and pinned VCTRL.
@@ -269,16 +270,15 @@ the pending list (signoff/pending).
        range at slow.
      - high
      - M21 is half of M4 (27.5 um) in the schematic and the drawing. With
-       it the extracted cp read 38.8 to 5.8 ps at tt and 57.3 to 5.7 ps at
-       slow from 0.7 to 0.9 V, and the spread was the schematic's too. The
-       pfd's down-side pass gate, which drives m4d and m21, is 55u/110u
-       instead of 15u/30u, and the up side's third inverter 1u/0.5u instead
-       of 2u/1u, found by a sweep of the offset bench on the extracted cp
-       (doc/design-notes.md, Layout). The mechanism is not traced beyond the
-       edge times recorded there.
+       it the extracted cp reads 38.8 to 5.8 ps at tt and 57.3 to 5.7 ps at
+       slow from 0.7 to 0.9 V, and the spread is the schematic's too. A
+       wider pfd pass gate brought the bench's figures within 10 ps but only
+       by a soft dead zone on the up side, and was not kept
+       (doc/attempts/offset-1.md and offset-2.md). Unmet, on
+       signoff/pending (offset).
      - The offset bench at 0.7, 0.8 and 0.9 V at every corner in CI, on the
-       extracted cp: -9.6 to 4.7 ps in a run of this change; lock_phase on
-       the extracted core.
+       extracted cp; lock_phase on the extracted core, not judged in the
+       local .ci/run of 8ad4dd2, whose loop bench did not finish.
    * - 24
      - The mirrors were common-centroid block by block only, each unit in
        its own ring, with no shared diffusion at the end dummies, M1 in two

@@ -119,10 +119,17 @@ schematic cells beside the extracted cp and lbuf.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Static phase offset of pfd and cp alone, DIV lagging (offset_ps, ps) | 15 (aim on the extracted cp) | 8.3494 | 10.042 | -5.0421 |
+| Static phase offset of pfd and cp alone, DIV lagging, at VCTRL 0.7, 0.8 and 0.9 V (offset_ps, ps) | 15 (aim on the extracted cp; unmet, signoff/pending) | 38.8, 25.0, 5.8 | 57.3, 33.6, 5.7 | 26.0, 22.7, 14.5 |
 | Prescaler tank-side change when gated (presc_dcin_af, aF, small signal) | 69 (plan) | 212.57 | 117.17 | 151.06 |
 | VCO supply pushing, VCTRL through lpf (pushing_khz_mv, kHz/mV) |  | -310.86 | -250.01 | -319.02 |
 | Carrier shift when the prescaler is gated, own band (gate_khz, kHz) | 60 (plan) | 14.44 | -48.98 | 59.91 |
+
+The offset row is from `signoff sim signoff/aucuba.toml offset --corner
+tt,slow,fast --at vcp=0.7,0.8,0.9` on the extracted cp with this commit's pfd
+and cp (the same circuits as bfa67b4); the other rows are from the CI run of
+d13e7f5. The loop's phase error belongs beside the offset, but the loop bench
+of the last local `.ci/run` (8ad4dd2) did not finish (Continuous
+integration, below), so no loop figure on this cp exists yet.
 
 ### Model bench (model, from block runs at the corner)
 
@@ -157,10 +164,11 @@ parameter file is written to the run folder as model/model.par.
 ### Opening order
 
 The opening bench (doc/opening.md) holds VCTRL at vlock through the real hold
-path and steps through the product's OPEN order. In this run it read
-open_step 140.10 and 3.05 kHz at fast for vlock 0.7 and 0.9 V
-(limit 100). `make opening` runs all nine levels and corners; it has not been
-run on the drawn core.
+path and steps through the product's OPEN order. In the local `.ci/run` of
+8ad4dd2 (M21 at half of M4, drawn cp and lbuf extracted) it read open_step
+29.74 and 2.56 kHz at fast for vlock 0.7 and 0.9 V (limit 100), against
+140.10 and 3.05 kHz with M21 at 121 um. `make opening` runs all nine levels
+and corners; it has not been run in full on the drawn core.
 
 ### Layout
 
@@ -169,10 +177,17 @@ doc/layout_lbuf.png and doc/layout_cp.png). Each has a configuration of its
 own on its extracted layout, signoff/lbuf.toml and signoff/cp.toml, and both
 are simulated from their layouts in every bench of the whole macro.
 
-| Cell | Area (um2) | Wiring (fF) | DRC | LVS | Row | Verdict |
-|---|---|---|---|---|---|---|
-| lbuf | 1305.018 | 150.75634 | clean | matched | lbuf_stability, at least 60 degrees | PASS |
-| cp | 43153.956 | 2141.938389999999 | clean | matched | pump_mismatch, within 8 % (systematic plus 3 sigma of 30 samples, 0.7 to 0.9 V) | PASS |
+| Cell | Area drawn (um2) | Device sum (um2) | Wiring (fF) | VCTRL's largest coupling to a switching net (fF) | DRC | LVS | Row | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| lbuf | 1096.1 | 96 | 130.1 |  | clean | matched | lbuf_stability, at least 60 degrees: 75.80 | PASS |
+| cp | 19591.7 | 7537 | 1670.3 | 0.650 (to ngate; plan 0.3, on signoff/pending) | clean | matched | pump_mismatch, within 8 % (systematic plus 3 sigma of 30 samples, 0.7 to 0.9 V): 5.94 | PASS |
+
+Areas, wiring and rows are from signoff/cp.toml and signoff/lbuf.toml in the
+local `.ci/run` of 8ad4dd2 on a clean clone (extracted layouts); the device
+sums from tools/area.py (gate, MIM and resistor body areas of the
+schematics); the coupling is the line that .ci/run prints from
+tools/couplings.py on build/pex/cp.spice. cp is 2.6 times its device sum,
+against an aim of twice (signoff/pending, cp_area).
 
 Magic writes one transistor a finger, and gives a shared diffusion's area to
 one finger and as=0 to the others, which the kit's subcircuit then counts
@@ -183,8 +198,9 @@ instance with w, the junction areas and the perimeters summed
 instead of 280, and every configuration names the merged netlists as its
 extracted views. A device whose source and drain are one net (M21) takes its
 junctions from its own stripes. M21, the dummy on CP gated by UP, is half of
-the up switch M4 (27.5 um); the pfd's down-side pass gate is sized on the
-offset bench run on the extracted cp (doc/design-notes.md, Layout).
+the up switch M4 (27.5 um). The static phase offset that the drawn cp then
+shows (up to 57.3 ps at slow and 0.7 V) is on signoff/pending with its two
+recorded attempts (doc/attempts/offset-1.md and offset-2.md).
 
 Each mirror is drawn as one device a row from a finger list: units interleaved
 finger by finger about the row's centre, a dummy finger at each end and one
@@ -220,6 +236,23 @@ faults check has judged the fault since.
 | cp_switch_gate (signoff/cp.toml) | the loop switch's gate resistor r3 fed from LOOP_ENB instead of LOOP_EN | LVS of cp |
 
 ### Continuous integration
+
+The local `.ci/run` of 8ad4dd2 in a fresh clone with an empty HOME (M21 at
+half of M4, the mirrors drawn as arrays, and a wide pfd pass gate that has
+since been taken back, doc/attempts/offset-2.md) failed. cp and lbuf ended
+in SIGNOFF PASS, faults included (pump_mismatch 5.94 %, lbuf_stability 75.80
+degrees, both on the extracted cells), and 182 unit tests passed. In the
+whole macro 21 of 29 rows passed, open_step among them (29.74 and 2.56 kHz at
+fast), but the loop bench had not finished after its 120 minutes at any
+corner (about 110 CPU minutes each when stopped, against 75 to 90 at
+d13e7f5), so main_tt, main, lock_phase, lock_time, fsk_step, tx_current and
+model_agree gave no value; follower_stability has no bench yet. The run
+passed 120 minutes of wall time, TOTAL_PLACEHOLDER. The circuits committed
+after it differ from it only in the pfd, which the loop, model (its pfd
+block run), offset and rails benches simulate, and which is back at its
+sizes of bfa67b4; no whole run has been made on them.
+
+The run of d13e7f5 before it:
 
 `.ci/run` of d13e7f5 in a fresh clone with an empty HOME took 94.2 minutes on
 8 cores and failed. The whole macro ended in SIGNOFF FAIL on two items,

@@ -273,15 +273,15 @@ reach the target, and a swapped pump that the lock detector must fail.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| cp | 43154 | drawn (layout/cp.tcl), `signoff run signoff/cp.toml`, CI run of d13e7f5 |
-| lbuf | 1305 | drawn, `signoff run signoff/lbuf.toml`, CI run of d13e7f5 |
+| cp | 19592 | drawn as arrays (layout/cp.tcl), `signoff run signoff/cp.toml`, local .ci/run of 8ad4dd2 |
+| lbuf | 1096 | drawn, `signoff run signoff/lbuf.toml`, local .ci/run of 8ad4dd2 |
 | aucuba_cal | 13305 (977 cells) | stock OpenROAD flow, flow bench in the CI run of d13e7f5 |
 | vco | 12267 | device sum of the schematic |
 | lpf | 22351 | device sum of the schematic |
 | VDDV decoupling (vddv_decap) | 25624 | device sum of the netlist |
 | VDD decoupling (vdd_decap) | 19224 | device sum of the netlist |
 | presc, div8, pfd and the control buffers | 432 | device sum of the schematics |
-| Total | 137662 | a lower bound |
+| Total | 113891 | a lower bound |
 
 The device sums come from `python3 tools/area.py LIBERTY build/netlist/*.spice
 cells/aucuba_analog.spice` at 8fad73e, with the kit's typical sg13g2_stdcell
@@ -289,9 +289,9 @@ Liberty file. They count MIM plates and resistor bodies as w x l, transistors
 by their gate area and standard cells at their Liberty area, and leave out
 wiring, spacing, guard rings and diffusion. The vco, lpf and both decoupling
 networks are almost all MIM, so their sums are close to their plate area. For
-cp the same sum gives 7586 um2 against the 43154 um2 drawn, so the
-transistor-heavy blocks will grow most when drawn. The loop antenna is off
-the core.
+cp the same sum gives 7537 um2 at 8ad4dd2 against the 19592 um2 drawn, 2.6
+times, so the transistor-heavy blocks will grow most when drawn. The loop
+antenna is off the core.
 
 ## Plots
 

@@ -289,27 +289,32 @@ come from schematic runs unless a note says otherwise.
   extracted cp, on top of bfa67b4), and 23.4, 10.7 and -6.8 ps at tt on the
   schematic. The spread across VCTRL was in the schematic too, so its cause
   was not the drawing.
-- The spread is set by the pfd's down side, which drives cp's up switch: its
-  pass gate (15u/30u) drives m4d and m21 on UP, and the dnb inverter
-  (30u/15u) drives m4 on UPB. Widening the pass gate to 22u/44u, 33u/66u,
-  44u/88u and 55u/110u (hand edits of the offset bench's run folders,
-  extracted cp) took the spread across 0.7 to 0.9 V at slow from 51.6 ps to
-  43.1, 37.7 and 18.9 ps. At 55u/110u the offset sat between -1.9 and
-  -20.8 ps, so the up side's third inverter was halved (2u/1u to 1u/0.5u),
-  which moves every figure by about +6 ps. With both, the extracted cp reads
-  -2.9, -4.3 and -8.3 ps at tt, 4.7, 1.2 and -9.6 at slow, -5.2, -4.7 and
-  -5.9 at fast (same command, this commit's working tree). A larger dnb
-  inverter or a smaller up-side third inverter alone moved the figures by 30
-  to 50 ps and did not narrow the spread. On the schematic the same pfd reads
-  -5.5 to -18.1 ps: the drawn cp adds 5 to 14 ps.
-- Why the wider pass gate narrows the spread is not traced. It does not line
-  up the two edges: in the lagging copy at tt and 0.7 V (hand-added measures
-  at half supply, sixth REF cycle, extracted cp) UP rose 12 ps before UPB fell
-  and fell 16 ps before UPB rose with the old pass gate, and 40 and 26 ps
-  before with the new one. The wider gate loads dn_q, and the up switch's
-  pulse (UP high, UPB low) narrowed from 151 and 155 ps to 99 and 84 ps, so
-  less of the pulse is spent with upsrc released, whose charge depends on
-  VCTRL; that is a reading of these edge times, not a separate run.
+- The spread moves with the pfd's down side, which drives cp's up switch:
+  its pass gate (15u/30u) drives m4d and m21 on UP, and the dnb inverter
+  (30u/15u) drives m4 on UPB. Widening the pass gate to 33u/66u, 44u/88u
+  and 55u/110u (hand edits of the offset bench's run folders, extracted cp)
+  took the spread across 0.7 to 0.9 V at slow from 51.6 ps to 43.1, 37.7 and
+  18.9 ps, and with the up side's third inverter halved as
+  well (2u/1u to 1u/0.5u) the bench read -9.6 to 4.7 ps at every corner and
+  level. That sizing was not kept (doc/attempts/offset-2.md): its charge
+  against lag is no longer a line. Between the bench's two copies (DIV 16 ps
+  early and 25 ps late) it gains 870 to 1770 uA where the pump gives about
+  400 uA; from copies 5 and 10 ps either side of the edge at fast and 0.8 V
+  the zero lies near -11 ps, not at the -4.7 ps that the 20 ps copies
+  interpolate. There the charge a cycle runs from -34 to -47 fC as DIV goes
+  from 1 ps early to 23 ps late (the pump's own slope, about 540 uA), but
+  from +19.6 to -34 fC over the 15 ps before: the up switch hardly conducts
+  in its reset-length pulse and comes in steeply as that pulse widens, a
+  soft dead zone on the up side. The same pfd on the cp of d13e7f5 (M21 at
+  121 um) reads -84.7 ps at tt and 0.8 V. In the local `.ci/run` of
+  8ad4dd2, which carried it, the loop bench did not finish within its
+  120 minutes at any corner (110 CPU minutes each when stopped, against 75 to
+  90 at d13e7f5), so lock_phase was not judged. Whether the pfd or the
+  redrawn cp slowed it is not known: the offset deck takes the same CPU time
+  (2.4 to 2.6 minutes at tt and 0.8 V, four runs side by side) with either
+  pfd and either cp.
+- A larger dnb inverter or a smaller up-side third inverter alone moved the
+  offset by 30 to 50 ps and did not narrow the spread.
 - VCTRL couples 0.650 fF to ngate and 0.649 fF to pgate_sw in the drawn cp
   (tools/couplings.py on build/pex/cp.spice), against the plan's 0.3 fF to a
   switching net. Drawing m11 and m12 with their gate contact at the top only
@@ -556,7 +561,11 @@ come from schematic runs unless a note says otherwise.
   a limit of 50 ps. The offset bench reads -9.20, -6.53 and -11.65 ps on
   the schematic, so most of the rise is not the static offset of pfd and
   cp. It has not been traced yet. On the extracted cp and lbuf with M21 at
-  121 um the loop reads 16.82, 19.88 and 23.46 ps (CI run of d13e7f5).
+  121 um the loop reads 16.82, 19.88 and 23.46 ps (CI run of d13e7f5). In
+  the local .ci/run of 8ad4dd2 (M21 at 27.5 um, the wide pfd pass gate of
+  doc/attempts/offset-2.md) the loop bench did not finish within its 120
+  minutes at any corner, so there is no phase error to set beside the
+  offset bench's figures.
 
 - With every VCO level read over 1000 periods, the loop bench's band table
   takes about 20 CPU minutes a corner. In a local `.ci/run` of 8869007 the
@@ -601,7 +610,10 @@ come from schematic runs unless a note says otherwise.
 - On the drawn core (CI run of d13e7f5, cp and lbuf extracted) open_step at
   fast reads 140.1 kHz locked at 0.7 V against 35.09 on the schematics, and
   3.05 kHz at 0.9 V. Most of it is the loop switch's step (step_loop -105.5
-  kHz against +4.0). It is on signoff/pending and has not been traced.
+  kHz against +4.0). It was on signoff/pending and was not traced. With M21
+  back at half of M4 (27.5 um) the same runs read 29.74 and 2.56 kHz, the
+  loop switch's step +14.64 and +12.03 kHz (local .ci/run of 8ad4dd2, drawn
+  cp and lbuf extracted), so M21's 121 um had been most of it.
 - The same bench at tt and slow on the drawn core refuses its own cases:
   VCTRL falls 8 to 14 mV below vlock between the force's release and
   LOOP_EN (doc/opening.md).

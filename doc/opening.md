@@ -24,6 +24,18 @@ opening bench at fast with vlock 0.7 and 0.9 V):
 
 On the schematics at f057f18 the same two cases read 35.09 and 41.09 kHz.
 
+Local `.ci/run` of 8ad4dd2 on a clean clone, M21 at half of M4 (27.5 um)
+and the mirrors drawn as arrays, the same two cases (the opening bench has no
+pfd, so the pfd of that commit does not bear on them):
+
+| Corner | vlock (V) | Band | VCTRL at LOOP_EN (V) | open_step_khz | step_loop_khz | step_lbuf_khz | step_div_khz | VCTRL ripple at 2f before and after (mV) |
+|---|---|---|---|---|---|---|---|---|
+| fast | 0.7 | 6 | 0.69909 | 29.74 | 14.64 | -9.83 | -34.20 | 1.395 and 1.617 |
+| fast | 0.9 | 6 | 0.89948 | 2.56 | 12.03 | -1.02 | -8.98 | 1.874 and 2.284 |
+
+The two runs took 66.68 and 68.01 CPU minutes (cpu_min), against 64.34 for both
+at d13e7f5.
+
 `make opening` runs all nine levels and corners (tt, slow and fast at 0.7,
 0.8 and 0.9 V, about 35 CPU minutes a case). On the drawn core five of the
 other seven were run at d13e7f5 (`signoff sim signoff/aucuba.toml opening

@@ -247,10 +247,38 @@ fast), but the loop bench had not finished after its 120 minutes at any
 corner (about 110 CPU minutes each when stopped, against 75 to 90 at
 d13e7f5), so main_tt, main, lock_phase, lock_time, fsk_step, tx_current and
 model_agree gave no value; follower_stability has no bench yet. The run
-passed 120 minutes of wall time, TOTAL_PLACEHOLDER. The circuits committed
+took 133.5 minutes of wall time. This machine ran about 1.9 times slower
+than the one that ran d13e7f5's CI: benches whose circuits did not change
+since then took 1.6 to 1.9 times their CPU minutes (pushing 7.21 against
+3.95, startup 7.43 against 4.41, gating 107.65 against 55.61), and the
+pushing bench at tt alone took 2.45 CPU minutes after the run against 1.31,
+so the loop's 75 to 90 CPU minutes at d13e7f5 would be about 140 to 170
+here. CI time stays on signoff/pending (ci_time). The circuits committed
 after it differ from it only in the pfd, which the loop, model (its pfd
 block run), offset and rails benches simulate, and which is back at its
 sizes of bfa67b4; no whole run has been made on them.
+
+The CPU table that the run of 8ad4dd2 printed (ngspice CPU minutes; the loop
+row holds only its band runs, since the loop runs were stopped, and the
+opening row both of its runs):
+
+| Bench | tt | slow | fast | total |
+|---|---|---|---|---|
+| opening (vlock 0.7 and 0.9) |  |  | 134.68 | 134.68 |
+| gating | 34.64 | 32.28 | 40.73 | 107.65 |
+| loop (band runs only) | 20.03 | 20.73 | 20.18 | 60.94 |
+| model | 18.27 | 17.83 | 18.70 | 54.80 |
+| run/model (faults check: cp_preset_resistor) | 15.38 | 15.01 | 15.49 | 45.88 |
+| cp/pump (cp.toml, extracted cp, 30 samples) | 12.99 | 11.38 | 11.90 | 36.27 |
+| pump | 10.38 | 10.74 | 11.11 | 32.22 |
+| offset (0.7, 0.8 and 0.9 V) | 8.62 | 8.07 | 8.89 | 25.59 |
+| hold | 0.17 | 0.15 | 9.15 | 9.47 |
+| startup | 2.48 | 2.49 | 2.47 | 7.43 |
+| pushing | 2.63 | 1.85 | 2.74 | 7.21 |
+| rails | 0.37 | 0.39 | 0.35 | 1.12 |
+| presc | 0.04 | 0.05 | 0.04 | 0.13 |
+| lbuf | 0.03 | 0.03 | 0.03 | 0.09 |
+| run/lbuf (lbuf's fault check) | 0.01 | 0.01 | 0.02 | 0.04 |
 
 The run of d13e7f5 before it:
 

@@ -309,10 +309,11 @@ come from schematic runs unless a note says otherwise.
   121 um) reads -84.7 ps at tt and 0.8 V. In the local `.ci/run` of
   8ad4dd2, which carried it, the loop bench did not finish within its
   120 minutes at any corner (110 CPU minutes each when stopped, against 75 to
-  90 at d13e7f5), so lock_phase was not judged. Whether the pfd or the
-  redrawn cp slowed it is not known: the offset deck takes the same CPU time
-  (2.4 to 2.6 minutes at tt and 0.8 V, four runs side by side) with either
-  pfd and either cp.
+  90 at d13e7f5), so lock_phase was not judged. The machine was the likelier cause: the
+  offset deck takes the same CPU time (2.4 to 2.6 minutes at tt and 0.8 V,
+  four runs side by side) with either pfd and either cp, while benches whose
+  circuits had not changed since d13e7f5 took 1.6 to 1.9 times their CPU
+  minutes in that run (README, Continuous integration).
 - A larger dnb inverter or a smaller up-side third inverter alone moved the
   offset by 30 to 50 ps and did not narrow the spread.
 - VCTRL couples 0.650 fF to ngate and 0.649 fF to pgate_sw in the drawn cp

@@ -313,7 +313,9 @@ come from schematic runs unless a note says otherwise.
   offset deck takes the same CPU time (2.4 to 2.6 minutes at tt and 0.8 V,
   four runs side by side) with either pfd and either cp, while benches whose
   circuits had not changed since d13e7f5 took 1.6 to 1.9 times their CPU
-  minutes in that run (README, Continuous integration).
+  minutes in that run, and the first 0.5 us of the loop deck at tt took the
+  same 1131 to 1143 CPU seconds with either pfd and either cp (README,
+  Continuous integration).
 - A larger dnb inverter or a smaller up-side third inverter alone moved the
   offset by 30 to 50 ps and did not narrow the spread.
 - VCTRL couples 0.650 fF to ngate and 0.649 fF to pgate_sw in the drawn cp

@@ -41,6 +41,7 @@ the 15 ps before DIV's edge meets REF's. The same pfd on the cp of d13e7f5
 read -84.7 ps at tt and 0.8 V. In the local `.ci/run` of 8ad4dd2 with this
 pfd the loop bench did not finish within its 120 minutes at any corner, on
 a machine about 1.9 times slower than d13e7f5's (README, Continuous
-integration), so no loop figure judged it. The pfd of bfa67b4 was restored; a third attempt
+integration; the first 0.5 us of the loop deck took the same CPU time
+with either pfd), so no loop figure judged it. The pfd of bfa67b4 was restored; a third attempt
 should cut the spread in cp itself (the follower's part, the up switch's
 release of upsrc) and keep the pump's gain near lock at its current.

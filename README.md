@@ -251,13 +251,14 @@ took 133.5 minutes of wall time. This machine ran about 1.9 times slower
 than the one that ran d13e7f5's CI: benches whose circuits did not change
 since then took 1.6 to 1.9 times their CPU minutes (pushing 7.21 against
 3.95, startup 7.43 against 4.41, gating 107.65 against 55.61), and the
-pushing bench at tt alone took 2.45 CPU minutes after the run against 1.31,
+pushing bench at tt took 2.45 CPU minutes after the run, with four other
+runs on the eight cores, against 1.31,
 so the loop's 75 to 90 CPU minutes at d13e7f5 would be about 140 to 170
 here. The first 0.5 us of that run's loop deck at tt took 1131 to 1143 CPU
 seconds with each of the two pfds and each of the two cps (8ad4dd2's and
 d13e7f5's, four runs side by side after the CI run), so neither change
-slowed the loop. CI time stays on signoff/pending (ci_time). The circuits committed
-after it differ from it only in the pfd, which the loop, model (its pfd
+slowed the loop. CI time stays on signoff/pending (ci_time). The circuits
+committed after it differ from it only in the pfd, which the loop, model (its pfd
 block run), offset and rails benches simulate, and which is back at its
 sizes of bfa67b4; no whole run has been made on them.
 

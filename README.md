@@ -38,6 +38,15 @@ res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). Figures of the
 real-number model are marked as such and come from block runs of the same
 cells at the same corner.
 
+The cp of d13e7f5 had M21 at 121 um and each mirror unit in its own ring.
+The cp on main now (M21 at 27.5 um, mirrors as arrays) has been run in the
+offset, opening, pump, hold and model benches and in cp's and lbuf's own
+configurations (the local `.ci/run` of 8ad4dd2 and the runs named in the
+Layout, Opening order and Benches that no row judges sections), but not yet
+in the loop bench, whose runs of 8ad4dd2 were stopped by its time-out
+(Continuous integration). The loop's figures below are therefore those of
+the earlier cp.
+
 ### Whole loop
 
 The loop bench runs the pump's preset level, the VCO and prescaler on every

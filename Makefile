@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop loop-halfstep model-step opening crossings layout pex pictures plots clean flow
+.PHONY: all netlists rtl test loop loop-halfstep loop-halftol model-step opening crossings layout pex pictures plots clean flow
 
 all: netlists rtl layout pex
 
@@ -84,9 +84,12 @@ plots: build/venv/installed
 loop: all
 	signoff sim signoff/aucuba.toml loop --corner tt
 
-# the same at half the maximum step, to show the numerical error
+# the same at half the maximum step and at half the reltol, to show the numerical error
 loop-halfstep: all
 	signoff sim signoff/aucuba.toml loop_halfstep --corner tt --out build/signoff/halfstep
+
+loop-halftol: all
+	signoff sim signoff/aucuba.toml loop_halftol --corner tt --out build/signoff/halftol
 
 # the model bench's VCO step and the next larger one, each against half of it, on band 7
 model-step: all

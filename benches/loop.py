@@ -5,9 +5,11 @@ The VCO and prescaler run at the pump's VMID on each of the 16 bands,
 aucuba_cal's search on the real-number model of the corner picks the band,
 and then the transistor loop with aucuba_cal co-simulated in Icarus
 settles, locks for aucuba_cal's LOCK cycles, opens and transmits 1000 cycles
-at bit 0 and 1000 at bit 1.
+at bit 0. The FSK step is read with VCTRL held at the loop's locked level, from
+two runs of the VCO and prescaler on the locked band, one at each FSK level.
 
-LOOP_MAX_STEP (s) overrides the maximum time step, for the half-step run.
+LOOP_MAX_STEP (s) and LOOP_RELTOL override the maximum time step and reltol, for the
+runs at half of each.
 """
 
 import os
@@ -19,8 +21,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from freq import RecordError, first_crossing, mean_level, measure, read_record, rising_crossings  # noqa: E402
 from phase import lock_figures, phase_errors  # noqa: E402
 from ripple import ripple  # noqa: E402
-from cal_timers import cal_timers  # noqa: E402
-from model_params import BlockError, band_table, model_lock, vmid_level  # noqa: E402
+from cal_timers import cal_timers, fsk_high_tone_level  # noqa: E402
+from model_params import BlockError, band_table, model_lock, vco_levels, vmid_level  # noqa: E402
 from model_sim import ModelError  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -35,7 +37,8 @@ T_REF = 1 / F_REF
 F_TARGET = 32 * F_REF
 VMID = 0.8
 
-MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "5e-12"))
+MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "6e-12"))
+RELTOL = float(os.environ.get("LOOP_RELTOL", "1e-4"))
 WORKERS = 4
 
 # the product's timers, in REF cycles: two synchroniser flops and IDLE, SETTLE,
@@ -43,6 +46,7 @@ WORKERS = 4
 T_RESET = 20e-9
 REF_DELAY = 2e-9
 TIMERS = cal_timers()
+FSK_HIGH_TONE_LEVEL = fsk_high_tone_level()
 SYNC_CYCLES = 3
 SETTLE_CYCLES = TIMERS["SETTLE_CYCLES"] + 1
 LOCK_CYCLES = TIMERS["LOCK_CYCLES"]
@@ -135,9 +139,9 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def loop_deck(band, t_txd_low, t_txd_high, t_stop):
+def loop_deck(band, t_txd_low, t_stop):
     edge = 100e-12
-    txd = pwl([(0, VDD), (t_txd_low, VDD), (t_txd_low + edge, 0), (t_txd_high, 0), (t_txd_high + edge, VDD)])
+    txd = pwl([(0, VDD), (t_txd_low, VDD), (t_txd_low + edge, 0)])
     rst = pwl([(0, 0), (T_RESET, 0), (T_RESET + edge, VDD)])
     band_bits = "".join(f"vovr{i} ovr{i} 0 dc {VDD if band >> i & 1 else 0}\n" for i in range(4))
     # vector order of aucuba_cal_cosim, most significant bit first
@@ -161,11 +165,11 @@ def loop_deck(band, t_txd_low, t_txd_high, t_stop):
             + "".join(f"rsrc_{c} {c} {c}_pin 1k\n" for c in ANALOG_CONTROLS)
             + f".ic v(xana.vctrl)={VMID} v(la_p)=0.9 v(la_n)=0.3\n"
             # the varactors carry milliamps of tank current into VCTRL, so reltol sets a numerical
-            # slope on the held VCTRL: against 1e-5, 3e-5 adds 0.024 mV/us and 1e-4 adds 0.069 at tt,
-            # and 3e-5 is the loosest under 0.05 (doc/design-notes.md, loop bench)
+            # slope on the held VCTRL; reltol and the step are each chosen against a run at half
+            # of them (doc/design-notes.md, loop bench)
             # the 1 Tohm shunts (0.8 pA on VCTRL) let the slow operating point converge
             # XSPICE devices cut trtol to 1, which with a tight reltol tripled the timepoints
-            ".option reltol=3e-5 rshunt=1e12 xtrtol=7\n"
+            f".option klu reltol={RELTOL} rshunt=1e12 xtrtol=7\n"
             f".tran {MAX_STEP} {t_stop} 0 {MAX_STEP}\n"
             ".save v(la_p) v(la_n) v(xana.ref_buf) v(xana.div_out) v(xana.vctrl) v(xana.cp_en_buf) v(tx_ready) "
             "v(xana.loop_en_buf) v(fsk) v(cal_fail) i(v.xsupply.vsup) v(vdd) v(vddv) v(xana.cp)\n"
@@ -234,14 +238,13 @@ def main():
     t_ready_expected = t_open + T_REF * (OPEN_CYCLES + 1)
     t_txd_low = t_open
     t_window = t_ready_expected + GUARD
-    t_txd_high = t_window + WINDOW + 5e-9
-    t_stop = t_txd_high + GUARD + WINDOW
+    t_stop = t_window + WINDOW
 
     # the IDLE run needs no band, so it goes beside the loop run rather than before it
     folder = os.path.join(RUN, "loop")
     with ThreadPoolExecutor(1) as pool:
         idle = pool.submit(idle_current)
-        ngspice(folder, "loop.sp", loop_deck(band, t_txd_low, t_txd_high, t_stop))
+        ngspice(folder, "loop.sp", loop_deck(band, t_txd_low, t_stop))
         try:
             idle_ua = idle.result() * 1e6
         except RecordError as error:
@@ -264,13 +267,12 @@ def main():
 
         locked = measure(record("tank.txt"), t_cp_off - WINDOW - 5e-9, t_cp_off - 5e-9, correct=True)
         bit0 = measure(record("tank.txt"), t_window, t_window + WINDOW, correct=True)
-        bit1 = measure(record("tank.txt"), t_txd_high + GUARD, t_stop, correct=True)
 
         vctrl_lock = average(record("vctrl.txt"), t_cp_off - 10 * T_REF, t_cp_off)
         vctrl_open = average(record("vctrl.txt"), t_stop - 10 * T_REF, t_stop)
         # the bias source hangs on the chip's VDD, so the supply current already holds IBIAS
         itx_ma = average(record("supply.txt"), t_window, t_window + WINDOW) * 1e3
-        fsk_bit0 = average(record("fsk.txt"), t_window, t_window + WINDOW)
+        fsk_window = read_record(record("fsk.txt"), t_window, t_window + WINDOW)[1]
         fsk_settle = read_record(record("fsk.txt"), t_close, t_ready - 1e-9)[1]
 
         # VCTRL's ripple at twice the carrier, just before the switch opens and just after TX_READY
@@ -285,7 +287,18 @@ def main():
     # step corrections is printed, not added, since a half-step run does not bear it out
     step_shift = bit0["trap_correction_hz"] - locked["trap_correction_hz"]
     offset = bit0["raw_freq_hz"] - F_TARGET
-    fsk = bit1["freq_hz"] - bit0["freq_hz"]
+
+    # both tones with VCTRL held at the locked level, as the FSK row states it; a second
+    # tone in the loop run itself would add 455 ns to CI's longest run
+    try:
+        with ThreadPoolExecutor(2) as pool:
+            tones = {level: pool.submit(vco_levels, os.path.join(RUN, f"fsk{level}"), band, [vctrl_lock], level)
+                     for level in (0, 1)}
+            tone_hz = {level: run.result()[0] for level, run in tones.items()}
+    except (BlockError, RecordError) as error:
+        fail(str(error))
+    fsk_bit0 = VDD * (1 - FSK_HIGH_TONE_LEVEL)
+    fsk = tone_hz[FSK_HIGH_TONE_LEVEL] - tone_hz[1 - FSK_HIGH_TONE_LEVEL]
 
     print(f"idle_ua = {idle_ua:.3f}")
     print(f"t_close_us = {t_close * 1e6:.4f}")
@@ -305,9 +318,10 @@ def main():
     print(f"carrier_offset_khz = {offset / 1e3:.2f}")
     print(f"carrier_err_khz = {abs(offset) / 1e3:.2f}")
     print(f"fsk_khz = {fsk / 1e3:.2f}")
-    print(f"fsk_held = {int(all(abs(v - fsk_bit0) < 0.1 * VDD for v in fsk_settle))}")
+    print(f"fsk_held = {int(all(abs(v - fsk_bit0) < 0.1 * VDD for v in fsk_settle + fsk_window))}")
     print(f"itx_ma = {itx_ma:.4f}")
     print(f"max_step_ps = {MAX_STEP * 1e12:.2f}")
+    print(f"reltol = {RELTOL:g}")
     children = os.times()
     print(f"cpu_min = {(children.children_user + children.children_system) / 60:.2f}")
 

@@ -1,6 +1,6 @@
 import pytest
 
-from cal_timers import cal_timers
+from cal_timers import cal_timers, fsk_high_tone_level
 
 TEXT = """module aucuba_cal #(
     parameter int SETTLE_CYCLES = 24,
@@ -42,3 +42,23 @@ def test_missing_garbled_or_repeated_default_fails(tmp_path, broken):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         cal_timers(str(tmp_path / "none.sv"))
+
+
+def test_fsk_level_read(tmp_path):
+    path = tmp_path / "cal.sv"
+    path.write_text("module m #(\n    parameter int LOCK_CYCLES = 104,\n    parameter bit FSK_HIGH_TONE_LEVEL = 1'b1\n) ();\n")
+    assert fsk_high_tone_level(str(path)) == 1
+    path.write_text(path.read_text().replace("1'b1", "1'b0"))
+    assert fsk_high_tone_level(str(path)) == 0
+
+
+@pytest.mark.parametrize("broken", [
+    "module m #(\n    parameter int LOCK_CYCLES = 104\n) ();\n",
+    "module m #(\n    parameter bit FSK_HIGH_TONE_LEVEL = HIGH\n) ();\n",
+    "module m #(\n    parameter bit FSK_HIGH_TONE_LEVEL = 1'b0,\n    parameter bit FSK_HIGH_TONE_LEVEL = 1'b1\n) ();\n",
+])
+def test_fsk_level_missing_or_garbled_fails(tmp_path, broken):
+    path = tmp_path / "cal.sv"
+    path.write_text(broken)
+    with pytest.raises(ValueError):
+        fsk_high_tone_level(str(path))

@@ -18,3 +18,13 @@ def cal_timers(path=RTL):
             raise ValueError(f"{path}: {len(found)} defaults for {name}")
         timers[name] = int(found[0])
     return timers
+
+
+def fsk_high_tone_level(path=RTL):
+    """The FSK pin's level while TXD is high in TX, 0 or 1."""
+    with open(path) as handle:
+        text = handle.read()
+    found = re.findall(r"parameter\s+bit\s+FSK_HIGH_TONE_LEVEL\s*=\s*1'b([01])\s*[,)]", text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} defaults for FSK_HIGH_TONE_LEVEL")
+    return int(found[0])

@@ -5,6 +5,8 @@ The circuit is benches/opening.sp: the VCO on its loop antenna and own band,
 the prescaler and div8, and the hold path (cp, lbuf, lpf) with VCTRL forced to
 vlock until PRESET falls. This script sets the deck's parameters from
 aucuba_cal's timers, runs it and measures the carrier between the steps.
+
+OPENING_MAX_STEP (s) and OPENING_RELTOL override the maximum time step and reltol.
 """
 
 import os
@@ -22,7 +24,8 @@ from ripple import ripple  # noqa: E402
 DECK = os.path.join(ROOT, "benches", "opening.sp")
 VLOCK = float(os.environ.get("SIGNOFF_VLOCK", VMID))
 TIMERS = cal_timers()
-MAX_STEP = 5e-12
+MAX_STEP = float(os.environ.get("OPENING_MAX_STEP", "6e-12"))
+RELTOL = float(os.environ.get("OPENING_RELTOL", "1e-4"))
 
 START = 40e-9
 GUARD = 30e-9
@@ -79,7 +82,7 @@ def main():
     times = schedule()
     parameters = {name: value for name, value in times.items() if name != "tready"}
     parameters |= {f"bit{i}": band >> i & 1 for i in range(4)}
-    parameters |= {"vlock": VLOCK, "maxstep": MAX_STEP}
+    parameters |= {"vlock": VLOCK, "maxstep": MAX_STEP, "reltol": RELTOL}
 
     folder = os.path.join(RUN, "opening")
     ngspice(folder, "opening.sp", deck(parameters))

@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco presc div8 pfd cp lbuf lpf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl test loop loop-halfstep loop-halftol model-step opening crossings layout pex pictures plots clean flow
+.PHONY: all netlists rtl test loop loop-halfstep loop-halftol gating model-step opening crossings layout pex pictures plots clean flow
 
 all: netlists rtl layout pex
 
@@ -94,6 +94,11 @@ loop-halftol: all
 # the model bench's VCO step and the next larger one, each against half of it, on band 7
 model-step: all
 	signoff sim signoff/aucuba.toml model_step --corner tt --out build/signoff/model_step
+
+# the carrier shift when the prescaler is gated with VCTRL held, on each corner's
+# own band; too long to run beside the loop in CI
+gating: all
+	signoff sim signoff/aucuba.toml gating -j 3 --corner tt,slow,fast --out build/signoff/gating
 
 # the carrier through the opening order, locked at both ends and the middle of the
 # lock range at every corner (doc/opening.md)

@@ -22,7 +22,8 @@ from freq import RecordError, first_crossing, mean_level, measure, read_record, 
 from phase import lock_figures, phase_errors  # noqa: E402
 from ripple import ripple  # noqa: E402
 from cal_timers import cal_timers, fsk_high_tone_level  # noqa: E402
-from model_params import BlockError, band_table, model_lock, vco_levels, vmid_level  # noqa: E402
+from model_params import (BlockError, band_table, block_runs, block_values, model_lock, vco_levels,  # noqa: E402
+                          vmid_level)
 from model_sim import ModelError  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -39,7 +40,7 @@ VMID = 0.8
 
 MAX_STEP = float(os.environ.get("LOOP_MAX_STEP", "6e-12"))
 RELTOL = float(os.environ.get("LOOP_RELTOL", "1e-4"))
-WORKERS = 4
+WORKERS = 6
 
 # the product's timers, in REF cycles: two synchroniser flops and IDLE, SETTLE,
 # the one-cycle SEARCH under BAND_OVR, LOCK and the four OPEN steps
@@ -214,10 +215,12 @@ def main():
         fail(str(error))
     print(f"vmid_v = {vmid:.5f}")
 
-    # the VCO runs are independent, so up to four run side by side, each in its own folder
+    # the band runs and the model's block runs are independent, each in its own folder
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
+            blocks = block_runs(pool, os.path.join(RUN, "model"), vmid)
             bands = band_table(pool, RUN, vmid)
+            scalars = block_values(blocks, vmid)
     except (BlockError, RecordError) as error:
         fail(str(error))
     for band, freq_hz in enumerate(bands):
@@ -225,7 +228,7 @@ def main():
 
     # aucuba_cal's search on the model of this corner picks the band the transistors lock on
     try:
-        model = model_lock(os.path.join(RUN, "model"), bands, vmid)
+        model = model_lock(os.path.join(RUN, "model"), bands, scalars, vmid)
     except (BlockError, ModelError, RecordError) as error:
         fail(str(error))
     band = model["band"]

@@ -476,13 +476,11 @@ def locked_rows(table_hz, band, slope):
 
 # loop bench
 
-def model_lock(folder, table_hz, vmid=VMID):
-    """The model's band and its locked VCTRL, from the band table at vmid.
+def model_lock(folder, table_hz, scalars, vmid=VMID):
+    """The model's band and its locked VCTRL, from the band table and block_values at vmid.
 
     The slopes are measured on the searched band alone, and the locked run overrides the
     band to it, so the other bands' rows carry no slope."""
-    with ThreadPoolExecutor(4) as pool:
-        scalars = block_values(block_runs(pool, folder, vmid), vmid)
     band, slope, scalars = searched_slope(folder, scalars, table_hz, vmid)
     figures, _ = run_model(os.path.join(folder, "lock"), scalars, locked_rows(table_hz, band, slope), band_ovr=band)
     vctrl, locked_band = require(figures, ("vctrl_v", "band"))

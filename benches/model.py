@@ -12,7 +12,7 @@ from model_params import (BlockError, band_table, block_runs, block_values, hold
                           locked_rows, run_model, searched_slope, vmid_level)
 from model_sim import ModelError, require  # noqa: E402
 
-WORKERS = 4
+WORKERS = 8
 FIGURES = ("vctrl_v", "t_ready_us", "drift_khz", "band")
 
 
@@ -36,7 +36,7 @@ def main():
         # the search runs at the pump's own preset level, so the band table is taken there
         vmid = vmid_level(folder("vmid"))
 
-        # block runs, up to four side by side
+        # block runs, up to eight side by side
         with ThreadPoolExecutor(WORKERS) as pool:
             blocks = block_runs(pool, run_dir, vmid)
             table = band_table(pool, run_dir, vmid)

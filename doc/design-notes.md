@@ -598,6 +598,35 @@ come from schematic runs unless a note says otherwise.
   nice only orders processes within one session. Runs started at nice 19 from
   another shell took about a third of the machine from a local `.ci/run`,
   and were stopped. Within `.ci/run`, one session, the priorities hold.
+- On a machine about 1.5 times slower per core (the pushing bench at tt took
+  1.93 CPU minutes alone against 1.31), the local `.ci/run` of 8ad4dd2 ran
+  out of the loop bench's 120 minutes at every corner. The loop deck's first
+  0.4 us at fast (cells of 2a7a46f, eight runs side by side) took 375.6
+  thousand Newton iterations over 102.2 thousand points, 12.6 thousand of
+  them rejected, and 90 % of its time went to loading the devices: 290 PSP
+  instances, of which div8's three stdcell flops are 102 and the fifteen
+  kit buffers 60. Beside that run, KLU instead of Sparse took the same
+  iterations in 4 % less time, vntol = 1e-5 changed nothing, and
+  abstol = 1e-10 saved 6 % of the iterations (left out, since easing abstol
+  had let VCTRL drift before). reltol = 1e-4 took 300.6 thousand iterations
+  over 84.6 thousand points (2.8 thousand rejected), and with it a 6 ps and
+  a 7 ps maximum step 272.8 and 260.8 thousand. An option set between
+  `stop` and `resume` does not take effect (a small LC deck read the same
+  points either way), so reltol cannot be eased for the lock alone.
+- The loop run now ends with the bit-0 record, 455 ns earlier. The FSK step
+  is read as its row states it, with VCTRL held at the loop's locked level:
+  after the loop run, two runs of the VCO and prescaler on the loop's band
+  (the model bench's VCO deck, 1000 periods at 7 ps with the trapezoidal
+  correction), one at each FSK level. The prescaler is enabled in those
+  runs, as in every band run, where in TX it is gated; it loads both tones
+  alike. At fast on band 5 with VCTRL held at the model's 0.83868 V the two
+  runs read 690.95 kHz in 3.49 CPU minutes, against 683.52 kHz from the
+  whole loop's two tones in the CI run of d13e7f5.
+- The loop bench's block runs for the model (pump, range, pfd, hold, lpf)
+  now go beside its band runs, six at a time, where they had waited for the
+  band table. The gating bench has left CI (`make gating`): its circuit
+  (vco, presc, div8, lpf) is unchanged since the local `.ci/run` of 8ad4dd2,
+  whose figures the README keeps, and it took 108 CPU minutes of that run.
 
 ## Opening bench
 

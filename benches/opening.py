@@ -25,7 +25,7 @@ DECK = os.path.join(ROOT, "benches", "opening.sp")
 VLOCK = float(os.environ.get("SIGNOFF_VLOCK", VMID))
 TIMERS = cal_timers()
 MAX_STEP = float(os.environ.get("OPENING_MAX_STEP", "6e-12"))
-RELTOL = float(os.environ.get("OPENING_RELTOL", "1e-4"))
+RELTOL = float(os.environ.get("OPENING_RELTOL", "5e-5"))
 
 START = 40e-9
 GUARD = 30e-9

@@ -13,7 +13,7 @@ aucuba-loop carrier through the opening order, VCTRL held by the real hold path
 .param tdiv=761n
 .param tstop=1.27u
 .param maxstep=6p
-.param reltol=1e-4
+.param reltol=5e-5
 
 xsupply vdd vddv 0 supply_split
 xantenna la_p la_n 0 loop_antenna
@@ -72,7 +72,7 @@ sforce vctrl force force_on 0 force_switch
 .model force_switch sw vt={vdd/2} vh=0 ron=10 roff=1e15
 
 .ic v(la_p)=0.9 v(la_n)=0.3
-* reltol and the step as the loop bench's, each chosen against a run at half of it
+* reltol chosen against a run at half of it (doc/design-notes.md, opening bench)
 .option klu reltol={reltol} rshunt=1e12
 .tran {maxstep} {tstop} 0 {maxstep}
 .save v(la_p) v(la_n) v(vctrl)

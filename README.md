@@ -331,14 +331,20 @@ minutes):
 
 ## Commands
 
-Run the whole loop at typical (band runs, lock, open, both tones):
+Run the whole loop at typical (band runs, lock, open, bit 0, and the FSK
+tones with VCTRL held at the locked level):
 
     make loop
 
-Run the same at half the maximum step (2.5 ps), for the numerical error of
-the carrier figure:
+Run the same at half the maximum step (3 ps) and at half the reltol (5e-5),
+for the numerical error of its figures:
 
     make loop-halfstep
+    make loop-halftol
+
+Run the gating bench at the three corners (outside CI):
+
+    make gating
 
 Draw lbuf and cp (build/layout, with Magic) and the pictures of both in doc/:
 

@@ -53,10 +53,12 @@ The loop bench runs the pump's preset level, the VCO and prescaler on every
 band at that level, and aucuba_cal's search on the real-number model of the
 corner, built from those band runs and a few small block runs. The
 transistor loop then runs under BAND_OVR on the model's band, with
-aucuba_cal co-simulated in Icarus (5 ps maximum step, reltol 3e-5, SETTLE 24,
-LOCK 104 with the lock detector, RELEASE 16), and reads bit 0 and then bit 1
-over 420 ns each. The carrier is the raw zero-crossing frequency of the bit-0
-record less 2450 MHz.
+aucuba_cal co-simulated in Icarus (6 ps maximum step, reltol 1e-4, KLU,
+SETTLE 24, LOCK 104 with the lock detector, RELEASE 16), and reads bit 0
+over 420 ns after TX_READY. The carrier is the raw zero-crossing frequency of
+that record less 2450 MHz. The FSK step is read as its row states it, with
+VCTRL held at the loop's locked level: two runs of the VCO and prescaler on
+the same band after the loop run, one at each FSK level, 1000 periods each.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -78,9 +80,11 @@ record less 2450 MHz.
 | VCTRL ripple at twice the carrier before the switch opens and after TX_READY (mV) |  | 1.051 and 1.073 | 0.418 and 0.477 | 1.778 and 2.063 |
 | CPU time of the bench (cpu_min, min) |  | 83.52 | 74.90 | 89.96 |
 
-The same bench at half the step (`make loop-halfstep`, 2.5 ps, tt, at
-684c823, on the schematics before the ramped switch) read a carrier within
-about 3 kHz of the 5 ps run.
+At tt the same bench at half the reltol (`make loop-halftol`, 5e-5) read the
+carrier 4.6 kHz higher (-78.91 against -83.55 kHz), and at half the step
+(`make loop-halfstep`, 3 ps) 8.05 kHz lower (-91.60 kHz), both on the cells
+of d5a10a9, whose cp differs from this commit's only in its up mirror's fold
+(doc/design-notes.md, Loop bench).
 
 ### Every row
 

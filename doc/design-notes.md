@@ -627,6 +627,20 @@ come from schematic runs unless a note says otherwise.
   band table. The gating bench has left CI (`make gating`): its circuit
   (vco, presc, div8, lpf) is unchanged since the local `.ci/run` of 8ad4dd2,
   whose figures the README keeps, and it took 108 CPU minutes of that run.
+- The loop run is now at reltol 1e-4 with a 6 ps maximum step and KLU. The
+  bench at tt (cells of d5a10a9, the cp before its up mirror was folded)
+  read a carrier of -83.55 kHz, a phase error of 24.50 ps, a lock time of
+  0.5812 us and an FSK step of 607.82 kHz in 94.36 CPU minutes, its loop
+  run about 70 of them. At half the reltol (`make loop-halftol`, 5e-5) the
+  same bench read -78.91 kHz, 24.42 ps, 0.5812 us and 607.79 kHz in 101.95
+  CPU minutes, so reltol 1e-4 costs 4.6 kHz of carrier. At half the step
+  (`make loop-halfstep`, 3 ps) it read -91.60 kHz, 23.87 ps, 0.5812 us and
+  606.27 kHz in 135.17 CPU minutes, with the locked VCTRL 4.3 mV higher
+  (0.80815 against 0.80383 V), since the loop pulls the tank's step error
+  onto the target. The 6 ps step costs 8.05 kHz of carrier, and the two
+  together up to 12.7 kHz against the plan's 10 kHz share for numerical
+  error; the carrier's margin to its 150 kHz limit carries that. All three
+  ran side by side with three to five other runs on the eight cores.
 
 ## Opening bench
 
@@ -649,6 +663,15 @@ come from schematic runs unless a note says otherwise.
 - The same bench at tt and slow on the drawn core refuses its own cases:
   VCTRL falls 8 to 14 mV below vlock between the force's release and
   LOOP_EN (doc/opening.md).
+- At fast with vlock 0.7 V (cells of d5a10a9, 6 ps maximum step, KLU),
+  open_step read 44.23 kHz at reltol 1e-4 in 42.6 CPU minutes and 34.09 kHz
+  at 5e-5 in 45.7, against 29.74 kHz at 3e-5 and 5 ps in about 67 (local
+  `.ci/run` of 8ad4dd2). The bench runs at 5e-5, since 1e-4 moved the figure
+  by 10.1 kHz for 7 % of its time. At 2.5e-5 the same case read 55.18 kHz
+  in 48.1 CPU minutes (gating step -61.18 kHz against -37.30 at 5e-5), so
+  the figure does not settle as reltol tightens and is good to about
+  +-11 kHz, within its 100 kHz limit. Its 6 ps step is the loop bench's;
+  the opening bench itself has not been run at 3 ps.
 
 ## Model bench
 

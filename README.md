@@ -28,24 +28,15 @@ decoupling. The benches feed both pins from one source through a shared
 
 ## Results
 
-Every figure in this section is from the CI run of d13e7f5 (`.ci/run` in a
-fresh clone with an empty HOME) unless another run is named. The whole
-macro's configuration, signoff/aucuba.toml, simulates the drawn cp and lbuf
-from their layouts (Magic's extraction, capacitance only, with each device's
-fingers merged by `make pex`) and the other cells from their schematics, with
-the kit's models at each corner: tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C,
-res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs). Figures of the
-real-number model are marked as such and come from block runs of the same
-cells at the same corner.
-
-The cp of d13e7f5 had M21 at 121 um and each mirror unit in its own ring.
-The cp on main now (M21 at 27.5 um, mirrors as arrays) has been run in the
-offset, opening, pump, hold and model benches and in cp's and lbuf's own
-configurations (the local `.ci/run` of 8ad4dd2 and the runs named in the
-Layout, Opening order and Benches that no row judges sections), but not yet
-in the loop bench, whose runs of 8ad4dd2 were stopped by its time-out
-(Continuous integration). The loop's figures below are therefore those of
-the earlier cp.
+Every figure in this section is from the local `.ci/run` of e5ead76 in a fresh
+clone with an empty HOME (Continuous integration, below) unless another run
+is named. The whole macro's configuration, signoff/aucuba.toml, simulates the
+drawn cp and lbuf from their layouts (Magic's extraction, capacitance only,
+with each device's fingers merged by `make pex`) and the other cells from
+their schematics, with the kit's models at each corner: tt (1.2 V, 27 C), slow
+(ss, 1.14 V, 0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs).
+Figures of the real-number model are marked as such and come from block runs
+of the same cells at the same corner.
 
 ### Whole loop
 
@@ -63,22 +54,22 @@ the same band after the loop run, one at each FSK level, 1000 periods each.
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Band from the model's search (band) |  | 7 | 7 | 5 |
-| Pump preset level (vmid_v, V) |  | 0.80023 | 0.78812 | 0.81296 |
+| Pump preset level (vmid_v, V) |  | 0.80023 | 0.78812 | 0.81297 |
 | KVCO of that band (kvco_mhz_v, MHz/V) |  | -252.52 | -212.91 | -277.81 |
 | Model's locked VCTRL (model_vctrl_v, V) | 0.7 to 0.9 (model bench) | 0.80767 | 0.81581 | 0.83868 |
-| Locked VCTRL (vctrl_v, V) |  | 0.80582 | 0.81000 | 0.83820 |
-| Model against transistors (agree_mv, mV) | at most 15 | 1.85 | 5.81 | 0.48 |
-| Phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 16.82 | 19.88 | 23.46 |
-| Lock time (t_lock_us, us) | at most 1 | 0.6073 | 0.8163 | 0.5289 |
+| Locked VCTRL (vctrl_v, V) |  | 0.80383 | 0.80763 | 0.83634 |
+| Model against transistors (agree_mv, mV) | at most 15 | 3.84 | 8.17 | 2.34 |
+| Phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 24.51 | 29.08 | 8.51 |
+| Lock time (t_lock_us, us) | at most 1 | 0.5812 | 0.7640 | 0.5289 |
 | TX_READY after reset (t_ready_us, us) |  | 2.1115 | 2.1115 | 2.1115 |
-| Carrier of the locked record from 2450 MHz (locked_offset_khz, kHz) |  | -5.85 | -33.18 | -1.08 |
-| Open-loop carrier at bit 0 from 2450 MHz (carrier_offset_khz, kHz) | within 150 | -71.73 | -93.32 | -23.65 |
-| FSK step, bit 1 minus bit 0 (fsk_khz, kHz) | 400 to 800 | 595.60 | 515.00 | 683.52 |
-| Transmit current, IBIAS included once (itx_ma, mA) | at most 2.6 at tt | 2.0487 | 1.4805 | 2.7751 |
-| IDLE supply current, IBIAS included (idle_ua, uA) |  | 21.378 | 19.378 | 24.100 |
-| VCTRL from lock to the end of the tones (vctrl_drift_mv, mV) |  | 0.037 | -0.080 | 0.000 |
-| VCTRL ripple at twice the carrier before the switch opens and after TX_READY (mV) |  | 1.051 and 1.073 | 0.418 and 0.477 | 1.778 and 2.063 |
-| CPU time of the bench (cpu_min, min) |  | 83.52 | 74.90 | 89.96 |
+| Carrier of the locked record from 2450 MHz (locked_offset_khz, kHz) |  | -3.26 | -8.49 | 0.60 |
+| Open-loop carrier at bit 0 from 2450 MHz (carrier_offset_khz, kHz) | within 150 | -83.49 | -117.45 | -28.41 |
+| FSK step, bit 1 less bit 0, VCTRL held at the locked level (fsk_khz, kHz) | 400 to 800 | 607.82 | 530.94 | 691.63 |
+| Transmit current, IBIAS included once (itx_ma, mA) | at most 2.6 at tt | 2.0480 | 1.4804 | 2.7745 |
+| IDLE supply current, IBIAS included (idle_ua, uA) |  | 21.377 | 19.378 | 24.098 |
+| VCTRL from lock to the end of the bit-0 record (vctrl_drift_mv, mV) |  | 0.084 | 0.062 | 0.016 |
+| VCTRL ripple at twice the carrier before the switch opens and after TX_READY (mV) |  | 1.025 and 1.069 | 0.413 and 0.473 | 1.736 and 2.063 |
+| CPU time of the bench (cpu_min, min) |  | 84.94 | 80.20 | 88.27 |
 
 At tt the same bench at half the reltol (`make loop-halftol`, 5e-5) read the
 carrier 4.6 kHz higher (-78.91 against -83.55 kHz), and at half the step
@@ -96,20 +87,21 @@ schematic cells beside the extracted cp and lbuf.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| open-loop carrier (bit 0) from 2450 MHz, typical | at most 150 | 71.73 | kHz | tt | 71.73 | 71.73 | met on the schematic |
-| open-loop carrier (bit 0) from 2450 MHz | at most 150 | 93.32 | kHz | slow | 23.65 | 93.32 | met on the schematic |
-| divided-clock phase error over the last 10 reference cycles, 1 us after the loop closes on the model's band | at most 50 | 23.46 | ps | fast | 16.82 | 23.46 | met on the schematic |
-| time from loop close until 10 successive reference cycles stay under 50 ps | at most 1 | 0.8163 | us | slow | 0.5289 | 0.8163 | met on the schematic |
-| pump up/down mismatch, systematic plus three sigma, untrimmed | at least -8, at most 8 | 4.695 | % | fast vcp=0.7, 3sigma of 30 samples | -4.0167 | 4.695 | met on the schematic |
-| held control voltage from its locked value over 500 us, filter and varactors at the tank's DC bias | at most 1 | 0.76264 | mV | fast | 0.4111 | 0.76264 | met on the schematic |
-| held control voltage over 500 us with mismatch in the pump and buffer, fast and 70 C | at most 1 | 0.78329 | mV | fast sample 6 | 0.75526 | 0.78329 | met on the schematic |
-| FSK step with the control voltage held at lock | at least 400, at most 800 | 515 | kHz | slow | 515 | 683.52 | met on the schematic |
-| transmit current with the loop open | at most 2.6 | 2.0487 | mA | tt | 2.0487 | 2.0487 | met on the schematic |
+| open-loop carrier (bit 0) from 2450 MHz, typical | at most 150 | 83.49 | kHz | tt | 83.49 | 83.49 | met on the schematic |
+| open-loop carrier (bit 0) from 2450 MHz | at most 150 | 117.45 | kHz | slow | 28.41 | 117.45 | met on the schematic |
+| divided-clock phase error over the last 10 reference cycles, 1 us after the loop closes on the model's band | at most 50 | 29.08 | ps | slow | 8.51 | 29.08 | met on the schematic |
+| time from loop close until 10 successive reference cycles stay under 50 ps | at most 1 | 0.764 | us | slow | 0.5289 | 0.764 | met on the schematic |
+| pump up/down mismatch, systematic plus three sigma, untrimmed | at least -8, at most 8 | 5.9118 | % | fast vcp=0.7, 3sigma of 30 samples | -3.4343 | 5.9118 | met on the schematic |
+| held control voltage from its locked value over 500 us, filter and varactors at the tank's DC bias | at most 1 | 0.74046 | mV | fast | 0.46882 | 0.74046 | met on the schematic |
+| held control voltage over 500 us with mismatch in the pump and buffer, fast and 70 C | at most 1 | 0.75469 | mV | fast sample 17 | 0.73017 | 0.75469 | met on the schematic |
+| FSK step with the control voltage held at lock | at least 400, at most 800 | 691.63 | kHz | fast | 530.94 | 691.63 | met on the schematic |
+| transmit current with the loop open | at most 2.6 | 2.048 | mA | tt | 2.048 | 2.048 | met on the schematic |
 | model: locked control voltage after the search | at least 0.7, at most 0.9 | 0.83868 | V | fast | 0.80767 | 0.83868 | met on the schematic |
 | model: reset to transmit enable, through search and lock | at most 25 | 14.202 | us | tt | 14.202 | 14.202 | met on the schematic |
-| model: carrier drift over a 500 us packet (worst at fast and 70 C) | at most 150 | 7.5009 | kHz | tt | -9.6144 | 7.5009 | met on the schematic (stretch) |
-| locked control voltage, model against transistors | at most 15 | 5.81 | mV | slow | 0.48 | 5.81 | met on the schematic |
-| leakage buffer phase margin in unity gain, loaded by the pump side of the switch | at least 60 | 82.364 | deg | fast | 82.364 | 83.291 | met on the schematic |
+| model: carrier drift over a 500 us packet (worst at fast and 70 C) | at most 150 | 7.4982 | kHz | tt | -9.5954 | 7.4982 | met on the schematic (stretch) |
+| locked control voltage, model against transistors | at most 15 | 8.17 | mV | slow | 2.34 | 8.17 | met on the schematic |
+| leakage buffer phase margin in unity gain, loaded by the pump side of the switch | at least 60 | 78.788 | deg | fast | 78.788 | 79.953 | met on the schematic |
+| pump follower (vdump held at CP) phase margin in unity gain, loaded by its decoupling and both steering pairs | at least 60 |  | deg |  |  |  | not measured |
 | VCO at full swing after its enable | at most 300 | 14.332 | ns | slow | 1.9685 | 14.332 | met on the schematic |
 | prescaler self-bias settled and dividing by 4 after its enable | at most 100 | 5.0265 | ns | slow | 4.0614 | 5.0265 | met on the schematic |
 | self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -120,29 +112,36 @@ schematic cells beside the extracted cp and lbuf.
 | flow_hold_slow | at least 0 | 0.2511 | ns | tt | 0.2511 | 0.2511 | met |
 | flow_setup_fast | at least 0 | 1.3032 | ns | tt | 1.3032 | 1.3032 | met |
 | flow_hold_fast | at least 0 | 0.1069 | ns | tt | 0.1069 | 0.1069 | met |
-| peak impedance of VDD on chip up to 5 GHz, board and bond wire included | at most 10 | 8.3472 | ohm | fast | 7.5107 | 8.3472 | met on the schematic |
+| peak impedance of VDD on chip up to 5 GHz, board and bond wire included | at most 10 | 8.346 | ohm | fast | 7.5061 | 8.346 | met on the schematic |
 | peak impedance of VDDV on chip up to 5 GHz, board and bond wire included | at most 10 | 8.1062 | ohm | fast | 7.6423 | 8.1062 | met on the schematic |
-| held control voltage over 500 us, locked at either end of the lock range | at most 1 | 0.78887 | mV | fast vlock=0.9 | 0.75933 | 0.78887 | met on the schematic |
-| held control voltage over 500 us with mismatch, locked at either end of the lock range | at most 1 | 0.80811 | mV | fast vlock=0.9 sample 15 | 0.75201 | 0.80811 | met on the schematic |
-| carrier step through the opening order, loop switch to prescaler gating | at most 100 | 140.1 | kHz | fast vlock=0.7 | 3.05 | 140.1 | missed on the schematic |
+| held control voltage over 500 us, locked at either end of the lock range | at most 1 | 0.77704 | mV | fast vlock=0.7 | 0.73494 | 0.77704 | met on the schematic |
+| held control voltage over 500 us with mismatch, locked at either end of the lock range | at most 1 | 0.78886 | mV | fast vlock=0.7 sample 16 | 0.72532 | 0.78886 | met on the schematic |
+| carrier step through the opening order, loop switch to prescaler gating | at most 100 | 35.74 | kHz | fast vlock=0.7 | 1.43 | 35.74 | met on the schematic |
 
 ### Benches that no row judges
 
-.ci/run runs these at the three corners beside sign-off:
+.ci/run runs the first three at the three corners beside sign-off; the
+gating bench is `make gating`:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Static phase offset of pfd and cp alone, DIV lagging, at VCTRL 0.7, 0.8 and 0.9 V (offset_ps, ps) | 15 (aim on the extracted cp; unmet, signoff/pending) | 38.8, 25.0, 5.8 | 57.3, 33.6, 5.7 | 26.0, 22.7, 14.5 |
+| Static phase offset of pfd and cp alone, DIV lagging, at VCTRL 0.7, 0.8 and 0.9 V (offset_ps, ps) | 15 (aim on the extracted cp; unmet, signoff/pending) | 38.8, 24.9, 5.9 | 58.0, 34.1, 6.0 | 26.1, 22.6, 14.2 |
 | Prescaler tank-side change when gated (presc_dcin_af, aF, small signal) | 69 (plan) | 212.57 | 117.17 | 151.06 |
 | VCO supply pushing, VCTRL through lpf (pushing_khz_mv, kHz/mV) |  | -310.86 | -250.01 | -319.02 |
 | Carrier shift when the prescaler is gated, own band (gate_khz, kHz) | 60 (plan) | 14.44 | -48.98 | 59.91 |
 
-The offset row is from `signoff sim signoff/aucuba.toml offset --corner
-tt,slow,fast --at vcp=0.7,0.8,0.9` on the extracted cp with this commit's pfd
-and cp (the same circuits as bfa67b4); the other rows are from the CI run of
-d13e7f5. The loop's phase error belongs beside the offset, but the loop bench
-of the last local `.ci/run` (8ad4dd2) did not finish (Continuous
-integration, below), so no loop figure on this cp exists yet.
+The offset bench's tt runs did not finish within their 30 minutes in that CI
+run, as they waited at nice 10 through the loop's band runs (the bench now has
+90). Its tt figures are from `signoff sim signoff/aucuba.toml offset --corner
+tt --at vcp=0.7,0.8,0.9` on a00a308, whose cells are those of the CI run.
+The gating figures are from the local `.ci/run` of 8ad4dd2; the gating
+bench's cells (vco, presc, div8, lpf) have not changed since. Beside the
+offset, the loop's phase error over its last 10 REF cycles reads 24.51,
+29.08 and 8.51 ps at tt, slow and fast, where the loop locks VCTRL at 0.804,
+0.808 and 0.836 V. Read between its levels, the offset bench gives about
+24.3, 31.9 and 19.6 ps there, so the loop and the bench agree within 0.2 and
+2.8 ps at tt and slow, and differ by 11.1 ps at fast, where the loop reads
+less. That difference is not yet traced (doc/design-notes.md, Loop bench).
 
 ### Model bench (model, from block runs at the corner)
 
@@ -160,27 +159,29 @@ parameter file is written to the run folder as model/model.par.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Pump preset level (vmid_v, V) |  | 0.80023 | 0.78812 | 0.81296 |
+| Pump preset level (vmid_v, V) |  | 0.80023 | 0.78812 | 0.81297 |
 | Band from the model's search (band) |  | 7 | 7 | 5 |
 | KVCO of that band (kvco_mhz_v, MHz/V) |  | -252.52 | -212.91 | -277.81 |
-| FSK step, FSK high less FSK low (fsk_step_khz, kHz) |  | -608.79 | -536.42 | -699.31 |
-| Pump source and sink at VMID (source_ua, sink_ua, uA) |  | 388.596, 384.945 | 334.537, 334.465 | 449.861, 442.461 |
-| Pump output range (cp_min_v, cp_max_v, V) |  | 0.2385 to 1.0391 | 0.2035 to 0.9867 | 0.2757 to 1.0893 |
-| pfd reset pulse (pfd_reset_ps, ps) |  | 90.16 | 126.26 | 60.94 |
-| Leakage into VCTRL at lock (leak_pa, pA) |  | -2.132 | -0.520 | 2.253 |
-| R1, C1 and C2 with the varactors' return (kohm, pF, pF) |  | 5.9637, 33.0131, 3.0658 | 6.5270, 36.3085, 3.3054 | 5.4141, 29.7188, 2.8321 |
+| FSK step, FSK high less FSK low (fsk_step_khz, kHz) |  | -608.82 | -536.42 | -699.32 |
+| Pump source and sink at VMID (source_ua, sink_ua, uA) |  | 383.463, 374.941 | 330.142, 325.838 | 443.936, 430.896 |
+| Pump output range (cp_min_v, cp_max_v, V) |  | 0.2375 to 1.0397 | 0.2025 to 0.9873 | 0.2744 to 1.0898 |
+| pfd reset pulse (pfd_reset_ps, ps) |  | 115.50 | 162.93 | 81.48 |
+| Leakage into VCTRL at lock (leak_pa, pA) |  | -2.131 | -0.519 | 2.248 |
+| R1, C1 and C2 with the varactors' return (kohm, pF, pF) |  | 5.9637, 33.0131, 3.0653 | 6.5270, 36.3085, 3.3049 | 5.4141, 29.7188, 2.8315 |
 | Locked VCTRL (model.vctrl_v, V) | 0.7 to 0.9 | 0.80767 | 0.81581 | 0.83868 |
 | Reset to TX_READY (model.t_ready_us, us) | at most 25 | 14.2020 | 14.2020 | 14.2020 |
-| Carrier drift over 500 us (model.drift_khz, kHz) | within 150 (stretch) | 7.5009 | 1.4845 | -9.6144 |
-| CPU time of the bench (cpu_min, min) |  | 11.57 | 11.30 | 11.74 |
+| Carrier drift over 500 us (model.drift_khz, kHz) | within 150 (stretch) | 7.4982 | 1.4827 | -9.5954 |
+| CPU time of the bench (cpu_min, min) |  | 14.39 | 13.92 | 14.58 |
 
 ### Opening order
 
 The opening bench (doc/opening.md) holds VCTRL at vlock through the real hold
-path and steps through the product's OPEN order. In the local `.ci/run` of
-8ad4dd2 (M21 at half of M4, drawn cp and lbuf extracted) it read open_step
-29.74 and 2.56 kHz at fast for vlock 0.7 and 0.9 V (limit 100), against
-140.10 and 3.05 kHz with M21 at 121 um. `make opening` runs all nine levels
+path and steps through the product's OPEN order. It read open_step 35.74 and
+1.43 kHz at fast for vlock 0.7 and 0.9 V (limit 100; reltol 5e-5, 6 ps),
+against 29.74 and 2.56 kHz at reltol 3e-5 and 5 ps in the local `.ci/run` of
+8ad4dd2 and 140.10 and 3.05 kHz with M21 at 121 um. The figure is good to
+about +-11 kHz: at fast with vlock 0.7 V it read 44.23, 34.09 and 55.18 kHz
+at reltol 1e-4, 5e-5 and 2.5e-5 (doc/design-notes.md, Opening bench). `make opening` runs all nine levels
 and corners; it has not been run in full on the drawn core.
 
 ### Layout
@@ -193,14 +194,17 @@ are simulated from their layouts in every bench of the whole macro.
 | Cell | Area drawn (um2) | Device sum (um2) | Wiring (fF) | VCTRL's largest coupling to a switching net (fF) | DRC | LVS | Row | Verdict |
 |---|---|---|---|---|---|---|---|---|
 | lbuf | 1096.1 | 96 | 130.1 |  | clean | matched | lbuf_stability, at least 60 degrees: 75.80 | PASS |
-| cp | 19591.7 | 7537 | 1670.3 | 0.650 (to ngate; plan 0.3, on signoff/pending) | clean | matched | pump_mismatch, within 8 % (systematic plus 3 sigma of 30 samples, 0.7 to 0.9 V): 5.94 | PASS |
+| cp | 16022.3 | 7537 | 1698.4 | 0.650 (to ngate; plan 0.3, on signoff/pending) | clean | matched | pump_mismatch, within 8 % (systematic plus 3 sigma of 30 samples, 0.7 to 0.9 V): 6.03 | PASS |
 
 Areas, wiring and rows are from signoff/cp.toml and signoff/lbuf.toml in the
-local `.ci/run` of 8ad4dd2 on a clean clone (extracted layouts); the device
+local `.ci/run` of e5ead76 on a clean clone (extracted layouts); the device
 sums from tools/area.py (gate, MIM and resistor body areas of the
 schematics); the coupling is the line that .ci/run prints from
-tools/couplings.py on build/pex/cp.spice. cp is 2.6 times its device sum,
-against an aim of twice (signoff/pending, cp_area).
+tools/couplings.py on build/pex/cp.spice. cp is 2.1 times its device sum,
+against an aim of twice (signoff/pending, cp_area). Its up mirror is folded
+into two rows of 40 units that face one channel, as the VMID mirror is, and
+upsrc reaches the up switches through two links beside the supply strap at
+the mirror's centre.
 
 Magic writes one transistor a finger, and gives a shared diffusion's area to
 one finger and as=0 to the others, which the kit's subcircuit then counts
@@ -250,52 +254,45 @@ faults check has judged the fault since.
 
 ### Continuous integration
 
-The local `.ci/run` of 8ad4dd2 in a fresh clone with an empty HOME (M21 at
-half of M4, the mirrors drawn as arrays, and a wide pfd pass gate that has
-since been taken back, doc/attempts/offset-2.md) failed. cp and lbuf ended
-in SIGNOFF PASS, faults included (pump_mismatch 5.94 %, lbuf_stability 75.80
-degrees, both on the extracted cells), and 182 unit tests passed. In the
-whole macro 21 of 29 rows passed, open_step among them (29.74 and 2.56 kHz at
-fast), but the loop bench had not finished after its 120 minutes at any
-corner (about 110 CPU minutes each when stopped, against 75 to 90 at
-d13e7f5), so main_tt, main, lock_phase, lock_time, fsk_step, tx_current and
-model_agree gave no value; follower_stability has no bench yet. The run
-took 133.5 minutes of wall time. This machine ran about 1.9 times slower
-than the one that ran d13e7f5's CI: benches whose circuits did not change
-since then took 1.6 to 1.9 times their CPU minutes (pushing 7.21 against
-3.95, startup 7.43 against 4.41, gating 107.65 against 55.61), and the
-pushing bench at tt took 2.45 CPU minutes after the run, with four other
-runs on the eight cores, against 1.31,
-so the loop's 75 to 90 CPU minutes at d13e7f5 would be about 140 to 170
-here. The first 0.5 us of that run's loop deck at tt took 1131 to 1143 CPU
-seconds with each of the two pfds and each of the two cps (8ad4dd2's and
-d13e7f5's, four runs side by side after the CI run), so neither change
-slowed the loop. CI time stays on signoff/pending (ci_time). The circuits
-committed after it differ from it only in the pfd, which the loop, model (its pfd
-block run), offset and rails benches simulate, and which is back at its
-sizes of bfa67b4; no whole run has been made on them.
+The local `.ci/run` of e5ead76 in a fresh clone with an empty HOME took 85
+minutes on 8 cores (21:24 to 22:49) and failed on two items that a00a308
+fixes. In the whole macro 28 of 29 rows passed on the extracted cp and lbuf,
+the one left being follower_stability, which has no bench yet
+(signoff/pending); cp and lbuf ended in SIGNOFF PASS, faults included; the
+186 unit tests passed. The planted fault cp_preset_resistor failed because
+its patch did not apply to the folded cp.tcl; the rebased patch applies to
+a00a308 (`signoff run signoff/aucuba.toml --only faults`: FAULTS_ONLY). The
+offset bench's tt runs ran out of their 30 minutes at nice 10 beside the
+loop's band runs; the bench now has 90. With its faults check whole, about 5
+more minutes of model runs, the run would take about 90 minutes, against the
+60 of ci_time, which stays on signoff/pending
+(doc/attempts/ci_time-4.md). The loop runs started 7 minutes in and took 80
+to 88 CPU minutes a corner, band runs and FSK runs included.
 
-The CPU table that the run of 8ad4dd2 printed (ngspice CPU minutes; the loop
-row holds only its band runs, since the loop runs were stopped, and the
-opening row both of its runs):
+The CPU table that the run printed (ngspice CPU minutes; the offset row
+without its tt runs):
 
 | Bench | tt | slow | fast | total |
 |---|---|---|---|---|
-| opening (vlock 0.7 and 0.9) |  |  | 134.68 | 134.68 |
-| gating | 34.64 | 32.28 | 40.73 | 107.65 |
-| loop (band runs only) | 20.03 | 20.73 | 20.18 | 60.94 |
-| model | 18.27 | 17.83 | 18.70 | 54.80 |
-| run/model (faults check: cp_preset_resistor) | 15.38 | 15.01 | 15.49 | 45.88 |
-| cp/pump (cp.toml, extracted cp, 30 samples) | 12.99 | 11.38 | 11.90 | 36.27 |
-| pump | 10.38 | 10.74 | 11.11 | 32.22 |
-| offset (0.7, 0.8 and 0.9 V) | 8.62 | 8.07 | 8.89 | 25.59 |
-| hold | 0.17 | 0.15 | 9.15 | 9.47 |
-| startup | 2.48 | 2.49 | 2.47 | 7.43 |
-| pushing | 2.63 | 1.85 | 2.74 | 7.21 |
-| rails | 0.37 | 0.39 | 0.35 | 1.12 |
-| presc | 0.04 | 0.05 | 0.04 | 0.13 |
-| lbuf | 0.03 | 0.03 | 0.03 | 0.09 |
-| run/lbuf (lbuf's fault check) | 0.01 | 0.01 | 0.02 | 0.04 |
+| loop | 84.79 | 80.06 | 88.14 | 252.99 |
+| opening (vlock 0.7 and 0.9) |  |  | 80.36 | 80.36 |
+| model | 14.14 | 13.66 | 14.33 | 42.13 |
+| cp/pump (cp.toml, extracted cp, 30 samples) | 9.83 | 9.13 | 9.34 | 28.29 |
+| pump | 8.21 | 8.24 | 9.37 | 25.82 |
+| offset (0.7, 0.8 and 0.9 V) |  | 5.97 | 6.02 | 11.98 |
+| hold | 0.14 | 0.14 | 6.77 | 7.05 |
+| startup | 1.85 | 1.82 | 1.81 | 5.47 |
+| pushing | 1.84 | 1.62 | 1.92 | 5.38 |
+| rails | 0.26 | 0.23 | 0.21 | 0.70 |
+| presc | 0.04 | 0.05 | 0.03 | 0.12 |
+| lbuf | 0.02 | 0.02 | 0.03 | 0.07 |
+| run/lbuf (lbuf's fault check) | 0.01 | 0.01 | 0.01 | 0.02 |
+
+The local `.ci/run` of 8ad4dd2 before it, on the same machine, took 133.5
+minutes and failed: its loop bench (reltol 3e-5, 5 ps, both tones in one
+run) had not finished after its 120 minutes at any corner. That machine runs
+about 1.5 times slower per core than the one that ran d13e7f5's CI (the
+pushing bench at tt took 1.93 CPU minutes alone against 1.31).
 
 The run of d13e7f5 before it:
 

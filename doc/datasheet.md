@@ -179,8 +179,8 @@ slow and fast.
 
 ## Performance
 
-Every row of the specification with its figure at each corner, from the CI
-run of d13e7f5, with cp and lbuf simulated from their extracted layouts
+Every row of the specification with its figure at each corner, from the
+local `.ci/run` of e5ead76, with cp and lbuf simulated from their extracted layouts
 (fingers merged, `make pex`) and the other cells from their schematics. The
 limits are the specification's.
 
@@ -188,18 +188,20 @@ limits are the specification's.
 
 The loop bench runs the VCO on all 16 bands, the model's search on them, and
 then the whole transistor loop with aucuba_cal in co-simulation from that
-band, through OPEN and 1000 cycles of each tone. The model's search chose
+band, through OPEN and 1000 cycles of bit 0. The FSK step comes from two
+runs of the VCO and prescaler on the same band with VCTRL held at the
+loop's locked level, 1000 cycles at each FSK level. The model's search chose
 bands 7, 7 and 5 at tt, slow and fast.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| main_tt | open-loop carrier at bit 0 from 2450 MHz (carrier_err_khz, kHz) | at most 150 at tt | 71.73 | | | extracted cp and lbuf |
-| main | the same at every corner (kHz) | at most 150 | 71.73 | 93.32 | 23.65 | extracted cp and lbuf |
-| lock_phase | divided-clock phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 16.82 | 19.88 | 23.46 | extracted cp and lbuf |
-| lock_time | loop close to 10 cycles under 50 ps (t_lock_us, us) | at most 1 | 0.6073 | 0.8163 | 0.5289 | extracted cp and lbuf |
-| fsk_step | bit 1 less bit 0 with VCTRL held (fsk_khz, kHz) | 400 to 800 | 595.60 | 515.00 | 683.52 | extracted cp and lbuf |
-| tx_current | supply current with the loop open (itx_ma, mA) | at most 2.6 at tt | 2.0487 | 1.4805 | 2.7751 | extracted cp and lbuf (judged at tt only) |
-| model_agree | locked VCTRL, model against transistors (agree_mv, mV) | at most 15 | 1.85 | 5.81 | 0.48 | model and transistors |
+| main_tt | open-loop carrier at bit 0 from 2450 MHz (carrier_err_khz, kHz) | at most 150 at tt | 83.49 | | | extracted cp and lbuf |
+| main | the same at every corner (kHz) | at most 150 | 83.49 | 117.45 | 28.41 | extracted cp and lbuf |
+| lock_phase | divided-clock phase error over the last 10 REF cycles (phase_err_ps, ps) | at most 50 | 24.51 | 29.08 | 8.51 | extracted cp and lbuf |
+| lock_time | loop close to 10 cycles under 50 ps (t_lock_us, us) | at most 1 | 0.5812 | 0.7640 | 0.5289 | extracted cp and lbuf |
+| fsk_step | bit 1 less bit 0 with VCTRL held (fsk_khz, kHz) | 400 to 800 | 607.82 | 530.94 | 691.63 | extracted cp and lbuf |
+| tx_current | supply current with the loop open (itx_ma, mA) | at most 2.6 at tt | 2.0480 | 1.4804 | 2.7745 | extracted cp and lbuf (judged at tt only) |
+| model_agree | locked VCTRL, model against transistors (agree_mv, mV) | at most 15 | 3.84 | 8.17 | 2.34 | model and transistors |
 
 ### Block and model rows
 
@@ -208,13 +210,14 @@ table of the same run. The hold rows run at fast with 20 mismatch samples.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pump up/down mismatch, systematic plus three sigma, untrimmed | at least -8, at most 8 | 4.695 | % | fast vcp=0.7, 3sigma of 30 samples | -4.0167 | 4.695 | met on the schematic |
-| held control voltage from its locked value over 500 us, filter and varactors at the tank's DC bias | at most 1 | 0.76264 | mV | fast | 0.4111 | 0.76264 | met on the schematic |
-| held control voltage over 500 us with mismatch in the pump and buffer, fast and 70 C | at most 1 | 0.78329 | mV | fast sample 6 | 0.75526 | 0.78329 | met on the schematic |
+| pump up/down mismatch, systematic plus three sigma, untrimmed | at least -8, at most 8 | 5.9118 | % | fast vcp=0.7, 3sigma of 30 samples | -3.4343 | 5.9118 | met on the schematic |
+| held control voltage from its locked value over 500 us, filter and varactors at the tank's DC bias | at most 1 | 0.74046 | mV | fast | 0.46882 | 0.74046 | met on the schematic |
+| held control voltage over 500 us with mismatch in the pump and buffer, fast and 70 C | at most 1 | 0.75469 | mV | fast sample 17 | 0.73017 | 0.75469 | met on the schematic |
 | model: locked control voltage after the search | at least 0.7, at most 0.9 | 0.83868 | V | fast | 0.80767 | 0.83868 | met on the schematic |
 | model: reset to transmit enable, through search and lock | at most 25 | 14.202 | us | tt | 14.202 | 14.202 | met on the schematic |
-| model: carrier drift over a 500 us packet (worst at fast and 70 C) | at most 150 | 7.5009 | kHz | tt | -9.6144 | 7.5009 | met on the schematic (stretch) |
-| leakage buffer phase margin in unity gain, loaded by the pump side of the switch | at least 60 | 82.364 | deg | fast | 82.364 | 83.291 | met on the schematic |
+| model: carrier drift over a 500 us packet (worst at fast and 70 C) | at most 150 | 7.4982 | kHz | tt | -9.5954 | 7.4982 | met on the schematic (stretch) |
+| leakage buffer phase margin in unity gain, loaded by the pump side of the switch | at least 60 | 78.788 | deg | fast | 78.788 | 79.953 | met on the schematic |
+| pump follower (vdump held at CP) phase margin in unity gain, loaded by its decoupling and both steering pairs | at least 60 |  | deg |  |  |  | not measured |
 | VCO at full swing after its enable | at most 300 | 14.332 | ns | slow | 1.9685 | 14.332 | met on the schematic |
 | prescaler self-bias settled and dividing by 4 after its enable | at most 100 | 5.0265 | ns | slow | 4.0614 | 5.0265 | met on the schematic |
 | self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -225,11 +228,11 @@ table of the same run. The hold rows run at fast with 20 mismatch samples.
 | flow_hold_slow | at least 0 | 0.2511 | ns | tt | 0.2511 | 0.2511 | met |
 | flow_setup_fast | at least 0 | 1.3032 | ns | tt | 1.3032 | 1.3032 | met |
 | flow_hold_fast | at least 0 | 0.1069 | ns | tt | 0.1069 | 0.1069 | met |
-| peak impedance of VDD on chip up to 5 GHz, board and bond wire included | at most 10 | 8.3472 | ohm | fast | 7.5107 | 8.3472 | met on the schematic |
+| peak impedance of VDD on chip up to 5 GHz, board and bond wire included | at most 10 | 8.346 | ohm | fast | 7.5061 | 8.346 | met on the schematic |
 | peak impedance of VDDV on chip up to 5 GHz, board and bond wire included | at most 10 | 8.1062 | ohm | fast | 7.6423 | 8.1062 | met on the schematic |
-| held control voltage over 500 us, locked at either end of the lock range | at most 1 | 0.78887 | mV | fast vlock=0.9 | 0.75933 | 0.78887 | met on the schematic |
-| held control voltage over 500 us with mismatch, locked at either end of the lock range | at most 1 | 0.80811 | mV | fast vlock=0.9 sample 15 | 0.75201 | 0.80811 | met on the schematic |
-| carrier step through the opening order, loop switch to prescaler gating | at most 100 | 140.1 | kHz | fast vlock=0.7 | 3.05 | 140.1 | missed on the schematic |
+| held control voltage over 500 us, locked at either end of the lock range | at most 1 | 0.77704 | mV | fast vlock=0.7 | 0.73494 | 0.77704 | met on the schematic |
+| held control voltage over 500 us with mismatch, locked at either end of the lock range | at most 1 | 0.78886 | mV | fast vlock=0.7 sample 16 | 0.72532 | 0.78886 | met on the schematic |
+| carrier step through the opening order, loop switch to prescaler gating | at most 100 | 35.74 | kHz | fast vlock=0.7 | 1.43 | 35.74 | met on the schematic |
 
 ### Model bench
 
@@ -246,12 +249,12 @@ Icarus.
 | Band from the model's search | 7 | 7 | 5 |
 | Locked VCTRL (vctrl_v, V) | 0.80767 | 0.81581 | 0.83868 |
 | Reset to TX_READY (t_ready_us, us) | 14.2020 | 14.2020 | 14.2020 |
-| Carrier drift over 500 us (drift_khz, kHz) | 7.5009 | 1.4845 | -9.6144 |
-| Pump preset level (vmid_v, V) | 0.80023 | 0.78812 | 0.81296 |
-| FSK step, FSK high less FSK low (fsk_step_khz, kHz) | -608.79 | -536.42 | -699.31 |
-| Pump output range (V) | 0.2385 to 1.0391 | 0.2035 to 0.9867 | 0.2757 to 1.0893 |
-| pfd reset pulse (pfd_reset_ps, ps) | 90.16 | 126.26 | 60.94 |
-| Leakage into VCTRL at lock (leak_pa, pA) | -2.132 | -0.520 | 2.253 |
+| Carrier drift over 500 us (drift_khz, kHz) | 7.4982 | 1.4827 | -9.5954 |
+| Pump preset level (vmid_v, V) | 0.80023 | 0.78812 | 0.81297 |
+| FSK step, FSK high less FSK low (fsk_step_khz, kHz) | -608.82 | -536.42 | -699.32 |
+| Pump output range (V) | 0.2375 to 1.0397 | 0.2025 to 0.9873 | 0.2744 to 1.0898 |
+| pfd reset pulse (pfd_reset_ps, ps) | 115.50 | 162.93 | 81.48 |
+| Leakage into VCTRL at lock (leak_pa, pA) | -2.131 | -0.519 | 2.248 |
 
 ### Logic and flow
 
@@ -273,8 +276,8 @@ reach the target, and a swapped pump that the lock detector must fail.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| cp | 19592 | drawn as arrays (layout/cp.tcl), `signoff run signoff/cp.toml`, local .ci/run of 8ad4dd2 |
-| lbuf | 1096 | drawn, `signoff run signoff/lbuf.toml`, local .ci/run of 8ad4dd2 |
+| cp | 16022 | drawn as arrays (layout/cp.tcl), `signoff run signoff/cp.toml`, local .ci/run of e5ead76 |
+| lbuf | 1096 | drawn, `signoff run signoff/lbuf.toml`, local .ci/run of e5ead76 |
 | aucuba_cal | 13305 (977 cells) | stock OpenROAD flow, flow bench in the CI run of d13e7f5 |
 | vco | 12267 | device sum of the schematic |
 | lpf | 22351 | device sum of the schematic |
@@ -289,7 +292,7 @@ Liberty file. They count MIM plates and resistor bodies as w x l, transistors
 by their gate area and standard cells at their Liberty area, and leave out
 wiring, spacing, guard rings and diffusion. The vco, lpf and both decoupling
 networks are almost all MIM, so their sums are close to their plate area. For
-cp the same sum gives 7537 um2 at 8ad4dd2 against the 19592 um2 drawn, 2.6
+cp the same sum gives 7537 um2 against the 16022 um2 drawn at e5ead76, 2.1
 times, so the transistor-heavy blocks will grow most when drawn. The loop
 antenna is off the core.
 
@@ -301,7 +304,7 @@ Every plot is made by tools/plots.py from the benches' own run folders:
 
 SPEC is signoff's spec folder of a whole run. MODEL_RUNS, LOOP_RUN and
 HOLD_RUN name single folders instead. The plots below were made from the
-spec folder of the CI run of d13e7f5, with cp and lbuf extracted.
+spec folder of the local `.ci/run` of e5ead76, with cp and lbuf extracted.
 
 ![Carrier against VCTRL on every band](tuning.png)
 
@@ -315,8 +318,8 @@ trapezoidal steps. The dashed line is 2450 MHz.
 VCTRL (top) and the time of each DIV edge after its REF edge while the pump
 runs (bottom), from the loop bench at tt on band 7. The dotted lines are
 CP_EN rising and falling, and the dashed lines the 50 ps of lock_phase. That
-run read a phase error of 16.82 ps, a lock time of 0.607 us, a locked VCTRL
-of 0.80582 V, a carrier of -71.73 kHz and a transmit current of 2.049 mA.
+run read a phase error of 24.51 ps, a lock time of 0.581 us, a locked VCTRL
+of 0.80383 V, a carrier of -83.49 kHz and a transmit current of 2.048 mA.
 
 ![Held VCTRL over 500 us at fast](hold_fast.png)
 

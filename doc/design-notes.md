@@ -641,6 +641,14 @@ come from schematic runs unless a note says otherwise.
   together up to 12.7 kHz against the plan's 10 kHz share for numerical
   error; the carrier's margin to its 150 kHz limit carries that. All three
   ran side by side with three to five other runs on the eight cores.
+- In the local `.ci/run` of e5ead76 (the folded cp, extracted) the loop's
+  phase error over its last 10 REF cycles read 24.51, 29.08 and 8.51 ps at
+  tt, slow and fast, locked at 0.804, 0.808 and 0.836 V. The offset bench,
+  read between its levels, gives about 24.3, 31.9 and 19.6 ps there. At
+  fast the loop reads 11.1 ps less than the bench. Not traced yet. The
+  bench holds VCTRL with an ideal source and interpolates the zero of one
+  REF cycle's net charge between copies with DIV 20 ps late and early,
+  where in the loop VCTRL rides on the filter and its ripple.
 
 ## Opening bench
 

@@ -260,8 +260,11 @@ fixes. In the whole macro 28 of 29 rows passed on the extracted cp and lbuf,
 the one left being follower_stability, which has no bench yet
 (signoff/pending); cp and lbuf ended in SIGNOFF PASS, faults included; the
 186 unit tests passed. The planted fault cp_preset_resistor failed because
-its patch did not apply to the folded cp.tcl; the rebased patch applies to
-a00a308 (`signoff run signoff/aucuba.toml --only faults`: FAULTS_ONLY). The
+its patch did not apply to the folded cp.tcl. The rebased patch applies to
+b07c874, and in a patched copy the model bench at tt (`signoff sim
+signoff/aucuba.toml model --corner tt`) locked the model at 0.57456 V, so
+model_vctrl fails as the fault needs; no faults check has judged it at all
+three corners since. The
 offset bench's tt runs ran out of their 30 minutes at nice 10 beside the
 loop's band runs; the bench now has 90. With its faults check whole, about 5
 more minutes of model runs, the run would take about 90 minutes, against the

@@ -326,7 +326,7 @@ of 0.80383 V, a carrier of -83.49 kHz and a transmit current of 2.048 mA.
 VCTRL less its value as LOOP_EN falls, over the 500 us hold at fast, with
 VCTRL at the pump's own VMID. It is one run of the hold deck made by the plot
 step itself on the header and cells of the model bench's fast folder, so cp
-and lbuf are extracted. That run read droop_mv 0.763 mV, and 0.214 mV at the
+and lbuf are extracted. That run read droop_mv 0.740 mV, and 0.185 mV at the
 end of the hold. The spike as the loop switch lets go is the peak, and the
 slope after it is the leakage.
 
@@ -337,7 +337,7 @@ packet, with TXD held at 0 and at 1, at fast. The model prints its carrier
 only at TX_READY and at the end of the packet, so the plot step runs the
 model bench's own compiled model and parameter file (model bench at fast)
 once for each point with the packet shortened. The bit-0 carrier drifts by
--9.6144 kHz, and the bit-1 tone sits 699.31 kHz above it.
+-9.5954 kHz, and the bit-1 tone sits 699.32 kHz above it.
 
 ![Layout of lbuf](layout_lbuf.png)
 

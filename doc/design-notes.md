@@ -342,6 +342,14 @@ come from schematic runs unless a note says otherwise.
   is checked by hand on a patched copy with `signoff sim ... BENCH`. A whole
   run judges the faults against the rows it has just run.
 
+- Folding cp's up mirror into two facing rows (16,022 um2 from 19,592) moved
+  the dnsrc link against the bgate link at 70.0 um, which claim refused; it
+  sits at 68.6 um. The planted faults cp_switch_gate and cp_preset_resistor
+  are patches with context in layout/cp.tcl, and neither applied to the
+  folded script. The first was rebased with the fold, the second only after
+  the local `.ci/run` of e5ead76 failed on it. Any edit near the r1, rf, r3 and
+  r4 lines needs both patches rebased in the same commit.
+
 ## vco and presc
 
 - The first cross-coupled pair (6 um NMOS, 12 um PMOS) did not start and drew
@@ -649,6 +657,11 @@ come from schematic runs unless a note says otherwise.
   bench holds VCTRL with an ideal source and interpolates the zero of one
   REF cycle's net charge between copies with DIV 20 ps late and early,
   where in the loop VCTRL rides on the filter and its ripple.
+- In the local `.ci/run` of e5ead76 the offset bench's tt runs, started at
+  nice 10 while the three loop benches ran their band and block runs at
+  nice -10 beside the model bench, got about 5 % of a core and ran out of
+  their 30 minutes. The bench now has 90, as the gating bench had when it
+  ran in CI.
 
 ## Opening bench
 

@@ -173,6 +173,11 @@ parameter file is written to the run folder as model/model.par.
 | Carrier drift over 500 us (model.drift_khz, kHz) | within 150 (stretch) | 7.4982 | 1.4827 | -9.5954 |
 | CPU time of the bench (cpu_min, min) |  | 14.39 | 13.92 | 14.58 |
 
+The model's drift counts only the leakage of a run with VCTRL held at VMID.
+The transistor hold drifts several times further: in the datasheet's hold
+plot at fast VCTRL ends 0.185 mV from its value as LOOP_EN falls, about
+51 kHz on band 5.
+
 ### Opening order
 
 The opening bench (doc/opening.md) holds VCTRL at vlock through the real hold

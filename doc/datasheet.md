@@ -33,7 +33,7 @@ REF, half a cycle away from the PFD pulses that follow the rising edge.
 | State | VCO_EN | DIV_EN | DIV_RUN | PRESET | CP_EN | LOOP_EN | LBUF_EN | Length (REF cycles) | Leaves when |
 |---|---|---|---|---|---|---|---|---|---|
 | IDLE | 0 | 0 | 0 | 0 | 0 | 0 | 0 | | RST_N rises |
-| SETTLE | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 24 (313 ns) | VCO running, VCTRL back at VMID |
+| SETTLE | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 24 (313 ns) | VCO running, VCTRL at VMID once the filter is charged |
 | SEARCH | 1 | 1 | 0 | 1 | 0 | 1 | 0 | 928 (12.12 us) | band chosen, or at once with BAND_OVR_EN |
 | LOCK | 1 | 1 | 1 | 0 | 1 | 1 | 0 | 104 (1.36 us) | two successive lock windows agree, not before 104 cycles |
 | OPEN | 1 | see below | | 0 | 0 | see below | | 28 (366 ns) | TX_READY rises |
@@ -48,6 +48,11 @@ of the two bands that bracket the target and keeps the nearer. Each window
 takes 16 REF cycles more than its length, for applying the band, clearing the
 ripple counter and reading it once it has settled. With BAND_OVR_EN high the
 search is skipped and the loop locks on BAND_OVR.
+
+At the first power-up the filter starts discharged and is still charging
+through the loop switch when SETTLE ends, so the first search windows run
+with VCTRL below VMID, and a lock under BAND_OVR_EN straight after power-up
+starts below VMID.
 
 In LOCK, div8 is released on a REF edge, so the loop closes with its first DIV
 edge close to REF. OPEN has a fixed order. CP_EN falls at its start, LOOP_EN
@@ -256,6 +261,10 @@ Icarus.
 | pfd reset pulse (pfd_reset_ps, ps) | 115.50 | 162.93 | 81.48 |
 | Leakage into VCTRL at lock (leak_pa, pA) | -2.131 | -0.519 | 2.248 |
 
+The model's drift counts only the leakage of a run with VCTRL held at VMID.
+The transistor hold drifts several times further: in the hold plot at fast
+VCTRL ends 0.185 mV from its value as LOOP_EN falls, about 51 kHz on band 5.
+
 ### Logic and flow
 
 | Row | Figure | Limit | Value |
@@ -338,6 +347,9 @@ only at TX_READY and at the end of the packet, so the plot step runs the
 model bench's own compiled model and parameter file (model bench at fast)
 once for each point with the packet shortened. The bit-0 carrier drifts by
 -9.5954 kHz, and the bit-1 tone sits 699.32 kHz above it.
+The model's drift counts only the leakage of a run with VCTRL held at VMID.
+The transistor hold drifts several times further: in the hold plot at fast
+VCTRL ends 0.185 mV from its value as LOOP_EN falls, about 51 kHz on band 5.
 
 ![Layout of lbuf](layout_lbuf.png)
 

@@ -8,13 +8,22 @@ end gets a via1 and a metal2 landing, and its lower left corner is put at the
 origin. TCL receives the ends' places relative to that corner.
 """
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
+
+# the kit's PCell library writes and then deletes fixed names in the temp folder,
+# so builds that run at once (sign-off's fault copies beside the cells') race
+# on them unless each has a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="bent-")
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 METAL1 = (8, 0)
 VIA1 = (19, 0)

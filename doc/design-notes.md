@@ -349,6 +349,14 @@ come from schematic runs unless a note says otherwise.
   folded script. The first was rebased with the fold, the second only after
   the local `.ci/run` of e5ead76 failed on it. Any edit near the r1, rf, r3 and
   r4 lines needs both patches rebased in the same commit.
+- The local `.ci/run` of b9ad343 failed on the fault cp_preset_resistor,
+  whose build stopped in layout/bent.py with the kit's
+  /tmp/via_stack_code_pre.py already gone. The kit's PCell library writes
+  that file under a fixed name in the temp folder and deletes it once
+  loaded, so two builds at once (sign-off's fault copies beside the cp and
+  lbuf configurations) race on it. Eight bent.py runs at once failed 4
+  times. bent.py now gives the library a temp folder of its own, and three
+  rounds of eight at once all passed with the same GDS and Tcl as before.
 
 ## vco and presc
 

@@ -36,7 +36,8 @@ with each device's fingers merged by `make pex`) and the other cells from
 their schematics, with the kit's models at each corner: tt (1.2 V, 27 C), slow
 (ss, 1.14 V, 0 C, res/cap wcs) and fast (ff, 1.26 V, 70 C, res/cap bcs).
 Figures of the real-number model are marked as such and come from block runs
-of the same cells at the same corner.
+of the same cells at the same corner. The local `.ci/run` of 76c4715 in a
+fresh clone printed the same figure for every row, to the digits shown here.
 
 ### Whole loop
 
@@ -258,6 +259,43 @@ faults check has judged the fault since.
 | cp_switch_gate (signoff/cp.toml) | the loop switch's gate resistor r3 fed from LOOP_ENB instead of LOOP_EN | LVS of cp |
 
 ### Continuous integration
+
+The local `.ci/run` of 76c4715 in a fresh clone in /tmp with an empty HOME
+(`git clone -q . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash
+.ci/run`) passed in 69.0 minutes on 8 cores (11:55 to 13:04). In the whole
+macro 28 of 29 rows passed on the extracted cp and lbuf, follower_stability
+being the one left (no bench yet, signoff/pending), and all three planted
+faults were caught. cp and lbuf ended in SIGNOFF PASS, faults included, and
+the 186 unit tests passed. No copy of the shared lock stood beside that
+clone, so its lock check was not applicable. An earlier run of the same
+commit in a fresh clone beside it in /work, with an empty HOME, passed in
+68.6 minutes with the lock check passed. The loop runs took 64 to 71 CPU
+minutes a corner, against 80 to 88 in the run of e5ead76, when runs outside
+CI shared the machine for its first half hour. CI over 60 minutes stays on
+signoff/pending (ci_time). The run of b9ad343 before these failed on the
+planted fault cp_preset_resistor, whose build lost a file of the kit's PCell
+library to a build running beside it (doc/design-notes.md, Layout).
+
+The CPU table that the run of 76c4715 in /tmp printed (ngspice CPU minutes):
+
+| Bench | tt | slow | fast | total |
+|---|---|---|---|---|
+| loop | 68.48 | 64.12 | 71.26 | 203.86 |
+| opening (vlock 0.7 and 0.9) |  |  | 63.81 | 63.81 |
+| model | 11.22 | 10.78 | 11.46 | 33.47 |
+| run/model (faults check: cp_preset_resistor) | 11.20 | 10.67 | 10.11 | 31.98 |
+| cp/pump (cp.toml, extracted cp, 30 samples) | 6.88 | 6.50 | 6.77 | 20.15 |
+| pump | 6.21 | 5.18 | 5.26 | 16.65 |
+| offset (0.7, 0.8 and 0.9 V) | 4.94 | 4.56 | 4.10 | 13.60 |
+| hold | 0.08 | 0.10 | 4.82 | 4.99 |
+| startup | 1.52 | 1.56 | 1.38 | 4.47 |
+| pushing | 1.18 | 1.26 | 1.31 | 3.75 |
+| rails | 0.20 | 0.17 | 0.15 | 0.52 |
+| presc | 0.02 | 0.03 | 0.03 | 0.08 |
+| lbuf | 0.02 | 0.02 | 0.01 | 0.04 |
+| run/lbuf (lbuf's fault check) | 0.01 | 0.01 | 0.01 | 0.02 |
+
+The run of e5ead76 before it:
 
 The local `.ci/run` of e5ead76 in a fresh clone with an empty HOME took 85
 minutes on 8 cores (21:24 to 22:49) and failed on two items that a00a308

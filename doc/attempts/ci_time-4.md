@@ -48,10 +48,14 @@ at a00a308. The CPU table is in the README (Continuous integration); the
 ngspice runs took about 460 CPU minutes in all, against about 900 in the
 run of 8ad4dd2 on the same machine.
 
+With the faults check whole and nothing else on the machine, the local
+`.ci/run` of 76c4715 in a fresh clone took 69.0 minutes (68.6 in a second
+fresh clone), with the loop runs at 64.12 to 71.26 CPU minutes a corner.
+
 ## Why it falls short
 
-About 90 minutes, with the faults check whole, is still over 60. The loop's
-runs are the longest path: 7 minutes of band and block runs, about 75 minutes
+69 minutes, with the faults check whole, is still over 60. The loop's
+runs are the longest path: 7 minutes of band and block runs, 64 to 71 minutes
 of loop run at a corner, 3 minutes of FSK runs and then the faults check. The
 product's own SETTLE, LOCK and OPEN timers fix 2.1 us of the 2.58 us loop run,
 and the deck's device count is set by the specification's stdcell divider and
